@@ -1,0 +1,79 @@
+* Akerail output stage
+.subckt akerail_output VDD VSS OUTN OUTP SEL SELB PD PDB NBIAS NCAS PBIAS PCAS VOUT
+
+* steering switches
+* small switches keep the charge injected at a hand-over low
+xtna_n OUTN SEL A VSS sg13_hv_nmos w=1u l=0.45u
+xtna_p OUTN SELB A VDD sg13_hv_pmos w=2u l=0.4u
+xtnk_n OUTN SELB PARK VSS sg13_hv_nmos w=1u l=0.45u
+xtnk_p OUTN SEL PARK VDD sg13_hv_pmos w=2u l=0.4u
+xtpa_n OUTP SELB A VSS sg13_hv_nmos w=1u l=0.45u
+xtpa_p OUTP SEL A VDD sg13_hv_pmos w=2u l=0.4u
+xtpk_n OUTP SEL PARK VSS sg13_hv_nmos w=1u l=0.45u
+xtpk_p OUTP SELB PARK VDD sg13_hv_pmos w=2u l=0.4u
+
+* park node
+* one eighth of MP at 20 uA, the most a stage can deliver, so PARK sits at the quiescent level of A
+xpark PARK PARK VDD VDD sg13_hv_pmos w=12u l=0.5u ng=2
+* four NBIAS units for 20 uA
+xparksink PARK NBIAS VSS VSS sg13_hv_nmos w=16u l=10u ng=2
+
+* drive branch source into A
+* two PBIAS units for 10 uA, gm/ID about 4 for matching with the sink below
+xsrc src PBIAS VDD VDD sg13_hv_pmos w=14u l=5u ng=2
+xsrccas A PCAS src VDD sg13_hv_pmos w=20u l=1u ng=2
+
+* floating class-AB source between A and B
+* half the stack replicas at 5 uA each, so both see the stack current density
+xfp B VFP A A sg13_hv_pmos w=16u l=1u ng=2
+xfn A VFN B VSS sg13_hv_nmos w=5u l=1u
+
+* drive branch sink from B
+* The sink copies a replica of the source rather than NBIAS, because any difference
+* between source and sink must come from the selected stage and reads as offset.
+xrefsrc refsrc PBIAS VDD VDD sg13_hv_pmos w=14u l=5u ng=2
+xrefsrccas ref PCAS refsrc VDD sg13_hv_pmos w=20u l=1u ng=2
+* wide-swing mirror, NCAS sets the VDS of both sides alike
+xrefcas ref NCAS refsink VSS sg13_hv_nmos w=8u l=1u
+xrefsink refsink ref VSS VSS sg13_hv_nmos w=8u l=10u
+xsinkcas B NCAS sink VSS sg13_hv_nmos w=8u l=1u
+xsink sink ref VSS VSS sg13_hv_nmos w=8u l=10u
+
+* gate stack for the floating PMOS
+* MP replica at one sixteenth of MP, so MP idles at 16 x 10 uA
+xrepp stackp stackp VDD VDD sg13_hv_pmos w=6u l=0.5u
+xrepfp VFP VFP stackp stackp sg13_hv_pmos w=32u l=1u ng=4
+* two NBIAS units for 10 uA
+xstackp VFP NBIAS VSS VSS sg13_hv_nmos w=8u l=10u
+
+* gate stack for the floating NMOS
+* MN replica at one sixteenth of MN
+xrepn stackn stackn VSS VSS sg13_hv_nmos w=4u l=0.5u
+xrepfn VFN VFN stackn VSS sg13_hv_nmos w=10u l=1u ng=2
+* two PBIAS units for 10 uA
+xstackn VFN PBIAS VDD VDD sg13_hv_pmos w=14u l=5u ng=2
+
+* output devices
+* W/L 192 sources 0.65 mA at VOUT = 2.8 V, ss, 3.0 V, 125 C with VSG below 1.4 V
+xmp VOUT A VDD VDD sg13_hv_pmos w=96u l=0.5u ng=16
+* W/L 128 so that the replica keeps a whole 4 um finger, sinks 0.65 mA at VOUT = 0.2 V with VGS near 1.1 V at ss, 125 C
+xmn VOUT B VSS VSS sg13_hv_nmos w=64u l=0.5u ng=16
+
+* Miller capacitors
+* 2 x 3.0 pF sets the unity-gain frequency near 2 MHz with an 80 uS pair
+xcca VOUT A cap_cmim w=45u l=45u
+xccb VOUT B cap_cmim w=45u l=45u
+
+* power-down clamps
+xpda A PDB VDD VDD sg13_hv_pmos w=2u l=0.4u
+xpdb B PD VSS VSS sg13_hv_nmos w=2u l=0.45u
+xpdfp VFP PDB VDD VDD sg13_hv_pmos w=1u l=0.4u
+xpdfn VFN PD VSS VSS sg13_hv_nmos w=1u l=0.45u
+xpdref ref PD VSS VSS sg13_hv_nmos w=1u l=0.45u
+
+* wire loads
+xwa A VSS cparasitic c=40f
+xwb B VSS cparasitic c=40f
+xwpark PARK VSS cparasitic c=20f
+xwout VOUT VSS cparasitic c=50f
+.ends akerail_output

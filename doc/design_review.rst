@@ -1,0 +1,109 @@
+Design review
+=============
+
+The plan of Akerail was reviewed before any circuit was drawn, and a second set of cases
+was raised later from the plan and the specification. This page keeps each failing case,
+its severity, the fix and the test or run that covers it, with the result of that run
+where one exists. Results name the ``signoff run signoff/akerail.toml`` report in
+``build/signoff/akerail/report.json`` and come from the schematic.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and result
+   * - 1
+     - MP and MN sized at the cold slow corner cannot source or sink the 0.65 mA that the
+       ladder needs at 0.2 V from a rail when mobility halves at 125 C, and 0.8 mA at 3.6 V.
+     - blocks static_error and function
+     - MP is W/L 192 (96 um / 0.5 um) and MN W/L 128 (64 um / 0.5 um), sized at ss_hot
+       with the gate drive below 1.4 V
+     - static_error at every corner. Worst at ss_hot: STATIC_SS_HOT; at ff_hot: STATIC_FF_HOT.
+   * - 2
+     - Wake-up budgeted with the mid-supply bandwidth, although MP is in triode at
+       VIN = 2.8 V and the loop is several times slower there.
+     - margin on wake_up
+     - the large MP keeps the output stage gain up, and the bias lines are driven by
+       followers that settle within 0.43 us at ss_hot
+     - wake_up at every corner. At ss_hot: WAKE_SS_HOT.
+   * - 3
+     - Offset budget short: folding sources at high gm/ID, and the drive branch source and
+       sink from separate lines.
+     - blocks offset_n and offset_p
+     - folding sources and mirrors at gm/ID near 4 with 105 um2 to 200 um2 per device,
+       pairs of 60 um2 to 80 um2, and a drive branch whose sink copies a replica of its
+       source (see the design failures)
+     - offset_n and offset_p, 50 seeds at -20 C and 125 C: OFFSET_RESULT
+   * - 4
+     - Pair tails on the folding-source line sit at its 0.33 V saturation voltage and cut
+       the NMOS pair off inside the hand-over window at ss_cold.
+     - margin on handover_step
+     - separate NTAIL and PTAIL lines at gm/ID near 12. The NMOS stage keeps 70 % of its
+       gm down to 0.87 V at ss_cold and the PMOS stage up to 2.08 V
+     - handover_step at every corner: HANDOVER_RESULT. The crossings run is pending.
+   * - 5
+     - Stability points inside the hysteresis band or with the other pair selected would
+       report the wrong pair's margin.
+     - verification gap on phase_margin_n and phase_margin_p
+     - points at GREF +/- 0.15 V, 0.2 V and VDD-0.2 V, SEL held with .nodeset, printed,
+       and checked by the measurement, which gives no figure for a wrong SEL
+     - phase_margin_n and phase_margin_p: PM_RESULT
+   * - 6
+     - The hand-over step judged at nominal matching only.
+     - verification gap on handover_step
+     - the locked row handover_step_mismatch, 20 seeds at tt
+     - handover_step_mismatch: MISMATCH_RESULT. The mismatch run at ss_cold is part of the
+       pending crossings run.
+   * - 7
+     - A park diode at 10 uA lets a parked stage saturate on large steps.
+     - margin on handover_step and slew
+     - the park diode runs at 20 uA, and the handover bench prints the PARK node's range
+     - handover and slew benches: PARK_RESULT
+   * - 8
+     - The function bench at 80 us and a 5 ns step costs about four times the planned CPU.
+     - CI time
+     - eight steps of 5 us with 3 us of settling, and only the needed nodes written
+     - CI wall time in the README
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and result
+   * - 1
+     - Only static error would be checked on the extracted whole buffer, while the wiring
+       between blocks (OUTN, OUTP, SEL, bias lines) can couple into node A and move the
+       hand-over step.
+     - verification gap on every row due on the layout
+     - estimated wire loads on the inter-block nets, and SEL to stage output coupling,
+       stay in the top netlist until the layout exists. Every binding row is to run on
+       the flat extracted netlist in the layout configuration.
+     - not built yet, listed in the pending list
+   * - 2
+     - The wake-up bench would pass a buffer that never wakes, because the load holds the
+       output at mid-supply and that is its own final value.
+     - verification gap on wake_up
+     - the wake measurement gives no figure unless the final output is within 25 mV of
+       the input, and the run lasts 12 us after the power-down release
+     - measurement test of a buffer that stays asleep (tests/test_measure.py)
+   * - 3
+     - The hand-over step was undefined, and a comparison 0.5 us either side of the edge
+       hides a decaying kick.
+     - verification gap on handover_step
+     - the step is the largest deviation of VOUT - VIN within 2 us after each SEL edge from
+       a line fitted over the 0.5 us that ends 0.1 us before it, worst edge taken
+     - measurement tests with decaying glitches on a ramp, worst edge first and last

@@ -1,0 +1,245 @@
+# Writes the synthetic wrdata case files for tests/test_measure.py into tests/cases/
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+VDD = 3.3
+NS = 1e-9
+
+
+def write_wrdata(path, columns):
+    names = list(columns)
+    table = np.column_stack([columns[name] for name in names])
+    lines = ["".join(f" {name:<15}" for name in names)]
+    lines += ["".join(f"{value: .8e} " for value in row) for row in table]
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")
+    print(f"wrote {path} ({len(table)} rows)")
+
+
+def time_grid(*segments):
+    """Union of (start, stop, step) segments in whole nanoseconds, returned in seconds."""
+    points = set()
+    for start, stop, step in segments:
+        points.update(range(start, stop + 1, step))
+    return np.array(sorted(points), dtype=float) * NS
+
+
+def piecewise(t, corners):
+    times = np.array([corner[0] for corner in corners], dtype=float) * NS
+    values = np.array([corner[1] for corner in corners], dtype=float)
+    return np.interp(t, times, values)
+
+
+def bump(t, start, width, amplitude):
+    """Glitch that rises from zero and peaks at amplitude, width after start."""
+    x = np.clip((t - start) / width, 0, None)
+    return amplitude * x * np.exp(1 - x)
+
+
+def drop_column(columns, name):
+    return {key: value for key, value in columns.items() if key != name}
+
+
+def garble(path, line_number, text):
+    lines = path.read_text().splitlines()
+    lines[line_number] = text
+    path.write_text("\n".join(lines) + "\n")
+    print(f"garbled line {line_number + 1} of {path}")
+
+
+# Hand-over
+
+HANDOVER_RISE = 6600
+HANDOVER_FALL = 17000
+
+
+def handover_columns(rise_step, fall_step, sel_glitch=False, switching=True):
+    crossings = [HANDOVER_RISE, HANDOVER_FALL]
+    segments = [(0, 22500, 200)]
+    for crossing in crossings:
+        segments += [(crossing - 700, crossing + 2100, 20), (crossing - 5, crossing + 5, 10)]
+    segments += [(10595, 10645, 5)]
+    t = time_grid(*segments)
+
+    vin = piecewise(t, [(0, 0), (2000, 0), (12000, VDD), (22000, 0), (22500, 0)])
+    if switching:
+        corners = [(0, 0), (HANDOVER_RISE - 5, 0), (HANDOVER_RISE + 5, VDD)]
+        if sel_glitch:
+            corners += [(10595, VDD), (10605, 0), (10635, 0), (10645, VDD)]
+        corners += [(HANDOVER_FALL - 5, VDD), (HANDOVER_FALL + 5, 0), (22500, 0)]
+        sel = piecewise(t, corners)
+    else:
+        sel = np.zeros_like(t)
+
+    # Gain error ramp, then a lasting offset change and a decaying glitch at each SEL edge
+    error = -0.03 * vin + 2e-3
+    for crossing, (offset, glitch) in zip(crossings, (rise_step, fall_step)):
+        start = crossing * NS
+        error += np.where(t >= start, offset, 0.0) + bump(t, start, 200 * NS, glitch)
+    return {"time": t, "vin": vin, "vout": vin + error, "sel": sel, "vdd": np.full_like(t, VDD)}
+
+
+def make_handover(folder):
+    write_wrdata(folder / "handover_worst_first.txt", handover_columns((6e-3, 20e-3), (-3e-3, -9e-3)))
+    write_wrdata(folder / "handover_worst_last.txt", handover_columns((3e-3, 8e-3), (-7e-3, -17e-3)))
+    write_wrdata(folder / "handover_sel_glitch.txt", handover_columns((6e-3, 20e-3), (-3e-3, -9e-3), sel_glitch=True))
+    write_wrdata(folder / "handover_no_switch.txt", handover_columns((0, 0), (0, 0), switching=False))
+    columns = handover_columns((6e-3, 20e-3), (-3e-3, -9e-3))
+    write_wrdata(folder / "handover_missing_column.txt", drop_column(columns, "sel"))
+    write_wrdata(folder / "handover_garbled.txt", columns)
+    garble(folder / "handover_garbled.txt", 150, "Warning: singular matrix:  check node xdut.a")
+
+
+# Slew
+
+def slew_columns(rise_rate, fall_rate, moving=True):
+    t = time_grid((0, 6000, 10))
+    vsrc = piecewise(t, [(0, 0.5), (1000, 0.5), (1010, 2.8), (3500, 2.8), (3510, 0.5), (6000, 0.5)])
+    low, high = 0.503, 2.795
+    rise_end = 1040 + (high - low) / rise_rate * 1e3
+    fall_end = 3540 + (high - low) / fall_rate * 1e3
+    if moving:
+        vout = piecewise(t, [(0, low), (1040, low), (rise_end, high), (3540, high), (fall_end, low), (6000, low)])
+    else:
+        vout = np.full_like(t, low)
+    return {"time": t, "vsrc": vsrc, "vout": vout}
+
+
+def make_slew(folder):
+    write_wrdata(folder / "slew_known.txt", slew_columns(2.0, 1.3))
+    write_wrdata(folder / "slew_stuck.txt", slew_columns(2.0, 1.3, moving=False))
+    columns = slew_columns(2.0, 1.3)
+    write_wrdata(folder / "slew_missing_column.txt", drop_column(columns, "vout"))
+    write_wrdata(folder / "slew_garbled.txt", columns)
+    garble(folder / "slew_garbled.txt", 300, " 2.99000000e-06  nan  1.27800000e+00 ")
+
+
+# Wake-up
+
+WAKE_RELEASE = 1000
+
+
+def wake_columns(awake=True, late_bump=False, stop=13000):
+    t = time_grid((0, stop, 200), (WAKE_RELEASE, 5000, 20), (WAKE_RELEASE - 5, WAKE_RELEASE + 5, 5))
+    pd = piecewise(t, [(0, VDD), (WAKE_RELEASE - 5, VDD), (WAKE_RELEASE + 5, 0), (stop, 0)])
+    vin = np.full_like(t, 2.8)
+    vout = np.full_like(t, VDD / 2)
+    if awake:
+        # Output leaves mid-supply 0.3 us after release and settles with 0.25 us
+        start = (WAKE_RELEASE + 300) * NS
+        settled = 2.802 - (2.802 - VDD / 2) * np.exp(-np.clip(t - start, 0, None) / 250e-9)
+        vout = np.where(t >= start, settled, vout)
+    if late_bump:
+        vout = vout + piecewise(t, [(0, 0), (4000, 0), (4100, 10e-3), (4600, 0), (stop, 0)])
+    return {"time": t, "pd": pd, "vin": vin, "vout": vout, "vdd": np.full_like(t, VDD)}
+
+
+def make_wake(folder):
+    write_wrdata(folder / "wake_plain.txt", wake_columns())
+    write_wrdata(folder / "wake_late_bump.txt", wake_columns(late_bump=True))
+    write_wrdata(folder / "wake_asleep.txt", wake_columns(awake=False))
+    write_wrdata(folder / "wake_short.txt", wake_columns(stop=9000))
+    columns = wake_columns()
+    write_wrdata(folder / "wake_missing_column.txt", drop_column(columns, "pd"))
+    write_wrdata(folder / "wake_garbled.txt", columns)
+    garble(folder / "wake_garbled.txt", 100, " 3.00000000e-06  0.00000000e+00  2.80000000e+00 ")
+
+
+# Gray-level function
+
+FUNCTION_LEVELS = [0.2, 0.8, 1.4, 1.6, 1.7, 2.3, 2.9, 3.1]
+FUNCTION_HOLD = 5000
+
+
+def function_columns(errors):
+    levels = [1.0] + FUNCTION_LEVELS
+    edges = [FUNCTION_HOLD * (index + 1) for index in range(len(FUNCTION_LEVELS))]
+    stop = FUNCTION_HOLD * len(levels)
+    segments = [(0, stop, 250)]
+    for edge in edges + [stop]:
+        segments += [(edge - 300, edge, 20), (edge, edge + 10, 5), (edge, edge + 400, 40)]
+    t = time_grid(*segments)
+
+    corners = [(0, levels[0])]
+    for edge, before, after in zip(edges, levels, levels[1:]):
+        corners += [(edge, before), (edge + 10, after)]
+    vsrc = piecewise(t, corners + [(stop, levels[-1])])
+
+    # Input lags through the source resistor, output rings after each edge and then holds its error
+    vin = vsrc.copy()
+    vout = vin + 40e-3
+    for index, edge in enumerate(edges):
+        after = t >= (edge + 10) * NS
+        elapsed = t[after] - (edge + 10) * NS
+        vin[after] -= (levels[index + 1] - levels[index]) * np.exp(-elapsed / 20e-9)
+        ringing = 80e-3 * np.exp(-elapsed / 300e-9) * np.cos(elapsed / 100e-9)
+        vout[after] = vin[after] + errors[index] + ringing
+    return {"time": t, "vsrc": vsrc, "vin": vin, "vout": vout}
+
+
+def make_function(folder):
+    worst_first = [-12e-3, 3e-3, 2.5e-3, -4e-3, 1e-3, 5e-3, -2e-3, 6e-3]
+    worst_last = [3e-3, -2.5e-3, 4e-3, 1e-3, -6e-3, 2e-3, 5e-3, -11e-3]
+    write_wrdata(folder / "function_worst_first.txt", function_columns(worst_first))
+    write_wrdata(folder / "function_worst_last.txt", function_columns(worst_last))
+    columns = function_columns(worst_first)
+    write_wrdata(folder / "function_missing_column.txt", drop_column(columns, "vin"))
+    write_wrdata(folder / "function_short.txt", {name: values[:3] for name, values in columns.items()})
+
+
+# Loop gain
+
+def loop_columns(margin, crossover, pole=100.0, sel=VDD, gain_scale=1.0):
+    """Two-pole loop gain with the given phase margin (deg) at the given unity-gain frequency (Hz)."""
+    frequency = np.logspace(1, 9, 161)
+    second_phase = np.radians(180 - margin) - np.arctan(crossover / pole)
+    second = crossover / np.tan(second_phase)
+    dc_gain = abs((1 + 1j * crossover / pole) * (1 + 1j * crossover / second)) * gain_scale
+    gain = dc_gain / ((1 + 1j * frequency / pole) * (1 + 1j * frequency / second))
+    return {"frequency": frequency, "re": gain.real, "im": gain.imag,
+            "sel": np.full_like(frequency, sel), "vdd": np.full_like(frequency, VDD)}
+
+
+def make_stability(folder):
+    pairs = {
+        "stability_n_worst_last": [("stab_n1", 63.0, 1.3e6), ("stab_n2", 52.5, 1.7e6),
+                                   ("stab_p1", 47.0, 0.9e6), ("stab_p2", 71.0, 2.2e6)],
+        "stability_n_worst_first": [("stab_n1", 55.0, 1.1e6), ("stab_n2", 66.0, 2.7e6),
+                                    ("stab_p1", 74.0, 1.9e6), ("stab_p2", 58.0, 0.7e6)],
+    }
+    for name, files in pairs.items():
+        for stem, margin, crossover in files:
+            sel = VDD if stem.startswith("stab_n") else 0.0
+            write_wrdata(folder / name / f"{stem}.txt", loop_columns(margin, crossover, sel=sel))
+
+    # Fault cases, each beside a good file of the other pair
+    good_n = loop_columns(60.0, 1.0e6, sel=VDD)
+    good_p = loop_columns(60.0, 1.0e6, sel=0.0)
+    wrong = loop_columns(60.0, 1.0e6, sel=VDD)
+    wrong["sel"][80:83] = 0.0
+    write_wrdata(folder / "stability_wrong_sel" / "stab_n1.txt", wrong)
+    write_wrdata(folder / "stability_wrong_sel" / "stab_p1.txt", good_p)
+    write_wrdata(folder / "stability_no_p" / "stab_n1.txt", good_n)
+    write_wrdata(folder / "stability_low_gain" / "stab_n1.txt", good_n)
+    write_wrdata(folder / "stability_low_gain" / "stab_p1.txt", loop_columns(60.0, 1.0e6, sel=0.0, gain_scale=1e-5))
+    write_wrdata(folder / "stability_missing_column" / "stab_n1.txt", good_n)
+    write_wrdata(folder / "stability_missing_column" / "stab_p1.txt", drop_column(good_p, "im"))
+    write_wrdata(folder / "stability_garbled" / "stab_n1.txt", good_n)
+    write_wrdata(folder / "stability_garbled" / "stab_p1.txt", good_p)
+    garble(folder / "stability_garbled" / "stab_p1.txt", 40, " 1.00000000e+03  **overflow**  0 0 3.3")
+
+
+def main():
+    folder = Path(sys.argv[1]) if len(sys.argv) > 1 else Path(__file__).resolve().parent
+    make_handover(folder)
+    make_slew(folder)
+    make_wake(folder)
+    make_function(folder)
+    make_stability(folder)
+
+
+if __name__ == "__main__":
+    main()
