@@ -25,14 +25,15 @@ First review
      - blocks static_error and function
      - MP is W/L 192 (96 um / 0.5 um) and MN W/L 128 (64 um / 0.5 um), sized at ss_hot
        with the gate drive below 1.4 V
-     - static_error at every corner. Worst at ss_hot: STATIC_SS_HOT; at ff_hot: STATIC_FF_HOT.
+     - static_error at every corner, against 25 mV. At ss_hot 0.35 mV, at ff_hot
+       1.21 mV (the worst corner).
    * - 2
      - Wake-up budgeted with the mid-supply bandwidth, although MP is in triode at
        VIN = 2.8 V and the loop is several times slower there.
      - margin on wake_up
      - the large MP keeps the output stage gain up, and the bias lines are driven by
        followers that settle within 0.43 us at ss_hot
-     - wake_up at every corner. At ss_hot: WAKE_SS_HOT.
+     - wake_up at every corner, against 4 us. At ss_hot 1.05 us (the worst corner).
    * - 3
      - Offset budget short: folding sources at high gm/ID, and the drive branch source and
        sink from separate lines.
@@ -40,32 +41,38 @@ First review
      - folding sources and mirrors at gm/ID near 4 with 105 um2 to 200 um2 per device,
        pairs of 60 um2 to 80 um2, and a drive branch whose sink copies a replica of its
        source (see the design failures)
-     - offset_n and offset_p, 50 seeds at -20 C and 125 C: OFFSET_RESULT
+     - offset_n and offset_p, 50 seeds at -20 C and 125 C: offset_n 4.46 mV at 125 C and
+       offset_p 5.67 mV at -20 C as mean plus 3 sigma, against 10 mV
    * - 4
      - Pair tails on the folding-source line sit at its 0.33 V saturation voltage and cut
        the NMOS pair off inside the hand-over window at ss_cold.
      - margin on handover_step
      - separate NTAIL and PTAIL lines at gm/ID near 12. The NMOS stage keeps 70 % of its
        gm down to 0.87 V at ss_cold and the PMOS stage up to 2.08 V
-     - handover_step at every corner: HANDOVER_RESULT. The crossings run is pending.
+     - handover_step at every corner: one SEL transition each way at all five corners, step
+       3.1 mV to 7.5 mV, worst at ff_hot. The crossings run is pending.
    * - 5
      - Stability points inside the hysteresis band or with the other pair selected would
        report the wrong pair's margin.
      - verification gap on phase_margin_n and phase_margin_p
      - points at GREF +/- 0.15 V, 0.2 V and VDD-0.2 V, SEL held with .nodeset, printed,
        and checked by the measurement, which gives no figure for a wrong SEL
-     - phase_margin_n and phase_margin_p: PM_RESULT
+     - phase_margin_n and phase_margin_p: 61.6 deg with the NMOS stage and 60.7 deg with the
+       PMOS stage, both worst at ff_cold, against 50 deg
    * - 6
      - The hand-over step judged at nominal matching only.
      - verification gap on handover_step
      - the locked row handover_step_mismatch, 20 seeds at tt
-     - handover_step_mismatch: MISMATCH_RESULT. The mismatch run at ss_cold is part of the
+     - handover_step_mismatch: 9.25 mV as mean plus 3 sigma over 20 samples, against 25 mV.
+       The mismatch run at ss_cold is part of the
        pending crossings run.
    * - 7
      - A park diode at 10 uA lets a parked stage saturate on large steps.
      - margin on handover_step and slew
      - the park diode runs at 20 uA, and the handover bench prints the PARK node's range
-     - handover and slew benches: PARK_RESULT
+     - handover and slew benches: PARK spans at most 94 mV over the whole ramp (2.74 V to
+       2.83 V at ff_cold), so the parked stage stays in its output range. Slew is at least
+       2.39 V/us (ss_hot)
    * - 8
      - The function bench at 80 us and a 5 ns step costs about four times the planned CPU.
      - CI time
