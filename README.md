@@ -88,8 +88,8 @@ uses as its judge and does not contain.
 | `make test` | runs the measurement tests, then `signoff run` on every configuration in `signoff/`, then prints the open items |
 
 `.ci/run` installs what the checks use and calls `make test`. On this machine a clean run
-takes about CI_MINUTES minutes of wall time, most of it in the offset bench with its 100
-mismatch samples.
+takes about five minutes of wall time (271 s), of which the benches of the spec check take
+227 s.
 
 ## Files
 
