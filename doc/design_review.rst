@@ -32,7 +32,8 @@ First review
        VIN = 2.8 V and the loop is several times slower there.
      - margin on wake_up
      - the large MP keeps the output stage gain up, and the bias lines are driven by
-       followers that settle within 0.43 us at ss_hot
+       followers. They settled within 0.43 us at ss_hot in a simulation of the bias
+       block alone (schematic), made while sizing and not kept as a bench
      - wake_up at every corner, against 4 us. At ss_hot 1.05 us (the worst corner).
    * - 3
      - Offset budget short: folding sources at high gm/ID, and the drive branch source and
@@ -47,16 +48,18 @@ First review
      - Pair tails on the folding-source line sit at its 0.33 V saturation voltage and cut
        the NMOS pair off inside the hand-over window at ss_cold.
      - margin on handover_step
-     - separate NTAIL and PTAIL lines at gm/ID near 12. The NMOS stage keeps 70 % of its
-       gm down to 0.87 V at ss_cold and the PMOS stage up to 2.08 V
+     - separate NTAIL and PTAIL lines at gm/ID near 12. In simulations of each stage
+       alone (schematic), made while sizing and not kept as benches, the NMOS stage kept
+       70 % of its gm down to 0.87 V at ss_cold and the PMOS stage up to 2.08 V
      - handover_step at every corner: one SEL transition each way at all five corners, step
        3.1 mV to 7.5 mV, worst at ff_hot. The crossings run is pending.
    * - 5
      - Stability points inside the hysteresis band or with the other pair selected would
        report the wrong pair's margin.
      - verification gap on phase_margin_n and phase_margin_p
-     - points at GREF +/- 0.15 V, 0.2 V and VDD-0.2 V, SEL held with .nodeset, printed,
-       and checked by the measurement, which gives no figure for a wrong SEL
+     - points at GREF +/- 0.15 V, 0.2 V and VDD-0.2 V, outside the hysteresis band, so
+       each has one SEL state. SEL is printed with each point and checked by the
+       measurement, which gives no figure for a wrong SEL
      - phase_margin_n and phase_margin_p: 61.6 deg with the NMOS stage and 60.7 deg with the
        PMOS stage, both worst at ff_cold, against 50 deg
    * - 6

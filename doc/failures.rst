@@ -1,14 +1,15 @@
 Design failures
 ===============
 
-Each entry gives what was seen, the cause and the fix. The runs are schematic simulations
-in ngspice with the kit's models.
+Each entry gives what was seen, the cause and the fix. Every figure comes from the
+schematic, simulated in ngspice with the kit's models, and each entry names its run.
 
 Systematic offset from the drive branch
 ---------------------------------------
 
 The first complete buffer settled 4.3 mV above its input at tt with either pair selected
-(static_error, tt), and the offset bench gave a mean near 4.5 mV. The drive branch sank
+(static_error bench at tt, run with ``signoff sim``), and the offset bench gave a mean near
+4.5 mV. An operating point of the static_error deck at tt showed the drive branch sinking
 10.37 uA from node B while its source delivered 10.00 uA into node A. The source was set by
 PBIAS and the sink by NBIAS, and the two lines differ by about 1 % after the bias mirrors.
 The selected stage had to supply the 0.37 uA difference, which at a pair gm of 87 uS reads
@@ -16,13 +17,14 @@ as 4.3 mV of input offset.
 
 The sink now copies a replica of the source. A second PBIAS source with the same PCAS
 cascode feeds a wide-swing NMOS mirror whose output is the sink, so both sides see the
-same line and the same drain voltages. The operating point at tt then settles within
-0.01 mV of the input.
+same line and the same drain voltages. The same operating point at tt then settled
+within 0.01 mV of the input.
 
 Operating point lost under mismatch
 -----------------------------------
 
-Five of the fifty offset samples at -20 C ended with "Transient op failed, timestep too
+In a ``signoff run`` of the whole configuration, five of the fifty offset samples at
+-20 C ended with "Transient op failed, timestep too
 small". The Newton iteration, gmin stepping and source stepping all failed, and the
 transient fallback collapsed. The same deck with ``method=gear`` and ``reltol=1e-4``
 converges, so both options are set for every bench in the sign-off configuration.
@@ -30,17 +32,37 @@ converges, so both options are set for every bench in the sign-off configuration
 Loop left open in the stability bench
 -------------------------------------
 
-At ff_cold the stability bench gave a loop gain of 3e-10 at 100 Hz for the point at
-VIN = 0.2 V, so no phase margin could be read. The operating point of the buffer failed
-Newton, gmin stepping and source stepping, and ngspice fell back to a transient op. The
-1 GH inductor that closes the loop in DC carries no current change during that transient,
-so the loop stayed open and VOUT sat at 3.56 V. Each block converges alone. The bench
-with four buffers in one netlist, and the buffer with its detector, stages and output
-stage together, did not.
+In a ``signoff run`` of the whole configuration, the stability bench at ff_cold gave a
+loop gain of 3e-10 at 100 Hz, so no phase margin could be read. The operating point of
+the four buffers in the deck failed Newton, gmin stepping and source stepping, and ngspice
+fell back to a transient op. The 1 GH inductor that closes the loop in DC carries no
+current change during that transient, so the loop stayed open. Separate decks at ff_cold
+traced the failure to the point at VIN = 0.2 V, where the open loop left VOUT at 3.56 V.
+Each block converged alone there, and so did the buffer without its detector, but the
+whole buffer did not.
 
 The bench now solves its four points one after another with one buffer, and the sign-off
 configuration sets ``rshunt=1e12``, 1 TOhm from every node to ground. Source stepping then
 converges at every corner. The shunt draws 1 pA per volt of node voltage, which adds to
-the power-down current on the pessimistic side (14.6 nA at ff_hot instead of 13.6 nA).
-Two transients still start from the fallback (static_error at ff_cold and one offset
+the power-down current on the pessimistic side (power_down bench at ff_hot, 14.6 nA in
+the ``signoff run`` after the change against 13.6 nA before it). Two transients still start from the fallback (static_error at ff_cold and one offset
 sample). Both benches settle for microseconds before they measure.
+
+Cascodes out of saturation at the hot corners
+---------------------------------------------
+
+An operating-point scan of the buffer at VIN = 0.2 V, 1.3 V, 1.8 V and 2.8 V at every
+corner (schematic, ngspice with the sign-off options, run by hand and not kept as a bench)
+found the drive-branch cascodes (xsrccas into node A, xsinkcas from node B) and the PMOS
+cascodes of both input stages in triode at ss_hot and ff_hot. At ff_hot and VIN = 1.8 V,
+node A sits 0.71 V below VDD and node B 0.64 V above VSS. Each is one gate-source voltage
+of the output device. The current sources at gm/ID near 4 need 0.41 V to 0.46 V of that,
+so the cascodes keep 0.05 V to 0.07 V against 0.26 V to 0.29 V of saturation voltage.
+The loop gain at 100 Hz in the stability bench of the clean-clone ``signoff run`` falls
+from 83 dB at tt to 57 dB at ff_hot (NMOS stage, VIN = VDD/2 + 0.15 V). That gain loss is
+what the 1.21 mV static error at ff_hot shows.
+
+No fix is made yet, and every row is still met. The next sizing of the output stage and
+the stages must share this headroom at the hot corners. It can lower the saturation
+voltage of the sources, set PCAS and NCAS closer to the rails, or drop the cascodes where
+the long devices alone give enough output resistance.
