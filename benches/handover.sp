@@ -33,6 +33,7 @@ let sel = v(xdut.sel)
 let vin = v(vin)
 let vout = v(vout)
 let vdd = v(vdd)
-wrdata handover.txt vin vout sel vdd
+let src = v(src)
+wrdata handover.txt vin vout sel vdd src
 .endc
 .end

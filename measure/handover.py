@@ -4,12 +4,17 @@ import argparse
 
 import numpy as np
 
-from waveform import MeasureError, crossings, figure, input_file, log, read_wrdata, run, window_values
+from waveform import MeasureError, crossings, figure, input_file, log, read_wrdata, run, window_mean, window_values
 
 FIT_LENGTH = 0.5e-6
 FIT_GAP = 0.1e-6
 STEP_WINDOW = 2e-6
 FIT_POINTS = 51
+
+# Kickback is the largest deviation of v(vin) - v(src) within 200 ns after a SEL edge from its mean over the 100 ns that end 20 ns before the edge.
+KICK_BASELINE = 100e-9
+KICK_GAP = 20e-9
+KICK_WINDOW = 200e-9
 
 
 def step_at(t, error, crossing):
@@ -32,13 +37,30 @@ def step_at(t, error, crossing):
     return np.max(np.abs(deviation))
 
 
+def kickback_at(t, kick, edge):
+    # Average the steady load drop before the edge
+    stop = edge - KICK_GAP
+    start = stop - KICK_BASELINE
+    if start < t[0]:
+        raise MeasureError(f"SEL edge at {edge * 1e6:.3f} us leaves no 120 ns of data before it")
+    baseline = window_mean(t, kick, start, stop)
+
+    # Take the largest deviation from it
+    end = min(edge + KICK_WINDOW, t[-1])
+    if end <= edge:
+        raise MeasureError(f"no data after the SEL edge at {edge * 1e6:.3f} us")
+    _, values = window_values(t, kick, stop, end)
+    return np.max(np.abs(values - baseline))
+
+
 def main():
     parser = argparse.ArgumentParser(description="Hand-over transitions and output step")
     parser.add_argument("path", nargs="?", help="wrdata file or run folder (default: $SIGNOFF_DIR/handover.txt)")
     arguments = parser.parse_args()
 
-    data = read_wrdata(input_file(arguments.path, "handover.txt"), ["time", "vin", "vout", "sel", "vdd"])
-    t, vin, vout, sel, vdd = (data[name] for name in ("time", "vin", "vout", "sel", "vdd"))
+    names = ["time", "vin", "vout", "sel", "vdd", "src"]
+    data = read_wrdata(input_file(arguments.path, "handover.txt"), names)
+    t, vin, vout, sel, vdd, src = (data[name] for name in names)
 
     # Check the input ramp
     turn = int(np.argmax(vin))
@@ -74,6 +96,15 @@ def main():
         log(f"step at {time * 1e6:.3f} us: {step:.3f} mV")
         worst = max(worst, step)
     figure("step_mv", worst)
+
+    # Measure the comparator kick on the input pin at every crossing
+    kick = vin - src
+    worst = 0.0
+    for time in edges:
+        kickback = kickback_at(t, kick, time) * 1e3
+        log(f"kickback at {time * 1e6:.3f} us: {kickback:.3f} mV")
+        worst = max(worst, kickback)
+    figure("kickback_mv", worst)
 
 
 if __name__ == "__main__":

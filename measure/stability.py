@@ -7,6 +7,8 @@ import numpy as np
 
 from waveform import MeasureError, figure, log, read_wrdata, run, run_folder
 
+GAIN_FREQUENCY = 100.0
+
 
 def collect(arguments):
     paths = []
@@ -22,6 +24,17 @@ def collect(arguments):
         else:
             raise MeasureError(f"{path}: file not found")
     return paths
+
+
+def low_frequency_gain(path, frequency, magnitude):
+    # Interpolate |L| at 100 Hz in log frequency
+    if frequency[0] > GAIN_FREQUENCY or frequency[-1] < GAIN_FREQUENCY:
+        raise MeasureError(f"{path.name}: sweep {frequency[0]:.4g} Hz to {frequency[-1]:.4g} Hz "
+                           f"does not cover {GAIN_FREQUENCY:.0f} Hz")
+    gain_db = 20 * np.log10(magnitude)
+    result = float(np.interp(np.log(GAIN_FREQUENCY), np.log(frequency), gain_db))
+    log(f"{path.name}: |L| at {GAIN_FREQUENCY:.0f} Hz {result:.2f} dB")
+    return result
 
 
 def margin(path, pair):
@@ -41,6 +54,8 @@ def margin(path, pair):
 
     # Unwrap the phase from the low-frequency end
     magnitude = np.abs(gain)
+    if np.any(magnitude <= 0):
+        raise MeasureError(f"{path.name}: |L| is zero at {np.count_nonzero(magnitude <= 0)} points")
     phase = np.degrees(np.unwrap(np.angle(gain)))
     if magnitude[0] <= 1:
         raise MeasureError(f"{path.name}: |L| starts at {magnitude[0]:.3g}, not above 1")
@@ -61,7 +76,7 @@ def margin(path, pair):
     if np.any(magnitude[after:] >= 1):
         log(f"{path.name}: |L| rises above 1 again beyond the first crossing, which alone is judged")
     log(f"{path.name}: fc {np.exp(log_frequency) / 1e6:.4g} MHz, phase margin {result:.2f} deg")
-    return result
+    return result, low_frequency_gain(path, frequency, magnitude)
 
 
 def main():
@@ -84,9 +99,11 @@ def main():
             raise MeasureError(f"no stab_{pair}*.txt file, so pm_{pair}_deg has no point")
 
     # Take the worst point of each pair
-    worst = {pair: min(margin(path, pair) for path in paths) for pair, paths in groups.items()}
-    figure("pm_n_deg", worst["n"])
-    figure("pm_p_deg", worst["p"])
+    results = {pair: [margin(path, pair) for path in paths] for pair, paths in groups.items()}
+    figure("pm_n_deg", min(phase for phase, _ in results["n"]))
+    figure("pm_p_deg", min(phase for phase, _ in results["p"]))
+    figure("loop_gain_n_db", min(gain for _, gain in results["n"]))
+    figure("loop_gain_p_db", min(gain for _, gain in results["p"]))
 
 
 if __name__ == "__main__":

@@ -78,6 +78,27 @@ def test_handover_garbled():
     assert_fails("handover", CASES / "handover_garbled.txt", message="line 151")
 
 
+def test_handover_kickback_worst_first():
+    code, figures, _ = measure("handover", CASES / "handover_kick_worst_first.txt")
+    assert code == 0
+    assert figures["kickback_mv"] == pytest.approx(4.4, abs=0.05)
+    assert figures["step_mv"] == pytest.approx(26.0, abs=0.3)
+
+
+def test_handover_kickback_worst_last():
+    code, figures, _ = measure("handover", CASES / "handover_kick_worst_last.txt")
+    assert code == 0
+    assert figures["kickback_mv"] == pytest.approx(3.0, abs=0.05)
+
+
+def test_handover_kickback_missing_source():
+    assert_fails("handover", CASES / "handover_kick_missing_column.txt", message="missing column src")
+
+
+def test_handover_kickback_garbled_source():
+    assert_fails("handover", CASES / "handover_kick_garbled.txt", message="line 135 is not numeric")
+
+
 def test_handover_missing_file(tmp_path):
     assert_fails("handover", tmp_path / "handover.txt", message="file not found")
 
@@ -193,6 +214,25 @@ def test_stability_n_worst_first():
     assert code == 0
     assert figures["pm_n_deg"] == pytest.approx(55.0, abs=0.2)
     assert figures["pm_p_deg"] == pytest.approx(58.0, abs=0.2)
+
+
+def test_stability_loop_gain_worst_first():
+    code, figures, _ = measure("stability", CASES / "stability_gain_worst_first")
+    assert code == 0
+    assert figures["loop_gain_n_db"] == pytest.approx(61.21, abs=0.05)
+    assert figures["loop_gain_p_db"] == pytest.approx(55.23, abs=0.05)
+    assert figures["pm_n_deg"] == pytest.approx(60.0, abs=0.2)
+
+
+def test_stability_loop_gain_worst_last():
+    code, figures, _ = measure("stability", CASES / "stability_gain_worst_last")
+    assert code == 0
+    assert figures["loop_gain_n_db"] == pytest.approx(61.21, abs=0.05)
+    assert figures["loop_gain_p_db"] == pytest.approx(55.23, abs=0.05)
+
+
+def test_stability_loop_gain_needs_100hz():
+    assert_fails("stability", CASES / "stability_no_100hz", message="does not cover 100 Hz")
 
 
 def test_stability_wrong_sel():

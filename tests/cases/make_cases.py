@@ -50,17 +50,31 @@ def garble(path, line_number, text):
     print(f"garbled line {line_number + 1} of {path}")
 
 
+def garble_field(path, name, time, text):
+    """Replace one column's value on the first line at or after the given time."""
+    lines = path.read_text().splitlines()
+    column = lines[0].split().index(name)
+    for number, line in enumerate(lines[1:], start=1):
+        fields = line.split()
+        if float(fields[0]) >= time:
+            fields[column] = text
+            lines[number] = " ".join(fields)
+            break
+    path.write_text("\n".join(lines) + "\n")
+    print(f"garbled {name} on line {number + 1} of {path}")
+
+
 # Hand-over
 
 HANDOVER_RISE = 6600
 HANDOVER_FALL = 17000
 
 
-def handover_columns(rise_step, fall_step, sel_glitch=False, switching=True):
+def handover_columns(rise_step, fall_step, sel_glitch=False, switching=True, kicks=(1e-3, -1.5e-3)):
     crossings = [HANDOVER_RISE, HANDOVER_FALL]
     segments = [(0, 22500, 200)]
     for crossing in crossings:
-        segments += [(crossing - 700, crossing + 2100, 20), (crossing - 5, crossing + 5, 10)]
+        segments += [(crossing - 700, crossing + 2100, 20), (crossing - 150, crossing + 250, 2)]
     segments += [(10595, 10645, 5)]
     t = time_grid(*segments)
 
@@ -79,7 +93,14 @@ def handover_columns(rise_step, fall_step, sel_glitch=False, switching=True):
     for crossing, (offset, glitch) in zip(crossings, (rise_step, fall_step)):
         start = crossing * NS
         error += np.where(t >= start, offset, 0.0) + bump(t, start, 200 * NS, glitch)
-    return {"time": t, "vin": vin, "vout": vin + error, "sel": sel, "vdd": np.full_like(t, VDD)}
+
+    # Pin lags the source by 0.5 mV on each ramp, then a 10 ns kick at each SEL edge
+    pin_drop = piecewise(t, [(0, 0), (2000, 0), (2010, -0.5e-3), (12000, -0.5e-3), (12010, 0.5e-3),
+                             (22000, 0.5e-3), (22010, 0), (22500, 0)])
+    for crossing, kick in zip(crossings, kicks):
+        pin_drop += bump(t, crossing * NS, 10 * NS, kick)
+    return {"time": t, "vin": vin, "vout": vin + error, "sel": sel, "vdd": np.full_like(t, VDD),
+            "src": vin - pin_drop}
 
 
 def make_handover(folder):
@@ -91,6 +112,13 @@ def make_handover(folder):
     write_wrdata(folder / "handover_missing_column.txt", drop_column(columns, "sel"))
     write_wrdata(folder / "handover_garbled.txt", columns)
     garble(folder / "handover_garbled.txt", 150, "Warning: singular matrix:  check node xdut.a")
+
+    # Kickback on the input pin, worst edge first and last
+    write_wrdata(folder / "handover_kick_worst_first.txt", handover_columns((6e-3, 20e-3), (-3e-3, -9e-3), kicks=(4.4e-3, -1.4e-3)))
+    write_wrdata(folder / "handover_kick_worst_last.txt", handover_columns((6e-3, 20e-3), (-3e-3, -9e-3), kicks=(1.4e-3, -3.0e-3)))
+    write_wrdata(folder / "handover_kick_missing_column.txt", drop_column(columns, "src"))
+    write_wrdata(folder / "handover_kick_garbled.txt", columns)
+    garble_field(folder / "handover_kick_garbled.txt", "src", 6.6e-6, "-")
 
 
 # Slew
@@ -192,9 +220,9 @@ def make_function(folder):
 
 # Loop gain
 
-def loop_columns(margin, crossover, pole=100.0, sel=VDD, gain_scale=1.0):
+def loop_columns(margin, crossover, pole=100.0, sel=VDD, gain_scale=1.0, start=1):
     """Two-pole loop gain with the given phase margin (deg) at the given unity-gain frequency (Hz)."""
-    frequency = np.logspace(1, 9, 161)
+    frequency = np.logspace(start, 9, 20 * (9 - start) + 1)
     second_phase = np.radians(180 - margin) - np.arctan(crossover / pole)
     second = crossover / np.tan(second_phase)
     dc_gain = abs((1 + 1j * crossover / pole) * (1 + 1j * crossover / second)) * gain_scale
@@ -230,6 +258,18 @@ def make_stability(folder):
     write_wrdata(folder / "stability_garbled" / "stab_n1.txt", good_n)
     write_wrdata(folder / "stability_garbled" / "stab_p1.txt", good_p)
     garble(folder / "stability_garbled" / "stab_p1.txt", 40, " 1.00000000e+03  **overflow**  0 0 3.3")
+
+    # Loop gain at 100 Hz set by the first pole, worst point of each pair first and last
+    gains = {
+        "stability_gain_worst_first": [("stab_n1", 1.0e3), ("stab_n2", 250.0), ("stab_p1", 2.0e3), ("stab_p2", 500.0)],
+        "stability_gain_worst_last": [("stab_n1", 250.0), ("stab_n2", 1.0e3), ("stab_p1", 500.0), ("stab_p2", 2.0e3)],
+    }
+    for name, files in gains.items():
+        for stem, pole in files:
+            sel = VDD if stem.startswith("stab_n") else 0.0
+            write_wrdata(folder / name / f"{stem}.txt", loop_columns(60.0, 1.0e6, pole=pole, sel=sel))
+    write_wrdata(folder / "stability_no_100hz" / "stab_n1.txt", good_n)
+    write_wrdata(folder / "stability_no_100hz" / "stab_p1.txt", loop_columns(60.0, 1.0e6, sel=0.0, start=3))
 
 
 def main():
