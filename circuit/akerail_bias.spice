@@ -14,15 +14,17 @@ xmpass GATE PD IBIAS VDD sg13_hv_pmos w=2u l=0.5u
 xmpinup IBIAS PDB VDD VDD sg13_hv_pmos w=1u l=0.5u
 * replica of the NBIAS follower, same size and current
 xmrepn GATE GATE NREF VSS sg13_hv_nmos w=20u l=2u ng=2
-* two NBIAS units for 10 uA
-xmref NREF NREF VSS VSS sg13_hv_nmos w=4u l=10u m=2
+* two NBIAS units for 10 uA, drawn as two devices so each has its own mismatch
+xmref_a NREF NREF VSS VSS sg13_hv_nmos w=4u l=10u
+xmref_b NREF NREF VSS VSS sg13_hv_nmos w=4u l=10u
 
 * Drive NBIAS
 * The follower copies NREF onto the line and supplies the charge of the large gate load at wake.
 * wide and moderate inversion for gm well above the diode's
 xmfoln VDD GATE NBIAS VSS sg13_hv_nmos w=20u l=2u ng=2
-* two NBIAS units for 10 uA
-xmnbias NBIAS NBIAS VSS VSS sg13_hv_nmos w=4u l=10u m=2
+* two NBIAS units for 10 uA, drawn as two devices
+xmnbias_a NBIAS NBIAS VSS VSS sg13_hv_nmos w=4u l=10u
+xmnbias_b NBIAS NBIAS VSS VSS sg13_hv_nmos w=4u l=10u
 
 * Mirror into the PBIAS reference
 * NBIAS unit, 5 uA

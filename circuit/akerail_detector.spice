@@ -13,8 +13,9 @@ xr4 R3 VSS VSS rhigh w=0.5u l=51u
 xcref GREF VSS cap_cmim w=14u l=14u
 
 * Compare VIN with GREF
-* two NTAIL units for 10 uA
-xmtail TAIL NTAIL VSS VSS sg13_hv_nmos w=5u l=1u m=2
+* two NTAIL units for 10 uA, drawn as two devices
+xmtail_a TAIL NTAIL VSS VSS sg13_hv_nmos w=5u l=1u
+xmtail_b TAIL NTAIL VSS VSS sg13_hv_nmos w=5u l=1u
 * 40 um2 per side keeps the offset sigma near 1 mV
 xmin VINT VIN TAIL VSS sg13_hv_nmos w=20u l=2u ng=2
 xmref REFT GREF TAIL VSS sg13_hv_nmos w=20u l=2u ng=2
