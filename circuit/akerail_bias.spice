@@ -31,32 +31,33 @@ xmnbias_b NBIAS NBIAS VSS VSS sg13_hv_nmos w=4u l=10u
 xmsinkp GATEP NREF VSS VSS sg13_hv_nmos w=4u l=10u
 * replica of the PBIAS follower, n-well on its own source to remove body effect
 xmrepp GATEP GATEP PREF PREF sg13_hv_pmos w=20u l=2u ng=2
-* PBIAS unit
-xmpref PREF PREF VDD VDD sg13_hv_pmos w=7u l=5u
+* PBIAS unit, 70 um2 at gm/ID about 5 so the sources keep their VDsat near 0.31 V at ff, 125 C
+xmpref PREF PREF VDD VDD sg13_hv_pmos w=14u l=5u ng=2
 
 * Drive PBIAS
 * copy of the replica, n-well on its own source
 xmfolp VSS GATEP PBIAS PBIAS sg13_hv_pmos w=20u l=2u ng=2
 * PBIAS unit
-xmpbias PBIAS PBIAS VDD VDD sg13_hv_pmos w=7u l=5u
+xmpbias PBIAS PBIAS VDD VDD sg13_hv_pmos w=14u l=5u ng=2
 
 * Make NCAS
 * PBIAS unit, 5 uA
-xmsrcnc NCAS PREF VDD VDD sg13_hv_pmos w=7u l=5u
+xmsrcnc NCAS PREF VDD VDD sg13_hv_pmos w=14u l=5u ng=2
 * W/L 1/8 sets the NBIAS sink VDS near 0.6 V under a cascode unit, tracking its VDsat
 xmncas NCAS NCAS VSS VSS sg13_hv_nmos w=1u l=8u
 
 * Make NTAIL
 * PBIAS unit, 5 uA
-xmsrcnt NTAIL PREF VDD VDD sg13_hv_pmos w=7u l=5u
+xmsrcnt NTAIL PREF VDD VDD sg13_hv_pmos w=14u l=5u ng=2
 * NTAIL unit
 xmntail NTAIL NTAIL VSS VSS sg13_hv_nmos w=5u l=1u
 
 * Make PCAS
 * NBIAS unit, 5 uA
 xmsinkpc PCAS NREF VSS VSS sg13_hv_nmos w=4u l=10u
-* W/L 1/3 sets the PBIAS source VSD near 0.6 V under a cascode unit, tracking its VDsat
-xmpcas PCAS PCAS VDD VDD sg13_hv_pmos w=1u l=3u
+* W/L 1/1.2 sets the PBIAS source VSD about 60 mV above its VDsat under a cascode unit,
+* which leaves node A room for the cascode at ff, 125 C
+xmpcas PCAS PCAS VDD VDD sg13_hv_pmos w=1u l=1.2u
 
 * Make PTAIL
 * NBIAS unit, 5 uA

@@ -11,14 +11,14 @@ xin1 fold1 INP tail VSS sg13_hv_nmos w=20u l=4u ng=2
 xin2 fold2 INN tail VSS sg13_hv_nmos w=20u l=4u ng=2
 
 * folding sources
-* five PBIAS units for 25 uA, 175 um2 at gm/ID about 4 for matching
-xsrc1 fold1 PBIAS VDD VDD sg13_hv_pmos w=35u l=5u ng=5
-xsrc2 fold2 PBIAS VDD VDD sg13_hv_pmos w=35u l=5u ng=5
+* five PBIAS units for 25 uA, 350 um2 at gm/ID about 5 for matching and headroom
+xsrc1 fold1 PBIAS VDD VDD sg13_hv_pmos w=70u l=5u ng=10
+xsrc2 fold2 PBIAS VDD VDD sg13_hv_pmos w=70u l=5u ng=10
 
 * PMOS cascodes
-* PCAS unit density at the 15 uA idle current
-xcasp1 OUT PCAS fold1 VDD sg13_hv_pmos w=30u l=1u ng=3
-xcasp2 mirror PCAS fold2 VDD sg13_hv_pmos w=30u l=1u ng=3
+* PCAS unit density at the 25 uA of a cut-off pair, wide for a low VDsat at node A
+xcasp1 OUT PCAS fold1 VDD sg13_hv_pmos w=90u l=1u ng=9
+xcasp2 mirror PCAS fold2 VDD sg13_hv_pmos w=90u l=1u ng=9
 
 * wide-swing NMOS mirror
 * NCAS unit density at 15 uA

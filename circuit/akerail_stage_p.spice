@@ -22,12 +22,13 @@ xcasn1 OUT NCAS fold1 VSS sg13_hv_nmos w=12u l=1u ng=2
 xcasn2 mirror NCAS fold2 VSS sg13_hv_nmos w=12u l=1u ng=2
 
 * wide-swing PMOS mirror
-* PCAS unit density at 15 uA
-xcasp1 OUT PCAS source1 VDD sg13_hv_pmos w=30u l=1u ng=3
-xcasp2 mirror PCAS source2 VDD sg13_hv_pmos w=30u l=1u ng=3
-* three PBIAS units, 105 um2, so PCAS sets their VSD
-xmir1 source1 mirror VDD VDD sg13_hv_pmos w=21u l=5u ng=3
-xmir2 source2 mirror VDD VDD sg13_hv_pmos w=21u l=5u ng=3
+* PCAS unit density at the 25 uA of a cut-off pair, wide for a low VDsat at PARK
+xcasp1 OUT PCAS source1 VDD sg13_hv_pmos w=90u l=1u ng=9
+xcasp2 mirror PCAS source2 VDD sg13_hv_pmos w=90u l=1u ng=9
+* sized like the NMOS stage's folding sources, 350 um2, for the 25 uA of a cut-off pair
+* at the PBIAS density, so PCAS sets their VSD
+xmir1 source1 mirror VDD VDD sg13_hv_pmos w=70u l=5u ng=10
+xmir2 source2 mirror VDD VDD sg13_hv_pmos w=70u l=5u ng=10
 
 * estimated wire loads
 xwfold1 fold1 VSS cparasitic c=20f
