@@ -20,6 +20,16 @@ xdut_p vdd 0 ibias_p pd vin_p vout_p vout_p akerail
 * start the stage outputs near node A so that the operating point converges
 .nodeset v(xdut_n.outn)={vdd-0.8} v(xdut_n.outp)={vdd-0.8} v(xdut_p.outn)={vdd-0.8} v(xdut_p.outp)={vdd-0.8}
 
+* start each comparator in its own decision and each output near its input
+* Without these, Newton, gmin and source stepping can all fail under mismatch, and the
+* transient fallback leaves the latch to settle from an arbitrary state.
+.nodeset v(xdut_n.sel)={vdd} v(xdut_n.selb)=0 v(xdut_n.xdetector.out)={vdd}
++ v(xdut_n.xdetector.reft)={vdd} v(xdut_n.xdetector.vint)={vdd-0.8}
++ v(vout_n)={vdd/2+0.4} v(xdut_n.xoutput.a)={vdd-0.8} v(xdut_n.xoutput.b)=0.7
+.nodeset v(xdut_p.sel)=0 v(xdut_p.selb)={vdd} v(xdut_p.xdetector.out)=0
++ v(xdut_p.xdetector.vint)={vdd} v(xdut_p.xdetector.reft)={vdd-0.8}
++ v(vout_p)={vdd/2-0.4} v(xdut_p.xoutput.a)={vdd-0.8} v(xdut_p.xoutput.b)=0.7
+
 .control
 tran 5n 15u 0 5n
 let error_n = v(vout_n) - v(vin_n)

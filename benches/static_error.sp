@@ -16,6 +16,10 @@ xdut vdd 0 ibias pd vin vout vout akerail
 * start the stage outputs near node A so that the operating point converges
 .nodeset v(xdut.outn)={vdd-0.8} v(xdut.outp)={vdd-0.8}
 
+* start the comparator low, as VIN = 0.2 V selects the PMOS pair
+.nodeset v(xdut.sel)=0 v(xdut.selb)={vdd} v(xdut.xdetector.out)=0
++ v(xdut.xdetector.vint)={vdd} v(xdut.xdetector.reft)={vdd-0.8} v(vout)=0.2
+
 .control
 * find the sweep end from the supply
 op
