@@ -2,15 +2,26 @@
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
+KLAYOUT ?= klayout
+KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: sim test pytest signoff pending clean
+.PHONY: sim gds rules test pytest signoff pending crossings clean
 
 # Run the gray-level sequence at the typical corner
 sim:
 	signoff sim signoff/akerail.toml function --corner tt
 
-# Run the measurement tests, every sign-off configuration, then list what is open
-test: pytest signoff pending
+# Draw every leaf and the buffer, then picture the buffer
+gds:
+	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -r layout/draw.py
+	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -r layout/picture.py
+
+# Measure LU.b and the wide-metal spacing rules on the drawn buffer
+rules:
+	$(PYTHON) layout/rules.py build/gds/akerail.gds
+
+# Build the layout, run the measurement tests, every sign-off configuration, then list what is open
+test: gds rules pytest signoff pending
 
 pytest:
 	$(PYTHON) -m pytest -v tests
@@ -24,6 +35,10 @@ signoff:
 pending:
 	@echo "Open items (signoff/pending):"
 	@grep -v '^\s*$$' signoff/pending
+
+# Run each block's shortest bench at the crossings of the ranges (outside CI)
+crossings: gds
+	$(PYTHON) records/crossings.py
 
 clean:
 	rm -rf build

@@ -51,8 +51,4 @@ xmrefoff REFT PDB VDD VDD sg13_hv_pmos w=1u l=0.5u
 xmmiroff MIR PD VSS VSS sg13_hv_nmos w=1u l=0.5u
 xmoutoff OUT PD VSS VSS sg13_hv_nmos w=1u l=0.5u
 
-* Estimate the wiring to the MUX
-xwsel SEL VSS cparasitic c=20f
-xwselb SELB VSS cparasitic c=20f
-
 .ends akerail_detector

@@ -79,9 +79,4 @@ xpdfp VFP PDB VDD VDD sg13_hv_pmos w=1u l=0.4u
 xpdfn VFN PD VSS VSS sg13_hv_nmos w=1u l=0.45u
 xpdref ref PD VSS VSS sg13_hv_nmos w=1u l=0.45u
 
-* wire loads
-xwa A VSS cparasitic c=40f
-xwb B VSS cparasitic c=40f
-xwpark PARK VSS cparasitic c=20f
-xwout VOUT VSS cparasitic c=50f
 .ends akerail_output

@@ -28,9 +28,4 @@ xcasn2 mirror NCAS sink2 VSS sg13_hv_nmos w=12u l=1u ng=2
 xmir1 sink1 mirror VSS VSS sg13_hv_nmos w=12u l=10u ng=2
 xmir2 sink2 mirror VSS VSS sg13_hv_nmos w=12u l=10u ng=2
 
-* estimated wire loads
-xwfold1 fold1 VSS cparasitic c=20f
-xwfold2 fold2 VSS cparasitic c=20f
-xwmirror mirror VSS cparasitic c=15f
-xwout OUT VSS cparasitic c=20f
 .ends akerail_stage_n

@@ -30,9 +30,4 @@ xcasp2 mirror PCAS source2 VDD sg13_hv_pmos w=90u l=1u ng=9
 xmir1 source1 mirror VDD VDD sg13_hv_pmos w=70u l=5u ng=10
 xmir2 source2 mirror VDD VDD sg13_hv_pmos w=70u l=5u ng=10
 
-* estimated wire loads
-xwfold1 fold1 VSS cparasitic c=20f
-xwfold2 fold2 VSS cparasitic c=20f
-xwmirror mirror VSS cparasitic c=15f
-xwout OUT VSS cparasitic c=20f
 .ends akerail_stage_p

@@ -1,0 +1,477 @@
+# Akerail layout
+#
+# Run by KLayout with the kit's PCells: klayout -zz -r layout/draw.py (make gds).
+# Device sizes come from the leaf netlists in circuit/, so the drawing and the
+# schematic that LVS compares it with cannot drift apart.
+
+import os
+import re
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+
+class DrawError(Exception):
+    pass
+
+
+def fail(message):
+    raise DrawError(message)
+
+ROOT = Path(os.environ.get("AKERAIL_ROOT", Path(__file__).resolve().parent.parent))
+OUT = ROOT / "build" / "gds"
+
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "nSD": (7, 0), "pSD": (14, 0),
+    "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
+    "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
+    "TopVia1": (125, 0), "TopMetal1": (126, 0),
+    "NWell": (31, 0), "ThickGateOx": (44, 0), "EXTBlock": (111, 0),
+}
+PIN_LAYERS = {"Metal2": (10, 2), "Metal3": (30, 2), "Metal4": (50, 2)}
+
+# Row geometry, um from the bottom of the active area
+BAR_BOTTOM = -0.62
+BAR_TOP = -0.32
+TIE_TOP = -1.6
+TIE_HEIGHT = 1.0
+TRACK_PITCH = 0.7
+TRACK_WIDTH = 0.29
+SUPPLY_WIDTH = 0.4
+CHANNEL_MARGIN = 0.6
+MIN_CHANNEL = 2.2
+WELL_GAP = 1.9
+SUPPLIES = ("VDD", "VSS")
+
+
+# Netlist
+
+class Device:
+    def __init__(self, name, kind, nets, params):
+        self.name = name
+        self.kind = kind
+        self.nets = nets
+        self.params = params
+
+    def size(self, key, default=None):
+        text = self.params.get(key)
+        if text is None:
+            return default
+        value = float(re.match(r"[-+0-9.eE]+", text).group(0))
+        return value if text.endswith("u") else value * 1e6 if key in ("w", "l") else value
+
+
+def read_netlist(cell):
+    """Ports and devices of one leaf, keyed by instance name."""
+    text = (ROOT / "circuit" / f"{cell}.spice").read_text()
+    lines = []
+    for line in text.splitlines():
+        line = line.split(";")[0].rstrip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line and not line.startswith("*"):
+            lines.append(line)
+    ports, devices = [], {}
+    for line in lines:
+        words = line.split()
+        if words[0].lower() == ".subckt":
+            ports = words[2:]
+            continue
+        if not words[0].lower().startswith("x"):
+            continue
+        params = dict(word.split("=", 1) for word in words if "=" in word)
+        plain = [word for word in words[1:] if "=" not in word]
+        model = plain[-1]
+        if model == "cparasitic":
+            continue
+        if "m" in params:
+            fail(f"{cell}: {words[0]} has m=, which the drawing does not repeat")
+        devices[words[0]] = Device(words[0], model, plain[:-1], params)
+    return ports, devices
+
+
+# Drawing
+
+class Block:
+    """One leaf: rows of devices over channels of Metal2 tracks, and a Metal3 spine."""
+
+    def __init__(self, layout, name):
+        self.layout = layout
+        self.name = name
+        self.cell = layout.create_cell(name)
+        self.ports, self.devices = read_netlist(name)
+        self.drawn = {name: 0.0 for name in self.devices}
+        self.rows = []
+        self.pins = []          # (channel, net, x) of every strip, gate and tie that needs a track
+        self.extra_columns = {}
+        self.cursor = 0.0
+
+    def box(self, layer, x1, y1, x2, y2, cell=None):
+        index = self.layout.layer(*LAYERS[layer])
+        (cell or self.cell).shapes(index).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+    def via1(self, x, y):
+        self.box("Via1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+        self.box("Metal1", x - 0.145, y - 0.2, x + 0.145, y + 0.2)
+        self.box("Metal2", x - 0.25, y - 0.145, x + 0.25, y + 0.145)
+
+    def via2(self, x, y):
+        self.box("Via2", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+        self.box("Metal2", x - 0.25, y - 0.145, x + 0.25, y + 0.145)
+        self.box("Metal3", x - 0.145, y - 0.25, x + 0.145, y + 0.25)
+
+    def via3(self, x, y, cell=None):
+        self.box("Via3", x - 0.095, y - 0.095, x + 0.095, y + 0.095, cell)
+        self.box("Metal3", x - 0.145, y - 0.25, x + 0.145, y + 0.25, cell)
+        self.box("Metal4", x - 0.25, y - 0.145, x + 0.25, y + 0.145, cell)
+
+    def pcell(self, name, params, x, y, mirror=False):
+        cell = self.layout.create_cell(name, "SG13_dev", {key: str(value) for key, value in params.items()})
+        if cell is None:
+            fail(f"{self.name}: the kit has no PCell {name}")
+        transform = db.DCplxTrans(1.0, 180.0 if mirror else 0.0, mirror, x, y)
+        self.cell.insert(db.DCellInstArray(cell.cell_index(), transform))
+        return cell
+
+    # A row of MOS devices above its tie strip
+
+    def row(self, units, kind, gap=0.6, ties=None, wells=None):
+        """Place units left to right.  A unit is (instance, parts), ("dummy", w, l, ng), ("tie",) or a gap in um.
+
+        ties lists (net, x_from, x_to) tie segments; wells lists (net, x_from, x_to) NWell segments
+        for PMOS rows, each with its own ntap.  Both default to the whole row on the rail."""
+        row = {"kind": kind, "units": [], "index": len(self.rows)}
+        x = 0.0
+        for unit in units:
+            if isinstance(unit, (int, float)):
+                x += unit
+                continue
+            if unit[0] == "tie":
+                row["units"].append({"x": x, "tie": True, "width": 1.0, "finger": 0.0})
+                x += 1.0 + gap
+                continue
+            if unit[0] == "dummy":
+                _, w, l, ng = unit
+                rail = "VSS" if kind == "n" else "VDD"
+                nets = {"d": rail, "g": rail, "s": rail}
+            else:
+                name, parts = unit
+                device = self.devices[name]
+                if device.kind != f"sg13_hv_{'nmos' if kind == 'n' else 'pmos'}":
+                    fail(f"{self.name}: {name} is {device.kind}, not in a {kind} row")
+                w = device.size("w") / parts
+                l = device.size("l")
+                ng = max(1, int(round(device.size("ng", 1) / parts)))
+                if abs(device.size("ng", 1) / parts - ng) > 1e-6:
+                    ng = 1
+                    w = device.size("w") / parts
+                self.drawn[name] += 1.0 / parts
+                d, g, s, b = device.nets
+                nets = {"d": d, "g": g, "s": s, "b": b}
+            finger = w / ng
+            pitch = l + 0.38
+            width = ng * pitch + 0.3
+            row["units"].append({"x": x, "w": w, "l": l, "ng": ng, "finger": finger, "nets": nets,
+                                 "pitch": pitch, "width": width})
+            x += width + gap
+        row["width"] = x - gap
+        row["height"] = max(unit["finger"] for unit in row["units"])
+        for unit in row["units"]:
+            if unit.get("tie"):
+                unit["finger"] = row["height"]
+        row["ties"] = ties
+        row["wells"] = wells
+        self.rows.append(row)
+        return row
+
+    def special(self, height, draw, channel_nets_below=(), channel_nets_above=()):
+        """A row drawn by a block's own function: resistors or capacitors."""
+        row = {"kind": "special", "height": height, "draw": draw, "index": len(self.rows),
+               "units": [], "width": 0.0, "below": list(channel_nets_below), "above": list(channel_nets_above)}
+        self.rows.append(row)
+        return row
+
+    # Channels, tracks and spine
+
+    def finish(self, order=None, ports_at=None, x0=None):
+        """Lay out rows and channels bottom up, draw devices, tracks and the Metal3 spine."""
+        channels = [[] for _ in range(len(self.rows) + 1)]
+
+        def need(index, net):
+            if net not in channels[index]:
+                channels[index].append(net)
+
+        for row in self.rows:
+            k = row["index"]
+            if row["kind"] == "special":
+                for net in row["below"]:
+                    need(k, net)
+                for net in row["above"]:
+                    need(k + 1, net)
+                continue
+            rail = "VSS" if row["kind"] == "n" else "VDD"
+            for unit in row["units"]:
+                if unit.get("tie"):
+                    continue
+                need(k, unit["nets"]["g"])
+                need(k + 1, unit["nets"]["s"])
+                need(k + 1, unit["nets"]["d"])
+            for net, _, _ in [(rail, 0, 0)] if row["ties"] is None else row["ties"]:
+                need(k, net)
+            if any(unit.get("tie") for unit in row["units"]):
+                for net, _, _ in row["wells"] or [(rail, 0, 0)]:
+                    need(k, net)
+
+        # Order tracks: supplies outermost, then the given order
+        rank = {net: i for i, net in enumerate(order or [])}
+        for nets in channels:
+            nets.sort(key=lambda net: (net not in SUPPLIES, rank.get(net, 999), net))
+
+        # Spine columns for nets in more than one channel and for ports
+        count = {}
+        for nets in channels:
+            for net in nets:
+                count[net] = count.get(net, 0) + 1
+        spine = [net for net in self.ports if net in count or net in self.ports]
+        spine += sorted(net for net in count if count[net] > 1 and net not in spine)
+        columns, x = {}, 0.6
+        for net in spine:
+            width = 1.0 if net in SUPPLIES else 0.3
+            columns[net] = (x + width / 2, width)
+            x += width + 0.6
+        self.columns = columns
+        left = x0 if x0 is not None else x + 1.0
+
+        # Place rows and channels bottom up
+        y = 0.0
+        track_y = []
+        for k, row in enumerate(self.rows + [None]):
+            nets = channels[k]
+            height = max(MIN_CHANNEL, len(nets) * TRACK_PITCH + 2 * CHANNEL_MARGIN)
+            positions = {net: y + CHANNEL_MARGIN + (i + 0.5) * TRACK_PITCH for i, net in enumerate(nets)}
+            track_y.append(positions)
+            y += height
+            if row is None:
+                break
+            if row["kind"] == "special":
+                row["y"] = y
+                y += row["height"] + 0.6
+            else:
+                row["y"] = y - TIE_TOP + 0.6 + (0.3 if row["kind"] == "p" else 0.0)
+                y = row["y"] + row["height"] + (0.9 if row["kind"] == "p" else 0.5)
+        self.height = y
+        self.track_y = track_y
+        self.left = left
+
+        # Draw rows
+        spans = {}
+
+        def touch(k, net, x):
+            low, high = spans.get((k, net), (x, x))
+            spans[(k, net)] = (min(low, x), max(high, x))
+
+        for row in self.rows:
+            k = row["index"]
+            if row["kind"] == "special":
+                row["draw"](self, left, row["y"], track_y[k], track_y[k + 1], touch, k)
+                continue
+            self.draw_row(row, left, track_y[k], track_y[k + 1], touch, k)
+
+        # Draw tracks and spine
+        self.width = left + max([row["width"] for row in self.rows] + [0.0]) + 1.0
+        for (k, net), (low, high) in spans.items():
+            yt = track_y[k][net]
+            if net in columns:
+                low = min(low, columns[net][0])
+            half = (SUPPLY_WIDTH if net in SUPPLIES else TRACK_WIDTH) / 2
+            self.box("Metal2", low - 0.25, yt - half, high + 0.25, yt + half)
+            if net in columns:
+                self.via2(columns[net][0], yt)
+        for net, (xc, width) in columns.items():
+            ys = [track_y[k][n] for (k, n) in spans if n == net]
+            if net in self.ports:
+                low, high = 0.0, self.height
+            else:
+                low, high = min(ys) - 0.25, max(ys) + 0.25
+            self.box("Metal3", xc - width / 2, low, xc + width / 2, high)
+            if net in self.ports:
+                self.label(net, xc, high - 0.5, "Metal3", width)
+        self.check_drawn()
+
+    def label(self, net, x, y, layer, width=0.3, cell=None):
+        index = self.layout.layer(*PIN_LAYERS[layer])
+        target = cell or self.cell
+        target.shapes(index).insert(db.DBox(x - width / 2, y - 0.25, x + width / 2, y + 0.25))
+        target.shapes(index).insert(db.DText(net, db.DTrans(db.DVector(x, y))))
+
+    def drop(self, x, y_from, y_to):
+        """A Metal3 drop from a Metal1 point at y_from to a Metal2 track at y_to."""
+        self.via1(x, y_from)
+        self.via2(x, y_from)
+        self.box("Metal3", x - 0.145, y_to, x + 0.145, y_from)
+        self.via2(x, y_to)
+
+    def draw_row(self, row, left, below, above, touch, k):
+        kind = row["kind"]
+        y0 = row["y"]
+        rail = "VSS" if kind == "n" else "VDD"
+        x_first = left + row["units"][0]["x"]
+        x_last = left + row["width"]
+
+        # Tie strips, each with a Metal3 drop at its left end
+        ties = [(rail, 0.0, row["width"])] if row["ties"] is None else row["ties"]
+        tie_bottom = y0 + TIE_TOP - TIE_HEIGHT
+        for net, start, stop in ties:
+            x1, x2 = left + start - 1.2, left + stop
+            length = round(x2 - x1, 2)
+            name = "ptap1" if kind == "n" else "ntap1"
+            self.pcell(name, {"w": f"{length}u", "l": f"{TIE_HEIGHT}u"}, x1, tie_bottom)
+            xd = x1 + 0.5
+            self.drop(xd, tie_bottom + TIE_HEIGHT / 2, below[net])
+            touch(k, net, xd)
+
+        # Wells for PMOS rows
+        if kind == "p":
+            wells = row["wells"] or [(rail, 0.0, row["width"])]
+            for net, start, stop in wells:
+                self.box("NWell", left + start - 1.2 - 0.62, tie_bottom - 0.62,
+                         left + stop + 0.62, y0 + row["height"] + 0.62)
+
+        # Thick oxide over the whole row
+        self.box("ThickGateOx", x_first - 0.62, y0 + BAR_BOTTOM - 0.4, x_last + 0.62, y0 + row["height"] + 0.62)
+
+        for unit in row["units"]:
+            x = left + unit["x"]
+            if unit.get("tie"):
+                self.tie_column(row, x, below, touch, k)
+                continue
+            name = "nmosHV" if kind == "n" else "pmosHV"
+            self.pcell(name, {"w": f"{round(unit['w'], 3)}u", "l": f"{unit['l']}u", "ng": unit["ng"]}, x, y0)
+            pitch, l, ng = unit["pitch"], unit["l"], unit["ng"]
+
+            # Gate bar below the active area
+            gx1 = x + 0.34
+            gx2 = x + 0.34 + (ng - 1) * pitch + l
+            bar_x1 = min(gx1, (gx1 + gx2) / 2 - 0.35)
+            bar_x2 = max(gx2, (gx1 + gx2) / 2 + 0.35)
+            for i in range(ng):
+                gx = x + 0.34 + i * pitch
+                self.box("GatPoly", gx, y0 + BAR_TOP - 0.01, gx + l, y0 - 0.18)
+                cx = gx + l / 2
+                self.box("Cont", cx - 0.08, y0 - 0.55, cx + 0.08, y0 - 0.39)
+            self.box("GatPoly", bar_x1, y0 + BAR_BOTTOM, bar_x2, y0 + BAR_TOP)
+            self.box("Metal1", bar_x1, y0 - 0.6, bar_x2, y0 - 0.34)
+            xg = (gx1 + gx2) / 2 if ng % 2 == 0 or ng == 1 else gx1 + l / 2
+            self.drop(xg, y0 - 0.47, below[unit["nets"]["g"]])
+            touch(k, unit["nets"]["g"], xg)
+
+            # Source and drain strips up to their tracks
+            for i in range(ng + 1):
+                net = unit["nets"]["s" if i % 2 == 0 else "d"]
+                xs = x + 0.15 + i * pitch
+                yt = above[net]
+                self.box("Metal1", xs - 0.08, y0 + unit["finger"] - 0.3, xs + 0.08, yt)
+                self.via1(xs, yt)
+                touch(k + 1, net, xs)
+
+    def tie_column(self, row, x, below, touch, k):
+        """A substrate or well tie between finger groups, as tall as the row."""
+        kind, y0 = row["kind"], row["y"]
+        net = "VSS" if kind == "n" else self.well_net(row, x - self.left)
+        self.pcell("ptap1" if kind == "n" else "ntap1", {"w": "1.0u", "l": f"{round(row['height'], 2)}u"}, x, y0)
+        self.drop(x + 0.5, y0 + 0.3, below[net])
+        touch(k, net, x + 0.5)
+
+    def well_net(self, row, x):
+        for net, start, stop in row["wells"] or [("VDD", 0.0, row["width"])]:
+            if start - 1.0 <= x <= stop:
+                return net
+        fail(f"{self.name}: no well at x = {x:.2f} in row {row['index']}")
+
+    def check_drawn(self):
+        for name, share in self.drawn.items():
+            device = self.devices[name]
+            if device.kind.startswith("sg13_hv") and abs(share - 1.0) > 1e-6:
+                fail(f"{self.name}: {name} drawn {share:.2f} times")
+
+    def write(self):
+        OUT.mkdir(parents=True, exist_ok=True)
+        path = OUT / f"{self.name}.gds"
+        self.cell.write(str(path))
+        print(f"wrote {path} ({self.width:.1f} um x {self.height:.1f} um)", flush=True)
+
+
+# Blocks
+
+def draw_bias(layout):
+    fail("akerail_bias is not drawn yet")
+
+
+# ---- end of draw_bias ----
+
+
+def draw_stage_n(layout):
+    fail("akerail_stage_n is not drawn yet")
+
+
+# ---- end of draw_stage_n ----
+
+
+def draw_stage_p(layout):
+    fail("akerail_stage_p is not drawn yet")
+
+
+# ---- end of draw_stage_p ----
+
+
+def draw_detector(layout):
+    fail("akerail_detector is not drawn yet")
+
+
+# ---- end of draw_detector ----
+
+
+def draw_output(layout):
+    fail("akerail_output is not drawn yet")
+
+
+# ---- end of draw_output ----
+
+
+def draw_top(layout, leaves):
+    fail("akerail is not drawn yet")
+
+
+# ---- end of draw_top ----
+
+
+LEAVES = ["akerail_bias", "akerail_stage_n", "akerail_stage_p", "akerail_detector", "akerail_output"]
+
+
+def main():
+    layout = db.Layout()
+    layout.technology_name = "sg13g2"
+    layout.dbu = 0.001
+    names = os.environ.get("AKERAIL_CELLS", "").split() or LEAVES + ["akerail"]
+    leaves = {}
+    for name in names:
+        if name == "akerail":
+            continue
+        block = globals()["draw_" + name.replace("akerail_", "")](layout)
+        block.write()
+        leaves[name] = block
+    if "akerail" in names:
+        draw_top(layout, leaves).write()
+
+
+# Report failures with a non-zero status, because KLayout exits 0 on sys.exit
+try:
+    main()
+except Exception as error:
+    print(f"draw.py: error: {error}", file=sys.stderr, flush=True)
+    if not isinstance(error, DrawError):
+        import traceback
+        traceback.print_exc()
+    sys.stderr.flush()
+    os._exit(1)
