@@ -138,6 +138,7 @@ class Block:
 
     def row(self, units, kind, gap=0.6, ties=None, wells=None):
         """Place units left to right.  A unit is (instance, parts), ("dummy", w, l, ng), ("tie",) or a gap in um.
+        A dummy may name its net as a fifth item, otherwise it sits on the row's rail.
 
         ties lists (net, x_from, x_to) tie segments; wells lists (net, x_from, x_to) NWell segments
         for PMOS rows, each with its own ntap.  Both default to the whole row on the rail."""
@@ -152,9 +153,9 @@ class Block:
                 x += 1.0 + gap
                 continue
             if unit[0] == "dummy":
-                _, w, l, ng = unit
-                rail = "VSS" if kind == "n" else "VDD"
-                nets = {"d": rail, "g": rail, "s": rail}
+                _, w, l, ng = unit[:4]
+                net = unit[4] if len(unit) > 4 else ("VSS" if kind == "n" else "VDD")
+                nets = {"d": net, "g": net, "s": net}
             else:
                 name, parts = unit
                 device = self.devices[name]
@@ -411,8 +412,36 @@ def draw_bias(layout):
 # ---- end of draw_bias ----
 
 
+# PMOS units sit 0.7 um apart, because at 0.6 um their pSD edges are closer than pSD.b allows
+PMOS_GAP = 0.7
+
+
+def group(block, names, order, parts, net=None):
+    """Units of the devices in the order of the letters (A is the first name), with a dummy at each end."""
+    device = block.devices[names[0]]
+    fingers = device.size("ng", 1) / parts
+    width = device.size("w") / parts / (fingers if fingers == int(fingers) else 1)
+    dummy = ("dummy", width, device.size("l"), 1) + ((net,) if net else ())
+    return [dummy] + [(names[ord(letter) - ord("A")], parts) for letter in order] + [dummy]
+
+
 def draw_stage_n(layout):
-    fail("akerail_stage_n is not drawn yet")
+    block = Block(layout, "akerail_stage_n")
+    pair = ("xin1", "xin2")
+    cascodes = ("xcasn1", "xcasn2")
+    sources = ("xsrc1", "xsrc2")
+
+    # Place NMOS mirror, pair, cascodes and tail
+    block.row(group(block, ("xmir1", "xmir2"), "ABBA", 2), "n")
+    block.row(group(block, pair, "ABBA", 4) + group(block, cascodes, "ABBA", 2), "n")
+    block.row(group(block, pair, "BAAB", 4) + group(block, ("xtail",), "A", 1), "n")
+
+    # Place PMOS cascodes and folding sources
+    block.row(group(block, ("xcasp1", "xcasp2"), "ABBAAB", 3), "p", gap=PMOS_GAP)
+    block.row(group(block, sources, "AB", 2), "p", gap=PMOS_GAP)
+    block.row(group(block, sources, "BA", 2), "p", gap=PMOS_GAP)
+    block.finish()
+    return block
 
 
 # ---- end of draw_stage_n ----
