@@ -448,7 +448,29 @@ def draw_stage_n(layout):
 
 
 def draw_stage_p(layout):
-    fail("akerail_stage_p is not drawn yet")
+    block = Block(layout, "akerail_stage_p")
+    pair = ("xin1", "xin2")
+    mirror = ("xmir1", "xmir2")
+
+    # Place folding sinks beside NMOS cascodes
+    block.row(group(block, ("xsnk1", "xsnk2"), "ABBA", 2) + group(block, ("xcasn1", "xcasn2"), "ABBA", 2), "n")
+
+    # Place pair beside tail and PMOS cascodes
+    # The pair and its dummies sit in a well tied to tail. A well reaches 1.82 um left and 0.62 um right
+    # of its units, so the space below keeps the tail well WELL_GAP from the VDD well.
+    space = WELL_GAP + 1.82 + 0.62 - PMOS_GAP
+    others = (group(block, ("xtail",), "A", 1), group(block, ("xcasp1", "xcasp2"), "ABBAAB", 3))
+    for order, other in zip(("ABBA", "BAAB"), others):
+        units = group(block, pair, order, 4, "tail")
+        row = block.row(units + [space] + other, "p", gap=PMOS_GAP)
+        last, first = row["units"][len(units) - 1], row["units"][len(units)]
+        row["wells"] = row["ties"] = [("tail", 0.0, last["x"] + last["width"]), ("VDD", first["x"], row["width"])]
+
+    # Place PMOS mirror
+    block.row(group(block, mirror, "AB", 2), "p", gap=PMOS_GAP)
+    block.row(group(block, mirror, "BA", 2), "p", gap=PMOS_GAP)
+    block.finish()
+    return block
 
 
 # ---- end of draw_stage_p ----
