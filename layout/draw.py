@@ -173,7 +173,7 @@ class Block:
             pitch = l + 0.38
             width = ng * pitch + 0.3
             row["units"].append({"x": x, "w": w, "l": l, "ng": ng, "finger": finger, "nets": nets,
-                                 "pitch": pitch, "width": width})
+                                 "pitch": pitch, "width": width, "name": unit[0]})
             x += width + gap
         row["width"] = x - gap
         row["height"] = max(unit["finger"] for unit in row["units"])
@@ -184,6 +184,13 @@ class Block:
         row["wells"] = wells
         self.rows.append(row)
         return row
+
+    def span(self, row, names):
+        """Left and right edge of the named units of a row, for tie and well segments."""
+        units = [unit for unit in row["units"] if unit.get("name") in names]
+        if not units:
+            fail(f"{self.name}: none of {names} in row {row['index']}")
+        return min(unit["x"] for unit in units), max(unit["x"] + unit["width"] for unit in units)
 
     def special(self, height, draw, channel_nets_below=(), channel_nets_above=()):
         """A row drawn by a block's own function: resistors or capacitors."""
@@ -405,7 +412,41 @@ class Block:
 # Blocks
 
 def draw_bias(layout):
-    fail("akerail_bias is not drawn yet")
+    block = Block(layout, "akerail_bias")
+    sink = ("dummy", 4.0, 10.0, 1)
+    source = ("dummy", 7.0, 5.0, 1)
+
+    # Interleave the NBIAS units
+    block.row([sink, ("xmref_a", 1), ("xmnbias_a", 1), ("xmsinkp", 1), ("xmsinkpc", 1),
+               ("xmsinkpt", 1), ("xmnbias_b", 1), ("xmref_b", 1), sink], "n")
+
+    # Interleave the NBIAS follower with its replica
+    replica = ("xmrepn", 4)
+    follower = ("xmfoln", 4)
+    units = [replica, follower, follower, replica] * 2
+    units += [("xmntail", 1), ("xmncas", 1), ("xmninv", 1)]
+    units += [(name, 1) for name in ["xmoffg", "xmoffnr", "xmoffnb", "xmoffnc", "xmoffnt"]]
+    block.row(units, "n")
+
+    # Place the PBIAS follower and replica apart
+    # The 3.7 um gaps keep their own wells 1.8 um from the next well (NW.b1).
+    units = [("xmrepp", 1), 3.7, ("xmfolp", 1), 3.7]
+    units += [("xmptail", 1), ("xmpcas", 1), ("xmpinv", 1), ("xmpass", 1), ("xmpinup", 1)]
+    units += [(name, 1) for name in ["xmoffgp", "xmoffpr", "xmoffpb", "xmoffpc", "xmoffpt"]]
+
+    # Interleave the PBIAS units in halves
+    halves = ["xmpref", "xmsrcnc", "xmpbias", "xmsrcnt"]
+    units += [source] + [(name, 2) for name in halves + halves[::-1]] + [source]
+
+    # Tie each well to its own net
+    # PMOS units sit 0.7 um apart, because their pSD edges must keep 0.31 um (pSD.b).
+    row = block.row(units, "p", gap=0.7)
+    row["wells"] = [("PREF", *block.span(row, ["xmrepp"])), ("PBIAS", *block.span(row, ["xmfolp"])),
+                    ("VDD", block.span(row, ["xmptail"])[0], row["width"])]
+    row["ties"] = row["wells"]
+
+    block.finish(order=["PD", "PDB", "GATE", "NREF", "NBIAS", "GATEP", "PREF", "PBIAS"])
+    return block
 
 
 # ---- end of draw_bias ----
