@@ -27,7 +27,7 @@ LAYERS = {
     "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
     "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
     "TopVia1": (125, 0), "TopMetal1": (126, 0),
-    "NWell": (31, 0), "ThickGateOx": (44, 0), "EXTBlock": (111, 0),
+    "NWell": (31, 0), "ThickGateOx": (44, 0), "EXTBlock": (111, 0), "SalBlock": (28, 0),
 }
 PIN_LAYERS = {"Metal2": (10, 2), "Metal3": (30, 2), "Metal4": (50, 2)}
 
@@ -106,6 +106,7 @@ class Block:
         self.pins = []          # (channel, net, x) of every strip, gate and tie that needs a track
         self.extra_columns = {}
         self.cursor = 0.0
+        self.overlays = []
 
     def box(self, layer, x1, y1, x2, y2, cell=None):
         index = self.layout.layer(*LAYERS[layer])
@@ -126,11 +127,11 @@ class Block:
         self.box("Metal3", x - 0.145, y - 0.25, x + 0.145, y + 0.25, cell)
         self.box("Metal4", x - 0.25, y - 0.145, x + 0.25, y + 0.145, cell)
 
-    def pcell(self, name, params, x, y, mirror=False):
+    def pcell(self, name, params, x, y, mirror=False, angle=0.0):
         cell = self.layout.create_cell(name, "SG13_dev", {key: str(value) for key, value in params.items()})
         if cell is None:
             fail(f"{self.name}: the kit has no PCell {name}")
-        transform = db.DCplxTrans(1.0, 180.0 if mirror else 0.0, mirror, x, y)
+        transform = db.DCplxTrans(1.0, (180.0 if mirror else 0.0) + angle, mirror, x, y)
         self.cell.insert(db.DCellInstArray(cell.cell_index(), transform))
         return cell
 
@@ -191,6 +192,10 @@ class Block:
         if not units:
             fail(f"{self.name}: none of {names} in row {row['index']}")
         return min(unit["x"] for unit in units), max(unit["x"] + unit["width"] for unit in units)
+
+    def overlay(self, draw):
+        """Drawing beside the rows, called as draw(block, touch) once rows and channels are placed."""
+        self.overlays.append(draw)
 
     def special(self, height, draw, channel_nets_below=(), channel_nets_above=()):
         """A row drawn by a block's own function: resistors or capacitors."""
@@ -284,6 +289,8 @@ class Block:
                 row["draw"](self, left, row["y"], track_y[k], track_y[k + 1], touch, k)
                 continue
             self.draw_row(row, left, track_y[k], track_y[k + 1], touch, k)
+        for draw in self.overlays:
+            draw(self, touch)
 
         # Draw tracks and spine
         self.width = left + max([row["width"] for row in self.rows] + [0.0]) + 1.0
@@ -466,8 +473,107 @@ def draw_stage_p(layout):
 # ---- end of draw_stage_p ----
 
 
+def draw_divider(block, left, y, below, above, touch, k):
+    pitch = 0.9
+    start = left + 3.0
+    ends = [("VSS", "VSS"), ("TOP", "R1"), ("GREF", "R1"), ("GREF", "R3"), ("VSS", "R3"), ("VSS", "VSS")]
+    centres = [y + 0.45 + i * pitch for i in range(len(ends))]
+
+    # Place equal units, a dummy at each end
+    for centre in centres:
+        block.pcell("rhigh", {"w": "0.5u", "l": "51u"}, start, centre + 0.25, angle=270.0)
+
+    # Cover the gaps between units
+    # Their own pSD, nSD and EXTBlock edges stop 0.04 um apart, which fails pSD.b and EXTB.b.
+    low, high = centres[0], centres[-1]
+    for layer in ("pSD", "nSD"):
+        block.box(layer, start - 0.61, low - 0.43, start + 51.61, high + 0.43)
+    block.box("EXTBlock", start - 0.61, low - 0.45, start + 51.61, high + 0.45)
+    block.box("SalBlock", start, low - 0.45, start + 51.0, high + 0.45)
+
+    # Join the series units at their heads
+    left_head, right_head = start - 0.28, start + 51.28
+    for side, head in ((0, left_head), (1, right_head)):
+        for i in range(len(ends) - 1):
+            if ends[i][side] == ends[i + 1][side] != "VSS":
+                block.box("Metal1", head - 0.13, centres[i], head + 0.13, centres[i + 1])
+
+    # Bring TOP and GREF down to their tracks
+    columns = {"GREF": start - 1.0, "TOP": start - 1.7}
+    for net, unit in (("TOP", 1), ("GREF", 2)):
+        x = columns[net]
+        block.box("Metal1", x, centres[unit] - 0.15, left_head, centres[unit] + 0.15)
+        block.drop(x, centres[unit], below[net])
+        touch(k, net, x)
+
+    # Tie the dummies and the divider foot to VSS
+    for x, head, units in ((start - 2.4, left_head, (0, 4, 5)), (start + 52.3, right_head, (0, 5))):
+        for unit in units:
+            block.box("Metal1", x, centres[unit] - 0.15, head, centres[unit] + 0.15)
+        block.box("Metal1", x - 0.15, low, x + 0.15, high)
+        block.drop(x, low, below["VSS"])
+        touch(k, "VSS", x)
+    block.rows[k]["width"] = start + 52.6 - left
+
+
+def draw_reference_cap(block, touch):
+    channel = 2
+    x = block.left + max(row["width"] for row in block.rows[1:3]) + 3.0
+    y = (block.track_y[channel]["GREF"] + block.track_y[channel]["VSS"]) / 2 - 7.0
+    block.pcell("cmim", {"w": "14u", "l": "14u"}, x, y)
+
+    # Keep each Metal4 landing to 0.5 um square, because the top cell runs Metal4 tracks over the leaves
+    def stack(xc, yc):
+        block.box("Via4", xc - 0.095, yc - 0.095, xc + 0.095, yc + 0.095)
+        block.via3(xc, yc)
+        block.box("Metal4", xc - 0.25, yc - 0.25, xc + 0.25, yc + 0.25)
+
+    # Take the bottom plate (VSS) out on a Metal5 tab
+    block.box("Metal5", x + 14.0, y + 1.5, x + 16.0, y + 2.5)
+    stack(x + 15.5, y + 2.0)
+    block.box("Metal3", x + 15.355, y + 2.0, x + 15.645, block.track_y[channel]["VSS"])
+    block.via2(x + 15.5, block.track_y[channel]["VSS"])
+    touch(channel, "VSS", x + 15.5)
+
+    # Take the top plate (GREF) down through TopVia1 to a Metal5 island
+    block.box("TopMetal1", x + 13.0, y + 4.0, x + 18.04, y + 5.64)
+    block.box("Metal5", x + 16.4, y + 4.0, x + 18.04, y + 5.64)
+    block.box("TopVia1", x + 17.01, y + 4.61, x + 17.43, y + 5.03)
+    stack(x + 16.7, y + 4.3)
+    block.box("Metal3", x + 16.555, y + 4.3, x + 16.845, block.track_y[channel]["GREF"])
+    block.via2(x + 16.7, block.track_y[channel]["GREF"])
+    touch(channel, "GREF", x + 16.7)
+
+
 def draw_detector(layout):
-    fail("akerail_detector is not drawn yet")
+    block = Block(layout, "akerail_detector")
+
+    # Interleave the tail halves and the output mirror
+    tail = ("dummy", 2.5, 1.0, 1)
+    mirror = ("dummy", 1.0, 2.0, 1)
+    units = [tail, ("xmtail_a", 2), ("xmtail_b", 2), ("xmtail_b", 2), ("xmtail_a", 2), tail]
+    units += [mirror, ("xmmirn", 2), ("xmoutn", 2), ("xmoutn", 2), ("xmmirn", 2), mirror]
+    units += [(name, 1) for name in ["xmselbn", "xmseln", "xmgrefoff", "xmmiroff", "xmoutoff"]]
+    block.row(units, "n")
+
+    # Split the comparator pair ABBA over BAAB
+    dummy = ("dummy", 5.0, 2.0, 1)
+    first, second = ("xmin", 4), ("xmref", 4)
+    block.row([dummy, first, second, second, first, dummy], "n")
+    block.row([dummy, second, first, first, second, dummy], "n")
+
+    # Place the loads symmetrically, then the output stage and switches
+    units = [("xminoff", 1), ("xmcrossin", 1), ("xmdiodein", 1), ("xmdioderef", 1), ("xmcrossref", 1),
+             ("xmrefoff", 1), ("xmoutp", 1), ("xmmirp", 1), ("xmselbp", 1), ("xmselp", 1)]
+    units += [("xmtop", 2)] * 2
+    block.row(units, "p", gap=0.7)
+
+    # Lay the GREF divider flat above the loads, and its capacitor beside the pair
+    block.special(5.4, draw_divider, channel_nets_below=["TOP", "GREF", "VSS"])
+    block.overlay(draw_reference_cap)
+
+    block.finish(order=["PD", "PDB", "NTAIL", "TAIL", "VIN", "GREF", "VINT", "REFT"])
+    return block
 
 
 # ---- end of draw_detector ----
