@@ -194,8 +194,11 @@ class Block:
 
     # Channels, tracks and spine
 
-    def finish(self, order=None, ports_at=None, x0=None):
-        """Lay out rows and channels bottom up, draw devices, tracks and the Metal3 spine."""
+    def finish(self, order=None, ports_at=None, x0=None, local_columns=None):
+        """Lay out rows and channels bottom up, draw devices, tracks and the Metal3 spine.
+
+        local_columns maps internal nets to an x from the left of the rows, where their Metal3
+        column stands instead of in the spine; keep that x clear of the rows' Metal3 drops."""
         channels = [[] for _ in range(len(self.rows) + 1)]
 
         def need(index, net):
@@ -234,7 +237,8 @@ class Block:
             for net in nets:
                 count[net] = count.get(net, 0) + 1
         spine = [net for net in self.ports if net in count or net in self.ports]
-        spine += sorted(net for net in count if count[net] > 1 and net not in spine)
+        local_columns = local_columns or {}
+        spine += sorted(net for net in count if count[net] > 1 and net not in spine and net not in local_columns)
         columns, x = {}, 0.6
         for net in spine:
             width = 1.0 if net in SUPPLIES else 0.3
@@ -242,6 +246,11 @@ class Block:
             x += width + 0.6
         self.columns = columns
         left = x0 if x0 is not None else x + 1.0
+        for net, offset in local_columns.items():
+            if net in self.ports:
+                fail(f"{self.name}: port {net} must stay in the spine")
+            if count.get(net, 0) > 1:
+                columns[net] = (left + offset, 0.3)
 
         # Place rows and channels bottom up
         y = 0.0
@@ -284,6 +293,7 @@ class Block:
             yt = track_y[k][net]
             if net in columns:
                 low = min(low, columns[net][0])
+                high = max(high, columns[net][0])
             half = (SUPPLY_WIDTH if net in SUPPLIES else TRACK_WIDTH) / 2
             self.box("Metal2", low - 0.25, yt - half, high + 0.25, yt + half)
             if net in columns:
@@ -433,7 +443,121 @@ def draw_detector(layout):
 
 
 def draw_output(layout):
-    fail("akerail_output is not drawn yet")
+    block = Block(layout, "akerail_output")
+    spacing = 0.7
+    well_gap = 3.7
+
+    def reach(units, gap):
+        x = 0.0
+        for unit in units:
+            if isinstance(unit, (int, float)):
+                x += unit
+            elif unit[0] == "tie":
+                x += 1.0 + gap
+            elif unit[0] == "dummy":
+                x += unit[3] * (unit[2] + 0.38) + 0.3 + gap
+            else:
+                device = block.devices[unit[0]]
+                x += device.size("ng", 1) / unit[1] * (device.size("l") + 0.38) + 0.3 + gap
+        return x - gap
+
+    def span(row, units, names):
+        placed = [unit for unit in units if not isinstance(unit, (int, float))]
+        edges = [(drawn["x"], drawn["x"] + drawn["width"])
+                 for unit, drawn in zip(placed, row["units"]) if unit[0] in names]
+        return min(low for low, _ in edges), max(high for _, high in edges)
+
+    def groups(name, count):
+        units = [(name, count)]
+        for _ in range(count - 1):
+            units += [("tie",), (name, count)]
+        return units
+
+    sink = ("dummy", 8.0, 10.0, 1)
+    sink_cascode = ("dummy", 8.0, 1.0, 1)
+    source = ("dummy", 7.0, 5.0, 1)
+    source_cascode = ("dummy", 10.0, 1.0, 1)
+
+    # Sinks in common centroid over two rows
+    block.row([sink, ("xsink", 2), ("xrefsink", 2), sink, ("xstackp", 1)], "n")
+    block.row([sink, ("xrefsink", 2), ("xsink", 2), sink, ("xcasdrive", 1)], "n")
+
+    # NMOS on A and B at the right end, under MP
+    block.row([("xparksink", 1), ("xpdfn", 1), ("xpdref", 1),
+               sink_cascode, ("xsinkcas", 2), ("xrefcas", 2), ("xrefcas", 2), ("xsinkcas", 2), sink_cascode,
+               ("xrepfn", 1), ("xfn", 1), ("xpdb", 1), ("xtna_n", 1), ("xtpa_n", 1), ("xtnk_n", 1), ("xtpk_n", 1),
+               ("xrepn", 1)], "n")
+
+    # PMOS on A and B with MP and its replica
+    # The floating PMOS and its replica sit in wells of their own, 1.8 um from the next well (NW.b1).
+    units = [source_cascode, ("xsrccas", 2), ("xrefsrccas", 2), ("xrefsrccas", 2), ("xsrccas", 2), source_cascode,
+             ("xpark", 1), ("xpdfp", 1), ("xpda", 1), ("xtna_p", 1), ("xtpa_p", 1), ("xtnk_p", 1), ("xtpk_p", 1),
+             ("xrepp", 1)] + groups("xmp", 4) + [well_gap, ("xfp", 1), well_gap, ("xrepfp", 1)]
+    drive = block.row(units, "p", gap=spacing)
+    drive["wells"] = [("VDD", 0.0, span(drive, units, ["xmp"])[1]), ("A", *span(drive, units, ["xfp"])),
+                      ("stackp", *span(drive, units, ["xrepfp"]))]
+    drive["ties"] = drive["wells"]
+    drain = span(drive, units, ["xmp"])[1] - 2.0
+
+    # MN alone in its row, right edge with the row below
+    start = drive["width"] - reach(groups("xmn", 4), 0.6)
+    block.row([start] + groups("xmn", 4), "n", ties=[("VSS", start, drive["width"])])
+
+    # PBIAS sources in common centroid over two rows
+    block.row([source, ("xsrc", 2), ("xrefsrc", 2), ("xstackn", 2), ("xcasdrivesrc", 2), source], "p", gap=spacing)
+    block.row([source, ("xrefsrc", 2), ("xsrc", 2), ("xcasdrivesrc", 2), ("xstackn", 2), source], "p", gap=spacing)
+
+    # Keep A and B in short columns right of the rows
+    right = max(row["width"] for row in block.rows)
+    block.finish(order=["A", "B", "VOUT"], local_columns={"A": right + 1.0, "B": right + 1.9})
+    draw_miller(block, drive["index"], block.left + drain)
+    return block
+
+
+def draw_miller(block, drive, drain):
+    """xcca and xccb stacked beside MP and MN, bottom plates on A and B, top plates on VOUT."""
+    below = block.track_y[drive]
+    above = block.track_y[drive + 1]
+    xa, xb = block.columns["A"][0], block.columns["B"][0]
+    xv = xb + 1.5
+    plate = xv + 2.5
+    size = 52.0
+
+    # Centre the gap between the capacitors on MP, inside the block
+    middle = (below["A"] + above["VOUT"]) / 2
+    middle = min(max(middle, 0.9 + size + 1.5), block.height - 0.9 - size - 1.5)
+    lower, upper = middle - 1.5 - size, middle + 1.5
+    if lower < 0.9:
+        fail(f"{block.name}: the rows are too low for the capacitors beside them")
+
+    # Run A below both columns to the lower plate and B above them to the upper plate
+    low = min(below["A"] - 1.0, below["B"] - 1.0, lower + size - 1.0)
+    high = max(above["A"] + 1.0, above["B"] + 1.0, above["VOUT"] + 1.0, upper + 1.0)
+    block.box("Metal3", xa - 0.15, low - 0.15, xa + 0.15, below["A"])
+    block.box("Metal3", xa - 0.15, low - 0.15, plate - 0.85, low + 0.15)
+    block.box("Metal3", xb - 0.15, above["B"], xb + 0.15, high + 0.15)
+    block.box("Metal3", xb - 0.15, high - 0.15, plate - 0.85, high + 0.15)
+
+    # Draw the capacitors with a Metal5 tab for each bottom plate
+    for y, tab in ((lower, low), (upper, high)):
+        block.pcell("cmim", {"w": f"{size}u", "l": f"{size}u"}, plate + 0.6, y)
+        block.box("Metal5", plate - 1.6, tab - 0.6, plate + 0.6, tab + 0.6)
+        via_stack(block, plate - 0.85, tab, "Metal5")
+
+    # Bring VOUT from the MP drains up to both top plates
+    yv = above["VOUT"]
+    block.box("Metal2", drain, yv - 0.145, xv + 0.25, yv + 0.145)
+    block.via2(xv, yv)
+    via_stack(block, xv, yv, "TopMetal1")
+    block.box("TopMetal1", xv - 0.82, min(yv - 0.82, lower + size - 1.7), plate + 12.0, max(yv + 0.82, upper + 1.7))
+    block.width = plate + 0.6 + size + 0.6 + 1.0
+
+
+def via_stack(block, x, y, top):
+    """The kit's stack of 2 x 2 vias from Metal3 up to the given layer, centred on x, y."""
+    params = {"b_layer": "Metal3", "t_layer": top, "vn_columns": 2, "vn_rows": 2}
+    cell = block.layout.create_cell("via_stack", "SG13_dev", params)
+    block.cell.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(x, y))))
 
 
 # ---- end of draw_output ----
