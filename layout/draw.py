@@ -444,10 +444,14 @@ def draw_detector(layout):
 
 def draw_output(layout):
     block = Block(layout, "akerail_output")
+
+    # Space PMOS units 0.7 um apart, because at 0.6 um their pSD edges break pSD.b
     spacing = 0.7
+
+    # Keep wells on other nets 1.8 um from the next well (NW.b1)
     well_gap = 3.7
 
-    def reach(units, gap):
+    def extent(units, gap):
         x = 0.0
         for unit in units:
             if isinstance(unit, (int, float)):
@@ -477,65 +481,85 @@ def draw_output(layout):
     sink_cascode = ("dummy", 8.0, 1.0, 1)
     source = ("dummy", 7.0, 5.0, 1)
     source_cascode = ("dummy", 10.0, 1.0, 1)
+    switches_n = [("xtna_n", 1), ("xtpa_n", 1), ("xtnk_n", 1), ("xtpk_n", 1)]
+    switches_p = [("xtna_p", 1), ("xtpa_p", 1), ("xtnk_p", 1), ("xtpk_p", 1)]
 
-    # Sinks in common centroid over two rows
-    block.row([sink, ("xsink", 2), ("xrefsink", 2), sink, ("xstackp", 1)], "n")
-    block.row([sink, ("xrefsink", 2), ("xsink", 2), sink, ("xcasdrive", 1)], "n")
+    # Line up the PMOS switches over the NMOS ones
+    head_n = [("xparksink", 1), ("xstackp", 1), ("xpdfn", 1), ("xpdref", 1)]
+    head_p = [("xpark", 1), ("xpdfp", 1), ("xpda", 1), source_cascode, ("xrefsrccas", 1), ("xsrccas", 1), source_cascode]
+    shift = extent(head_n, 0.6) + 0.6 - extent(head_p, spacing) - spacing
 
-    # NMOS on A and B at the right end, under MP
-    block.row([("xparksink", 1), ("xpdfn", 1), ("xpdref", 1),
-               sink_cascode, ("xsinkcas", 2), ("xrefcas", 2), ("xrefcas", 2), ("xsinkcas", 2), sink_cascode,
-               ("xrepfn", 1), ("xfn", 1), ("xpdb", 1), ("xtna_n", 1), ("xtpa_n", 1), ("xtnk_n", 1), ("xtpk_n", 1),
-               ("xrepn", 1)], "n")
+    # Gather the NMOS on A and B, the MN replica last
+    steering = [max(0.0, -shift)] + head_n + switches_n
+    steering += [sink_cascode, ("xrefcas", 1), ("xsinkcas", 1), sink_cascode, ("xrepfn", 1), ("xfn", 1), ("xpdb", 1),
+                 ("xrepn", 1)]
 
-    # PMOS on A and B with MP and its replica
-    # The floating PMOS and its replica sit in wells of their own, 1.8 um from the next well (NW.b1).
-    units = [source_cascode, ("xsrccas", 2), ("xrefsrccas", 2), ("xrefsrccas", 2), ("xsrccas", 2), source_cascode,
-             ("xpark", 1), ("xpdfp", 1), ("xpda", 1), ("xtna_p", 1), ("xtpa_p", 1), ("xtnk_p", 1), ("xtpk_p", 1),
-             ("xrepp", 1)] + groups("xmp", 4) + [well_gap, ("xfp", 1), well_gap, ("xrepfp", 1)]
-    drive = block.row(units, "p", gap=spacing)
-    drive["wells"] = [("VDD", 0.0, span(drive, units, ["xmp"])[1]), ("A", *span(drive, units, ["xfp"])),
-                      ("stackp", *span(drive, units, ["xrepfp"]))]
-    drive["ties"] = drive["wells"]
-    drain = span(drive, units, ["xmp"])[1] - 2.0
+    # Gather the PMOS on A and B, the floating PMOS and its replica last in wells of their own
+    floating = [max(0.0, shift)] + head_p + switches_p
+    floating += [("xrepp", 1), well_gap, ("xrepfp", 1), well_gap, ("xfp", 1)]
 
-    # MN alone in its row, right edge with the row below
-    start = drive["width"] - reach(groups("xmn", 4), 0.6)
-    block.row([start] + groups("xmn", 4), "n", ties=[("VSS", start, drive["width"])])
+    # Split the PBIAS sources in common centroid over two rows
+    sources = [[source, ("xsrc", 2), ("xrefsrc", 2), ("xstackn", 2), ("xcasdrivesrc", 2), source],
+               [source, ("xrefsrc", 2), ("xsrc", 2), ("xcasdrivesrc", 2), ("xstackn", 2), source]]
 
-    # PBIAS sources in common centroid over two rows
-    block.row([source, ("xsrc", 2), ("xrefsrc", 2), ("xstackn", 2), ("xcasdrivesrc", 2), source], "p", gap=spacing)
-    block.row([source, ("xrefsrc", 2), ("xsrc", 2), ("xcasdrivesrc", 2), ("xstackn", 2), source], "p", gap=spacing)
+    # Find the right edge of the rows beside the capacitors
+    right = max(extent(steering, 0.6), extent(floating, spacing), *(extent(units, spacing) for units in sources))
+
+    # Interdigitate the sinks in the bottom row, the only one that reaches under the capacitors
+    block.row([("xcasdrive", 1), sink, ("xsink", 2), ("xrefsink", 2), ("xrefsink", 2), ("xsink", 2), sink], "n")
+
+    # Stack the PMOS and NMOS on A and B
+    row = block.row(floating, "p", gap=spacing)
+    row["wells"] = [("VDD", floating[0], span(row, floating, ["xrepp"])[1]),
+                    ("stackp", *span(row, floating, ["xrepfp"])), ("A", *span(row, floating, ["xfp"]))]
+    row["ties"] = row["wells"]
+    block.row(steering, "n", ties=[("VSS", steering[0], extent(steering, 0.6))])
+
+    # Set MP and MN alone in their rows, against the columns of A and B
+    # PMOS rows lie above and below MN, so its own ties are the only ones within 20 um (LU.b).
+    mp = groups("xmp", 4)
+    start = right - extent(mp, spacing)
+    drive = block.row([start] + mp, "p", gap=spacing, ties=[("VDD", start, right)], wells=[("VDD", start, right)])
+    mn = groups("xmn", 4)
+    start = right - extent(mn, 0.6)
+    block.row([start] + mn, "n", ties=[("VSS", start, right)])
+    for units in sources:
+        block.row(units, "p", gap=spacing)
 
     # Keep A and B in short columns right of the rows
-    right = max(row["width"] for row in block.rows)
-    block.finish(order=["A", "B", "VOUT"], local_columns={"A": right + 1.0, "B": right + 1.9})
-    draw_miller(block, drive["index"], block.left + drain)
+    block.finish(local_columns={"A": right + 1.0, "B": right + 1.9})
+    floor = block.rows[0]["y"] + block.rows[0]["height"]
+    draw_miller(block, drive["index"] + 1, block.left + right - 2.0, floor)
     return block
 
 
-def draw_miller(block, drive, drain):
-    """xcca and xccb stacked beside MP and MN, bottom plates on A and B, top plates on VOUT."""
-    below = block.track_y[drive]
-    above = block.track_y[drive + 1]
+def draw_miller(block, output, drain, floor):
+    """xcca and xccb stacked beside MP and MN, bottom plates on A and B, top plates on VOUT.
+
+    The MP drains reach VOUT in channel output at drain, and the capacitors stay above floor."""
+    ya = [tracks["A"] for tracks in block.track_y if "A" in tracks]
+    yb = [tracks["B"] for tracks in block.track_y if "B" in tracks]
+    yv = block.track_y[output]["VOUT"]
     xa, xb = block.columns["A"][0], block.columns["B"][0]
-    xv = xb + 1.5
-    plate = xv + 2.5
+    xv = xb + 1.1
     size = 52.0
+    plate = max(xv + 1.6, block.width - 1.0 - 0.6 - size - 0.6)
+    block.width = plate + 0.6 + size + 0.6 + 1.0
 
-    # Centre the gap between the capacitors on MP, inside the block
-    middle = (below["A"] + above["VOUT"]) / 2
-    middle = min(max(middle, 0.9 + size + 1.5), block.height - 0.9 - size - 1.5)
-    lower, upper = middle - 1.5 - size, middle + 1.5
-    if lower < 0.9:
-        fail(f"{block.name}: the rows are too low for the capacitors beside them")
+    # Centre the gap between the capacitors on VOUT, inside the block
+    middle = min(max(yv, floor + 0.6 + size + 1.0), block.height - 0.9 - size - 1.0)
+    lower, upper = middle - 1.0 - size, middle + 1.0
+    if lower < floor + 0.6 - 0.001:
+        fail(f"{block.name}: the capacitors need {floor + 0.6 - lower:.2f} um more height")
 
-    # Run A below both columns to the lower plate and B above them to the upper plate
-    low = min(below["A"] - 1.0, below["B"] - 1.0, lower + size - 1.0)
-    high = max(above["A"] + 1.0, above["B"] + 1.0, above["VOUT"] + 1.0, upper + 1.0)
-    block.box("Metal3", xa - 0.15, low - 0.15, xa + 0.15, below["A"])
+    # Run A under the B column to the lower plate and B over the A column to the upper plate
+    low = min(min(yb) - 1.0, lower + size - 1.0)
+    high = max(max(ya) + 1.0, upper + 1.0)
+    if low < lower + 1.0 or high > upper + size - 1.0 or min(abs(low - yv), abs(high - yv)) < 0.8:
+        fail(f"{block.name}: A or B cannot reach its capacitor")
+    block.box("Metal3", xa - 0.15, min(low, min(ya)) - 0.15, xa + 0.15, max(low, min(ya)))
     block.box("Metal3", xa - 0.15, low - 0.15, plate - 0.85, low + 0.15)
-    block.box("Metal3", xb - 0.15, above["B"], xb + 0.15, high + 0.15)
+    block.box("Metal3", xb - 0.15, min(high, max(yb)), xb + 0.15, max(high, max(yb)) + 0.15)
     block.box("Metal3", xb - 0.15, high - 0.15, plate - 0.85, high + 0.15)
 
     # Draw the capacitors with a Metal5 tab for each bottom plate
@@ -545,12 +569,10 @@ def draw_miller(block, drive, drain):
         via_stack(block, plate - 0.85, tab, "Metal5")
 
     # Bring VOUT from the MP drains up to both top plates
-    yv = above["VOUT"]
     block.box("Metal2", drain, yv - 0.145, xv + 0.25, yv + 0.145)
     block.via2(xv, yv)
     via_stack(block, xv, yv, "TopMetal1")
     block.box("TopMetal1", xv - 0.82, min(yv - 0.82, lower + size - 1.7), plate + 12.0, max(yv + 0.82, upper + 1.7))
-    block.width = plate + 0.6 + size + 0.6 + 1.0
 
 
 def via_stack(block, x, y, top):
