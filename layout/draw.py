@@ -555,7 +555,7 @@ def draw_miller(block, output, drain, floor):
     # Run A under the B column to the lower plate and B over the A column to the upper plate
     low = min(min(yb) - 1.0, lower + size - 1.0)
     high = max(max(ya) + 1.0, upper + 1.0)
-    if low < lower + 1.0 or high > upper + size - 1.0 or min(abs(low - yv), abs(high - yv)) < 0.8:
+    if low < lower + 1.0 or high > upper + size - 1.0 or min(abs(low - yv), abs(high - yv)) < 1.5:
         fail(f"{block.name}: A or B cannot reach its capacitor")
     block.box("Metal3", xa - 0.15, min(low, min(ya)) - 0.15, xa + 0.15, max(low, min(ya)))
     block.box("Metal3", xa - 0.15, low - 0.15, plate - 0.85, low + 0.15)
