@@ -508,12 +508,12 @@ def draw_output(layout):
     # Interdigitate the sinks in the bottom row, the only one that reaches under the capacitors
     block.row([("xcasdrive", 1), sink, ("xsink", 2), ("xrefsink", 2), ("xrefsink", 2), ("xsink", 2), sink], "n")
 
-    # Stack the PMOS and NMOS on A and B
+    # Stack the NMOS and PMOS on A and B under MP
+    block.row(steering, "n", ties=[("VSS", steering[0], extent(steering, 0.6))])
     row = block.row(floating, "p", gap=spacing)
     row["wells"] = [("VDD", floating[0], span(row, floating, ["xrepp"])[1]),
                     ("stackp", *span(row, floating, ["xrepfp"])), ("A", *span(row, floating, ["xfp"]))]
     row["ties"] = row["wells"]
-    block.row(steering, "n", ties=[("VSS", steering[0], extent(steering, 0.6))])
 
     # Set MP and MN alone in their rows, against the columns of A and B
     # PMOS rows lie above and below MN, so its own ties are the only ones within 20 um (LU.b).
