@@ -546,11 +546,17 @@ def draw_miller(block, output, drain, floor):
     plate = max(xv + 1.6, block.width - 1.0 - 0.6 - size - 0.6)
     block.width = plate + 0.6 + size + 0.6 + 1.0
 
+    # Raise the block and its port columns where the rows are lower than the capacitors
+    height = floor + 0.6 + 2 * size + 2.0 + 0.9
+    if block.height < height:
+        for net in block.ports:
+            x, width = block.columns[net]
+            block.box("Metal3", x - width / 2, block.height - 0.5, x + width / 2, height)
+        block.height = height
+
     # Centre the gap between the capacitors on VOUT, inside the block
     middle = min(max(yv, floor + 0.6 + size + 1.0), block.height - 0.9 - size - 1.0)
     lower, upper = middle - 1.0 - size, middle + 1.0
-    if lower < floor + 0.6 - 0.001:
-        fail(f"{block.name}: the capacitors need {floor + 0.6 - lower:.2f} um more height")
 
     # Run A under the B column to the lower plate and B over the A column to the upper plate
     low = min(min(yb) - 1.0, lower + size - 1.0)
