@@ -7,17 +7,21 @@ vpd pd 0 0
 vmid mid 0 {vdd/2}
 ibias vdd ibias 10u
 
-* loop opened at VFB: 1 GH closes it in DC, 1 F injects the test signal
-vsrc vin 0 {vdd/2}
+* loop broken at VFB by a series test source
+* VFB is a gate, far higher in impedance than VOUT, so the loop gain is -v(vout)/v(vfb).
+* The loop stays closed in DC, so a transient fallback of the operating point still
+* settles the loop.
+.param vpoint={vdd/2}
+vsrc vin 0 {vpoint}
 xdut vdd 0 ibias pd vin vfb vout akerail
-lbreak vout vfb 1g
-cbreak vfb drive 1
-vdrive drive 0 0 ac 1
+vdrive vfb vout dc 0 ac 1
 rload vout mid 2k
 cload vout 0 100p
 
-* start the stage outputs near node A so that the operating point converges
-.nodeset v(xdut.outn)={vdd-0.8} v(xdut.outp)={vdd-0.8}
+* start the output at the input and the stage outputs near node A
+* Each point restarts from these values, because the previous point's solution left the
+* operating point at VIN = 0.2 V without convergence on the extracted buffer.
+.nodeset v(vout)={vpoint} v(vfb)={vpoint} v(xdut.outn)={vdd-0.8} v(xdut.outp)={vdd-0.8}
 
 .csparam supply={vdd}
 
@@ -37,7 +41,8 @@ set wr_vecnames
 foreach point stab_n1.txt stab_n2.txt stab_p1.txt stab_p2.txt
   let vnow = const.vins[const.k]
   set vin = "$&vnow"
-  alter vsrc dc = $vin
+  alterparam vpoint = $vin
+  reset
   op
   let vsel = v(xdut.sel)
   set vsel = "$&vsel"
