@@ -42,6 +42,8 @@ SUPPLY_WIDTH = 0.4
 CHANNEL_MARGIN = 0.6
 MIN_CHANNEL = 2.2
 WELL_GAP = 1.9
+# PMOS units sit 0.7 um apart, because at 0.6 um their pSD edges fail pSD.b
+PMOS_GAP = 0.7
 SUPPLIES = ("VDD", "VSS")
 
 
@@ -105,6 +107,7 @@ class Block:
         self.rows = []
         self.pins = []          # (channel, net, x) of every strip, gate and tie that needs a track
         self.extra_columns = {}
+        self.wide = {}          # track and column width of nets that carry the output current
         self.cursor = 0.0
         self.overlays = []
 
@@ -254,7 +257,7 @@ class Block:
         spine += sorted(net for net in count if count[net] > 1 and net not in spine and net not in local_columns)
         columns, x = {}, 0.6
         for net in spine:
-            width = 1.0 if net in SUPPLIES else 0.3
+            width = self.wide.get(net, 1.0 if net in SUPPLIES else 0.3)
             columns[net] = (x + width / 2, width)
             x += width + 0.6
         self.columns = columns
@@ -270,8 +273,10 @@ class Block:
         track_y = []
         for k, row in enumerate(self.rows + [None]):
             nets = channels[k]
-            height = max(MIN_CHANNEL, len(nets) * TRACK_PITCH + 2 * CHANNEL_MARGIN)
-            positions = {net: y + CHANNEL_MARGIN + (i + 0.5) * TRACK_PITCH for i, net in enumerate(nets)}
+            pitches = [self.wide[net] + TRACK_PITCH - TRACK_WIDTH if net in self.wide else TRACK_PITCH
+                       for net in nets]
+            height = max(MIN_CHANNEL, sum(pitches) + 2 * CHANNEL_MARGIN)
+            positions = {net: y + CHANNEL_MARGIN + sum(pitches[:i]) + pitches[i] / 2 for i, net in enumerate(nets)}
             track_y.append(positions)
             y += height
             if row is None:
@@ -309,10 +314,12 @@ class Block:
             if net in columns:
                 low = min(low, columns[net][0])
                 high = max(high, columns[net][0])
-            half = (SUPPLY_WIDTH if net in SUPPLIES else TRACK_WIDTH) / 2
-            self.box("Metal2", low - 0.25, yt - half, high + 0.25, yt + half)
+            width = self.wide.get(net, SUPPLY_WIDTH if net in SUPPLIES else TRACK_WIDTH)
+            self.box("Metal2", low - 0.25, yt - width / 2, high + 0.25, yt + width / 2)
             if net in columns:
-                self.via2(columns[net][0], yt)
+                count = max(1, int(width / 0.5))
+                for i in range(count):
+                    self.via2(columns[net][0], yt + (i - (count - 1) / 2) * 0.5)
         for net, (xc, width) in columns.items():
             ys = [track_y[k][n] for (k, n) in spans if n == net]
             if net in self.ports:
@@ -458,7 +465,7 @@ def draw_bias(layout):
 
     # Tie each well to its own net
     # PMOS units sit 0.7 um apart, because their pSD edges must keep 0.31 um (pSD.b).
-    row = block.row(units, "p", gap=0.7)
+    row = block.row(units, "p", gap=PMOS_GAP)
     row["wells"] = [("PREF", *block.span(row, ["xmrepp"])), ("PBIAS", *block.span(row, ["xmfolp"])),
                     ("VDD", block.span(row, ["xmptail"])[0], row["width"])]
     row["ties"] = row["wells"]
@@ -471,9 +478,6 @@ def draw_bias(layout):
 
 
 # PMOS units sit 0.7 um apart, because at 0.6 um their pSD edges are closer than pSD.b allows
-PMOS_GAP = 0.7
-
-
 def group(block, names, order, parts, net=None):
     """Units of the devices in the order of the letters (A is the first name), with a dummy at each end."""
     device = block.devices[names[0]]
@@ -627,7 +631,7 @@ def draw_detector(layout):
     units = [("xminoff", 1), ("xmcrossin", 1), ("xmdiodein", 1), ("xmdioderef", 1), ("xmcrossref", 1),
              ("xmrefoff", 1), ("xmoutp", 1), ("xmmirp", 1), ("xmselbp", 1), ("xmselp", 1)]
     units += [("xmtop", 2)] * 2
-    block.row(units, "p", gap=0.7)
+    block.row(units, "p", gap=PMOS_GAP)
 
     # Lay the GREF divider flat above the loads, and its capacitor beside the pair
     block.special(5.4, draw_divider, channel_nets_below=["TOP", "GREF", "VSS"])
@@ -643,8 +647,7 @@ def draw_detector(layout):
 def draw_output(layout):
     block = Block(layout, "akerail_output")
 
-    # Space PMOS units 0.7 um apart, because at 0.6 um their pSD edges break pSD.b
-    spacing = 0.7
+    spacing = PMOS_GAP
 
     # Keep wells on other nets 1.8 um from the next well (NW.b1)
     well_gap = 3.7
@@ -724,6 +727,9 @@ def draw_output(layout):
     for units in sources:
         block.row(units, "p", gap=spacing)
 
+    # Widen the wires of the output current, up to 0.8 mA into the ladder
+    block.wide = {"VOUT": 1.0, "VDD": 1.0, "VSS": 1.0}
+
     # Keep A and B in short columns right of the rows
     block.finish(local_columns={"A": right + 1.0, "B": right + 1.9})
     floor = block.rows[0]["y"] + block.rows[0]["height"]
@@ -789,8 +795,126 @@ def via_stack(block, x, y, top):
 # ---- end of draw_output ----
 
 
+LEAF_GAP = 3.0
+TOP_TRACK_WIDTH = 0.4
+TOP_WIDE = {"VDD": 3.0, "VSS": 3.0, "VOUT": 1.5}
+TOP_SPACE = 0.6
+
+
+def read_top():
+    """Ports of the buffer and, for every leaf instance, its ports on the buffer's nets."""
+    ports, instances = [], {}
+    for line in (ROOT / "circuit" / "akerail.spice").read_text().splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            ports = words[2:]
+        elif words[0].lower().startswith("x"):
+            instances[words[-1]] = words[1:-1]
+    return ports, instances
+
+
+class Top:
+    def __init__(self, layout, leaves):
+        self.layout = layout
+        self.name = "akerail"
+        self.cell = layout.create_cell("akerail")
+        self.leaves = leaves
+
+    def box(self, layer, x1, y1, x2, y2):
+        index = self.layout.layer(*LAYERS[layer])
+        self.cell.shapes(index).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+    def via3(self, x, y):
+        self.box("Via3", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+        self.box("Metal3", x - 0.145, y - 0.25, x + 0.145, y + 0.25)
+        self.box("Metal4", x - 0.25, y - 0.145, x + 0.25, y + 0.145)
+
+    def keepout(self, leaf, x):
+        """Bands of y where a leaf holds Metal4 or a capacitor plate, which the tracks must clear."""
+        bands = []
+        for layer in ("Metal4", "Metal5", "TopMetal1"):
+            index = self.layout.layer(*LAYERS[layer])
+            region = db.Region(leaf.cell.begin_shapes_rec(index))
+            for polygon in region.merged().each():
+                box = polygon.bbox().to_dtype(self.layout.dbu)
+                bands.append((x + box.left, x + box.right, box.bottom - TOP_SPACE, box.top + TOP_SPACE))
+        return bands
+
+    def write(self):
+        OUT.mkdir(parents=True, exist_ok=True)
+        path = OUT / "akerail.gds"
+        self.cell.write(str(path))
+        box = self.cell.dbbox()
+        print(f"wrote {path} ({box.width():.1f} um x {box.height():.1f} um)", flush=True)
+
+
 def draw_top(layout, leaves):
-    fail("akerail is not drawn yet")
+    top = Top(layout, leaves)
+    ports, instances = read_top()
+
+    # Place the leaves side by side
+    origin, x = {}, 0.0
+    for name in LEAVES:
+        if name not in leaves:
+            fail(f"akerail: leaf {name} is not drawn")
+        leaf = leaves[name]
+        box = leaf.cell.dbbox()
+        origin[name] = x - box.left
+        top.cell.insert(db.DCellInstArray(leaf.cell.cell_index(), db.DTrans(db.DVector(origin[name], 0.0))))
+        x += box.width() + LEAF_GAP
+    height = min(leaves[name].height for name in LEAVES)
+
+    # Collect the leaf port columns of every net of the buffer
+    columns = {}
+    for name in LEAVES:
+        leaf = leaves[name]
+        if len(instances[name]) != len(leaf.ports):
+            fail(f"akerail: {name} has {len(leaf.ports)} ports, the instance {len(instances[name])}")
+        for port, net in zip(leaf.ports, instances[name]):
+            xc, width = leaf.columns[port]
+            columns.setdefault(net, []).append((name, origin[name] + xc, width))
+
+    bands = [band for name in LEAVES for band in top.keepout(leaves[name], origin[name])]
+
+    # Stack one Metal4 track a net from the bottom, clear of capacitors and leaf Metal4
+    order = ["VSS", "VDD"] + [net for net in columns if net not in ("VSS", "VDD")]
+    y = 1.0
+    for net in order:
+        width = TOP_WIDE.get(net, TOP_TRACK_WIDTH)
+        low = min(xc for _, xc, _ in columns[net]) - 0.5
+        high = max(xc for _, xc, _ in columns[net]) + 0.5
+        if net in ports:
+            low = min(low, 0.0)
+        while any(x1 < high and x2 > low and y1 < y + width and y2 > y for x1, x2, y1, y2 in bands):
+            y += 0.1
+        if y + width > height:
+            fail(f"akerail: no room for the track of {net} below {height:.1f} um")
+        yc = y + width / 2
+        top.box("Metal4", low, y, high, y + width)
+        for _, xc, column in columns[net]:
+            count = 3 if net in TOP_WIDE else 1
+            for i in range(count):
+                top.via3(xc, y + (i + 0.5) * width / count)
+        if net in ports:
+            index = layout.layer(*PIN_LAYERS["Metal4"])
+            top.cell.shapes(index).insert(db.DBox(low, y, low + 1.0, y + width))
+            top.cell.shapes(index).insert(db.DText(net, db.DTrans(db.DVector(low + 0.5, yc))))
+        y += width + TOP_SPACE
+    missing = [net for net in ports if net not in columns]
+    if missing:
+        fail(f"akerail: ports {' '.join(missing)} reach no leaf")
+
+    # Erase the leaf labels, which name leaf nets, once the leaves are written
+    for name in LEAVES:
+        cell = leaves[name].cell
+        for layer in PIN_LAYERS.values():
+            index = layout.layer(*layer)
+            for shape in list(cell.shapes(index).each()):
+                if shape.is_text():
+                    cell.shapes(index).erase(shape)
+    return top
 
 
 # ---- end of draw_top ----
