@@ -37,8 +37,16 @@ pending:
 	@grep -v '^\s*$$' signoff/pending
 
 # Run each block's shortest bench at the crossings of the ranges (outside CI)
+CROSSINGS := signoff sim records/crossings.toml static_error handover slew stability wake \
+	--corner ss_cold_high,ff_hot_low,ss_bcs_hot_low,ff_wcs_cold_high --samples 0 -j 2 --out build/crossings
+CROSSINGS_MISMATCH := signoff sim records/crossings.toml handover --corner ss_cold --samples 20 \
+	-j 2 --out build/crossings_mismatch
+
 crossings: gds
-	$(PYTHON) records/crossings.py
+	@{ echo "make crossings at revision $$(git describe --always --dirty), $$(date -u +%Y-%m-%d)"; \
+	   echo "$$ $(CROSSINGS)"; $(CROSSINGS); echo "exit status $$?"; \
+	   echo "$$ $(CROSSINGS_MISMATCH)"; $(CROSSINGS_MISMATCH); echo "exit status $$?"; \
+	} 2>&1 | tee doc/crossings.log
 
 clean:
 	rm -rf build
