@@ -210,11 +210,13 @@ class Block:
 
     # Channels, tracks and spine
 
-    def finish(self, order=None, ports_at=None, x0=None, local_columns=None):
+    def finish(self, order=None, spine=None, x0=None, local_columns=None):
         """Lay out rows and channels bottom up, draw devices, tracks and the Metal3 spine.
 
-        local_columns maps internal nets to an x from the left of the rows, where their Metal3
-        column stands instead of in the spine; keep that x clear of the rows' Metal3 drops."""
+        spine orders the port columns from the left, where the port order would put a switching
+        line beside a quiet one. local_columns maps internal nets to an x from the left of the rows,
+        where their Metal3 column stands instead of in the spine; keep that x clear of the rows'
+        Metal3 drops."""
         channels = [[] for _ in range(len(self.rows) + 1)]
 
         def need(index, net):
@@ -252,7 +254,9 @@ class Block:
         for nets in channels:
             for net in nets:
                 count[net] = count.get(net, 0) + 1
-        spine = [net for net in self.ports if net in count or net in self.ports]
+        if spine is not None and sorted(spine) != sorted(self.ports):
+            fail(f"{self.name}: the spine order must list every port once")
+        spine = list(spine or self.ports)
         local_columns = local_columns or {}
         spine += sorted(net for net in count if count[net] > 1 and net not in spine and net not in local_columns)
         columns, x = {}, 0.6
@@ -637,7 +641,9 @@ def draw_detector(layout):
     block.special(5.4, draw_divider, channel_nets_below=["TOP", "GREF", "VSS"])
     block.overlay(draw_reference_cap)
 
-    block.finish(order=["PD", "PDB", "NTAIL", "TAIL", "VIN", "GREF", "VINT", "REFT"])
+    # Keep SEL and SELB beyond the supply columns from NTAIL and VIN
+    block.finish(order=["PD", "PDB", "NTAIL", "TAIL", "VIN", "GREF", "VINT", "REFT"],
+                 spine=["VIN", "PD", "PDB", "NTAIL", "VDD", "VSS", "SEL", "SELB"])
     return block
 
 
@@ -731,7 +737,9 @@ def draw_output(layout):
     block.wide = {"VOUT": 1.0, "VDD": 1.0, "VSS": 1.0}
 
     # Keep A and B in short columns right of the rows
-    block.finish(local_columns={"A": right + 1.0, "B": right + 1.9})
+    # Keep SEL and SELB beyond the supply columns from the stage outputs and bias lines
+    spine = ["NBIAS", "NCAS", "PBIAS", "PCAS", "PD", "PDB", "VDD", "OUTN", "OUTP", "VOUT", "VSS", "SEL", "SELB"]
+    block.finish(spine=spine, local_columns={"A": right + 1.0, "B": right + 1.9})
     floor = block.rows[0]["y"] + block.rows[0]["height"]
     draw_miller(block, drive["index"] + 1, block.left + right - 2.0, floor)
     return block
@@ -879,29 +887,44 @@ def draw_top(layout, leaves):
     bands = [band for name in LEAVES for band in top.keepout(leaves[name], origin[name])]
 
     # Stack one Metal4 track a net from the bottom, clear of capacitors and leaf Metal4
-    order = ["VSS", "VDD"] + [net for net in columns if net not in ("VSS", "VDD")]
-    y = 1.0
-    for net in order:
-        width = TOP_WIDE.get(net, TOP_TRACK_WIDTH)
+    def span(net):
         low = min(xc for _, xc, _ in columns[net]) - 0.5
         high = max(xc for _, xc, _ in columns[net]) + 0.5
-        if net in ports:
-            low = min(low, 0.0)
+        return (min(low, 0.0) if net in ports else low), high
+
+    def clear(low, high, y, width):
         while any(x1 < high and x2 > low and y1 < y + width and y2 > y for x1, x2, y1, y2 in bands):
             y += 0.1
         if y + width > height:
-            fail(f"akerail: no room for the track of {net} below {height:.1f} um")
-        yc = y + width / 2
+            fail(f"akerail: no room for a Metal4 track below {height:.1f} um")
+        return y
+
+    def track(net, low, high, y, width, pin=True):
         top.box("Metal4", low, y, high, y + width)
-        for _, xc, column in columns[net]:
-            count = 3 if net in TOP_WIDE else 1
-            for i in range(count):
-                top.via3(xc, y + (i + 0.5) * width / count)
-        if net in ports:
+        for _, xc, _ in columns[net]:
+            if low <= xc <= high:
+                count = 3 if width >= 1.5 else 1
+                for i in range(count):
+                    top.via3(xc, y + (i + 0.5) * width / count)
+        if pin and net in ports:
             index = layout.layer(*PIN_LAYERS["Metal4"])
             top.cell.shapes(index).insert(db.DBox(low, y, low + 1.0, y + width))
-            top.cell.shapes(index).insert(db.DText(net, db.DTrans(db.DVector(low + 0.5, yc))))
-        y += width + TOP_SPACE
+            top.cell.shapes(index).insert(db.DText(net, db.DTrans(db.DVector(low + 0.5, y + width / 2))))
+        return y + width + TOP_SPACE
+
+    # Stack the supplies, then every other net with a VSS shield above it
+    # The tracks run side by side for up to 500 um, and unshielded PCAS coupled 54 fF into NTAIL.
+    y = 1.0
+    for net in SUPPLIES[::-1]:
+        width = TOP_WIDE[net]
+        y = track(net, *span(net), clear(*span(net), y, width), width)
+    signals = [net for net in columns if net not in SUPPLIES]
+    for i, net in enumerate(signals):
+        width = TOP_WIDE.get(net, TOP_TRACK_WIDTH)
+        y = track(net, *span(net), clear(*span(net), y, width), width)
+        if i + 1 < len(signals):
+            high = max(span(net)[1], span(signals[i + 1])[1])
+            y = track("VSS", 0.0, high, clear(0.0, high, y, TOP_TRACK_WIDTH), TOP_TRACK_WIDTH, pin=False)
     missing = [net for net in ports if net not in columns]
     if missing:
         fail(f"akerail: ports {' '.join(missing)} reach no leaf")
