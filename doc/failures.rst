@@ -62,7 +62,43 @@ The loop gain at 100 Hz in the stability bench of the clean-clone ``signoff run`
 from 83 dB at tt to 57 dB at ff_hot (NMOS stage, VIN = VDD/2 + 0.15 V). That gain loss is
 what the 1.21 mV static error at ff_hot shows.
 
-No fix is made yet, and every row is still met. The next sizing of the output stage and
-the stages must share this headroom at the hot corners. It can lower the saturation
-voltage of the sources, set PCAS and NCAS closer to the rails, or drop the cascodes where
-the long devices alone give enough output resistance.
+The headroom is now shared again. The PBIAS units and the sources on them are twice as
+wide at the same length, the PMOS cascodes are wider, and PCAS sits closer to VDD. The
+drive-branch sink and its replica are four times as wide and take a cascode bias of their
+own (xcasdrivesrc, xcasdrive) in place of NCAS, which left the sink 0.6 V. MP and MN are
+narrower so that their gate voltages leave more room at A and B, and the Miller capacitors
+grew to keep the phase margin.
+
+The regions bench (benches/regions.sp) prints vds - vdsat of every current source,
+cascode and mirror at VIN = 0.2 V, GREF - 0.15 V, GREF + 0.15 V and VDD - 0.2 V. The table
+gives its smallest margin at the five corners on the schematic, from ``signoff sim
+signoff/akerail.toml regions stability --schematic``. The "after" column is the schematic
+that is drawn, without the estimated wire loads. The "before" column ran the same bench on
+the schematic of the previous sizing with its wire loads, with the two devices that did
+not exist then left out of its list.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Before: smallest margin, devices under 50 mV
+     - After: smallest margin, devices under 50 mV
+   * - tt
+     - -74.9 mV, 7
+     - 72.1 mV, 0
+   * - ss_cold
+     - 45.8 mV, 1
+     - 68.7 mV, 0
+   * - ss_hot
+     - -220.5 mV, 13
+     - 87.2 mV, 0
+   * - ff_cold
+     - -39.3 mV, 3
+     - 60.2 mV, 0
+   * - ff_hot
+     - -279.2 mV (xsinkcas at VIN = 3.4 V), 13
+     - 57.7 mV (the PMOS stage's xcasp1 at VIN = 0.2 V), 0
+
+The loop gain at 100 Hz after the change, from the stability bench in the same run, is
+68.2 dB to 77.0 dB with the NMOS stage and 75.1 dB to 83.0 dB with the PMOS stage. The
+NMOS stage at ss_hot (68.2 dB) stays under the 70 dB that was aimed at. It has no row.
