@@ -1,8 +1,9 @@
 Design failures
 ===============
 
-Each entry gives what was seen, the cause and the fix. Every figure comes from the
-schematic, simulated in ngspice with the kit's models, and each entry names its run.
+Each entry gives what was seen, the cause and the fix. Every figure comes from ngspice
+with the kit's models, and each entry names its run and says whether it simulated the
+schematic or the extracted layout.
 
 Systematic offset from the drive branch
 ---------------------------------------
@@ -102,3 +103,81 @@ not exist then left out of its list.
 The loop gain at 100 Hz after the change, from the stability bench in the same run, is
 68.2 dB to 77.0 dB with the NMOS stage and 75.1 dB to 83.0 dB with the PMOS stage. The
 NMOS stage at ss_hot (68.2 dB) stays under the 70 dB that was aimed at. It has no row.
+
+Operating point lost in the static error and offset benches
+-----------------------------------------------------------
+
+After the change above, the static_error bench at ff_cold and one offset sample still
+started from ngspice's transient fallback. The static error bench now sets node values for
+the comparator and its outputs in the state that the input selects, and converges by
+source stepping at all five corners (``signoff sim signoff/akerail.toml offset
+static_error --schematic``, static error 0.02 mV to 0.19 mV, worst at ff_hot). In the same
+run the offset deck, with such node values too, gave no operating point at all in 2 of
+100 samples (sample 40 at -20 C and sample 30 at 125 C). Newton, gmin stepping, source
+stepping and the transient fallback all failed.
+
+The offset deck now ramps the supply from zero over 1 us and the reference current over
+the next microsecond, so that its operating point is the trivial one at zero supply. Run
+alone with supply and current ramped together, the failed sample 40 at -20 C gave 4.72 mV
+and 0.74 mV, and sample 1 at -20 C gave -2.50295 mV for the NMOS pair both with and without
+the ramp. That current ramp, which started with the supply, stalled one sample (sample 44 at -20 C, a time step too small on the
+IBIAS pin), because the pin had no path until the bias switch conducted. With the current
+delayed, all 100 samples converged in the rerun on the schematic (offset_n 5.19 mV at
+-20 C and offset_p 4.48 mV at 125 C, mean plus 3 sigma of 50 samples).
+
+Stability bench left open on the extracted buffer
+-------------------------------------------------
+
+The first ``signoff run signoff/akerail_top.toml`` gave a loop gain of 49.6 dB at 100 Hz
+with the PMOS stage at ff_cold, against 83.0 dB on the schematic. The point at VIN = 0.2 V
+had fallen back to a transient operating point, and the 1 GH inductor that closed the loop
+in DC carried no current change during that transient, as in the entry above on the
+schematic. Restarting each point from node values at the input level did not help. The
+loop is now broken by a series test source between VOUT and VFB, so it stays closed in DC
+and any operating point settles it. VFB is a gate, so the loop gain is -v(vout)/v(vfb) as
+before. On the schematic the phase margins moved by less than 0.01 degree (67.973 against
+67.966 degrees at tt), and the extracted buffer gave 82.95 dB and 61.8 degrees with the
+PMOS stage at ff_cold.
+
+Comparator edge coupled into the tail bias on the drawn buffer
+--------------------------------------------------------------
+
+In the ``signoff run signoff/akerail_top.toml`` on the first complete layout, the hand-over
+step rose to 17.6 mV at ff_cold (11.2 mV to 17.6 mV over the corners) against 3 mV to 5 mV on
+the schematic. VIN at the pin jumped by up to 17 mV within 3 ns of each SEL edge, where the
+schematic shows no jump. With every coupling capacitor between two signal nets removed
+from the extracted netlist, the step fell to 4.5 mV, so the cause was in the wiring. A
+probe run showed NTAIL rising 43 mV at the edge, and the tails of the NMOS stage and the
+detector dipping by 40 mV, which VIN followed through the gate-source capacitance of the
+pairs.
+
+Three attempts were made, each judged by ``signoff sim signoff/akerail_top.toml handover
+--corner ff_cold`` on the extraction:
+
+1. A VSS shield track between every two Metal4 tracks between the blocks. PCAS to NTAIL
+   coupling fell from 54 fF to 29 fF, and the step only to 16.9 mV.
+2. SEL and SELB moved beyond the VDD and VSS port columns of the detector, where the port
+   order had placed SEL beside NTAIL over the height of the block (4.8 fF). The step fell
+   to 4.5 mV and the largest VIN jump to 0.84 mV.
+3. The same for the output block, where OUTP ran beside NBIAS (15 fF, then 6 fF). The
+   step stayed at 4.5 mV.
+
+All three changes are kept.
+
+
+pSD spacing between PMOS units
+------------------------------
+
+The first drafts of the input stages drew PMOS units 0.6 um apart, as the NMOS units are,
+and the kit's DRC deck flagged 13 places of pSD.b. The pSD shapes of neighbouring pmosHV
+cells come 0.24 um apart at that gap against 0.31 um. PMOS units now sit 0.7 um apart in
+every block.
+
+Drawing failures reported as success
+------------------------------------
+
+KLayout returns 0 after ``sys.exit(1)`` in a script run with ``-r``, so an early draft of
+layout/draw.py could fail without stopping ``make gds``. The script now ends with
+``os._exit(1)`` after any error. The kit's via_stack PCell needs integer row and column
+counts, where the script hands the other PCells their parameters as strings, so it is
+created with parameters of its own.
