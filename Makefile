@@ -17,8 +17,13 @@ gds:
 	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -r layout/picture.py
 
 # Measure LU.b and the wide-metal spacing rules on the drawn buffer
+RULES := $(PYTHON) layout/rules.py build/gds/akerail.gds
+
 rules:
-	$(PYTHON) layout/rules.py build/gds/akerail.gds
+	@{ echo "make rules at revision $$(git describe --always --dirty 2>/dev/null || echo unknown)"; \
+	   echo "$$ $(RULES)"; } > doc/rules.log
+	@$(RULES) >> doc/rules.log 2>&1 || { cat doc/rules.log; exit 1; }
+	@cat doc/rules.log
 
 # Build the layout, run the measurement tests, every sign-off configuration, then list what is open
 test: gds rules pytest signoff pending

@@ -4,8 +4,9 @@ Design review
 The plan of Akerail was reviewed before any circuit was drawn, and a second set of cases
 was raised later from the plan and the specification. This page keeps each failing case,
 its severity, the fix and the test or run that covers it, with the result of that run
-where one exists. Results name the ``signoff run signoff/akerail.toml`` report in
-``build/signoff/akerail/report.json`` and come from the schematic.
+where one exists. The first two tables give the results of the landed schematic, from the
+``signoff run signoff/akerail.toml`` report of that revision. The third names its runs and
+says whether each figure comes from the schematic or the extracted layout.
 
 First review
 ------------
@@ -100,9 +101,10 @@ Second review
        hand-over step.
      - verification gap on every row due on the layout
      - estimated wire loads on the inter-block nets, and SEL to stage output coupling,
-       stay in the top netlist until the layout exists. Every binding row is to run on
-       the flat extracted netlist in the layout configuration.
-     - not built yet, listed in the pending list
+       stayed in the top netlist until the layout existed. Every binding row except the
+       offsets, the mismatch step and function_tt now runs on the flat extraction of the
+       drawn buffer in signoff/akerail_top.toml
+     - see row 5 of the third table
    * - 2
      - The wake-up bench would pass a buffer that never wakes, because the load holds the
        output at mid-supply and that is its own final value.
@@ -117,3 +119,77 @@ Second review
      - the step is the largest deviation of VOUT - VIN within 2 us after each SEL edge from
        a line fitted over the 0.5 us that ends 0.1 us before it, worst edge taken
      - measurement tests with decaying glitches on a ramp, worst edge first and last
+
+Third review: the schematic before layout, and the drawn buffer
+-----------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and result
+   * - 1
+     - At ss_hot and ff_hot the drive-branch cascodes and both stages' PMOS cascodes were
+       in triode, and the loop gain at 100 Hz fell from 83 dB at tt to 57 dB at ff_hot.
+     - margin on static_error, function and handover_step
+     - headroom shared again (see the design failures, "Cascodes out of saturation at the
+       hot corners")
+     - regions bench, schematic: at least 57.7 mV beyond the saturation voltage of every
+       source and cascode at all five corners, against 50 mV. Loop gain 68.2 dB to 83.0 dB
+       (70 dB aimed at, missed by the NMOS stage at ss_hot). static_error on the schematic
+       0.19 mV at ff_hot, against 1.21 mV before
+   * - 2
+     - m=2 on the bias units xmref and xmnbias and on the detector tail gave both copies one
+       mismatch draw, so the offset runs saw less mismatch than two devices would give.
+     - verification gap on offset_n and offset_p
+     - each repeated as two instances (_a and _b); no m= is left in circuit/, and the
+       drawing script refuses one
+     - offset_n and offset_p, 50 seeds at -20 C and 125 C on the schematic: 5.19 mV
+       (offset_n at -20 C) and 4.48 mV (offset_p at 125 C) as mean plus 3 sigma, against
+       10 mV
+   * - 3
+     - static_error at ff_cold and one offset sample started from ngspice's transient
+       fallback instead of an operating point.
+     - verification gap on static_error and the offsets
+     - node values for the comparator in the static error deck, and a supply ramp from zero
+       in the offset deck (see the design failures)
+     - ``signoff sim signoff/akerail.toml offset static_error --schematic``: static error
+       converged by source stepping at all corners, and all 100 offset samples converged
+   * - 4
+     - The comparator kicks VIN through the 10 kOhm source at each transition, and nothing
+       measured it.
+     - verification gap, no row
+     - measure/handover.py prints kickback_mv, the largest deviation of VIN at the pin from
+       the source within 200 ns of a SEL edge, with tests of known kicks
+     - schematic, ff_cold: 1.3 mV and 4.7 mV at the two edges. Extracted buffer: see row 5
+   * - 5
+     - On the first complete layout SEL ran beside NTAIL in the detector's port columns,
+       and the hand-over step rose to 17.6 mV at ff_cold on the extraction, with a VIN kick
+       of 17 mV.
+     - margin on handover_step
+     - SEL and SELB placed beyond the supply columns in the detector and output blocks, and a
+       VSS shield between the Metal4 tracks between the blocks (see the design failures)
+     - handover_step on the extraction, ``signoff sim signoff/akerail_top.toml handover
+       --corner ff_cold``: 4.5 mV, kickback 0.84 mV
+   * - 6
+     - The output current, up to 0.8 mA into the ladder, ran on 0.29 um Metal2 and 0.3 um
+       Metal3 in the first draft of the output block. No tool here checks electromigration.
+     - reliability
+     - VOUT, VDD and VSS are 1 um wide in the output block, with two vias at each column,
+       and the VOUT track between the blocks is 1.5 um wide with three vias at each column
+     - not checked by a tool, and the kit's current-density limits were not read; the
+       widths give about 0.8 mA per um
+   * - 7
+     - On the extraction, six benches find their first operating point only through
+       ngspice's transient fallback, where source stepping converges on the schematic.
+     - verification gap on the extracted rows
+     - the stability loop is closed in DC so that any operating point settles it; the
+       other benches settle for microseconds before they measure. The offset and hand-over
+       decks start from zero supply
+     - signoff notes each such bench. The README lists the figures of both views side by
+       side
+
