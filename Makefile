@@ -19,10 +19,13 @@ gds:
 # Measure LU.b and the wide-metal spacing rules on the drawn buffer
 RULES := $(PYTHON) layout/rules.py build/gds/akerail.gds
 
+# Take the revision before the record is written, which would make the tree dirty
 rules:
+	@mkdir -p build
 	@{ echo "make rules at revision $$(git describe --always --dirty 2>/dev/null || echo unknown)"; \
-	   echo "$$ $(RULES)"; } > doc/rules.log
-	@$(RULES) >> doc/rules.log 2>&1 || { cat doc/rules.log; exit 1; }
+	   echo "$$ $(RULES)"; } > build/rules.log
+	@$(RULES) >> build/rules.log 2>&1 || { cat build/rules.log; exit 1; }
+	@cp build/rules.log doc/rules.log
 	@cat doc/rules.log
 
 # Build the layout, run the measurement tests, every sign-off configuration, then list what is open
@@ -51,7 +54,8 @@ crossings: gds
 	@{ echo "make crossings at revision $$(git describe --always --dirty), $$(date -u +%Y-%m-%d)"; \
 	   echo "$$ $(CROSSINGS)"; $(CROSSINGS); echo "exit status $$?"; \
 	   echo "$$ $(CROSSINGS_MISMATCH)"; $(CROSSINGS_MISMATCH); echo "exit status $$?"; \
-	} 2>&1 | tee doc/crossings.log
+	} 2>&1 | tee build/crossings.log
+	cp build/crossings.log doc/crossings.log
 
 clean:
 	rm -rf build
