@@ -22,16 +22,19 @@ rsrc_p src_p vin_p 10k
 xdut_p vdd 0 ibias_p pd vin_p vout_p vout_p akerail
 
 .control
-tran 5n 15u 0 5n
+* settle for 8 us after the bias current, then average over the last microsecond
+* The error is static, so a 50 ns step is enough. On one sample it gave the same figures to
+* six digits as a 5 ns step at 15 us, in a quarter of the time.
+tran 10n 10u 0 50n
 let error_n = v(vout_n) - v(vin_n)
 let error_p = v(vout_p) - v(vin_p)
-meas tran diff_n avg error_n from=14u to=15u
-meas tran diff_p avg error_p from=14u to=15u
-meas tran sel_n avg v(xdut_n.sel) from=14u to=15u
-meas tran sel_p avg v(xdut_p.sel) from=14u to=15u
+meas tran diff_n avg error_n from=9u to=10u
+meas tran diff_p avg error_p from=9u to=10u
+meas tran sel_n avg v(xdut_n.sel) from=9u to=10u
+meas tran sel_p avg v(xdut_p.sel) from=9u to=10u
 
 * check the selected pair before reporting
-meas tran supply avg v(vdd) from=14u to=15u
+meas tran supply avg v(vdd) from=9u to=10u
 if sel_n > supply / 2
   let offset_n_mv = diff_n * 1000
   echo "offset_n_mv = $&offset_n_mv"

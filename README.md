@@ -41,55 +41,77 @@ stage never saturates and starts from its operating point at the hand-over.
 SEL high selects the NMOS stage. In power-down the bias lines, the detector and both
 output gates are clamped, and the supply current falls to a few nanoamperes.
 
-## Results
+## Layout
 
-The figures below come from `signoff run signoff/akerail.toml` (signoff 1.6c) on this
-revision, with its report in `build/signoff/akerail/report.json`. Every figure is a
-schematic simulation in ngspice with the kit's models, the leaves' estimated wire loads
-and the inter-block wire loads of `circuit/akerail.spice`. No layout is drawn yet.
+![Layout of the whole buffer](doc/layout.png)
 
-| Row | Limit | Worst figure | Corner | View | Status |
-|---|---|---|---|---|---|
-| quiescent_current | at most 600 uA | 435.9 uA | tt | schematic | met |
-| static_error | at most 25 mV | 1.21 mV | ff_hot | schematic | met |
-| offset_n | within 10 mV, mean and 3 sigma | 4.46 mV | tt, 125 C, 50 samples | schematic | met |
-| offset_p | within 10 mV, mean and 3 sigma | 5.67 mV | tt, -20 C, 50 samples | schematic | met |
-| transitions_rising | exactly 1 | 1 | all | schematic | met |
-| transitions_falling | exactly 1 | 1 | all | schematic | met |
-| handover_step | at most 25 mV | 7.51 mV | ff_hot | schematic | met |
-| handover_step_mismatch | at most 25 mV, mean and 3 sigma | 9.25 mV | tt, 20 samples | schematic | met |
-| slew_rising | at least 1 V/us | 2.82 V/us | ss_hot | schematic | met |
-| slew_falling | at least 1 V/us | 2.39 V/us | ss_hot | schematic | met |
-| phase_margin_n | at least 50 deg | 61.6 deg | ff_cold | schematic | met |
-| phase_margin_p | at least 50 deg | 60.7 deg | ff_cold | schematic | met |
-| wake_up | at most 4 us | 1.05 us | ss_hot | schematic | met |
-| function_tt | at most 25 mV | 0.035 mV | tt | schematic | met |
-| function | at most 25 mV | 1.21 mV | ff_hot | schematic | met |
-| start_up | at most 25 mV | 0.58 mV | ff_hot | schematic | met |
-| model_agreement | at most 5 mV | none | | | pending, no model yet |
-| power_down_current (stretch) | at most 200 nA | 14.6 nA | ff_hot | schematic | met |
-| phase_margin_n_stretch (stretch) | at least 60 deg | 61.6 deg | ff_cold | schematic | met |
-| phase_margin_p_stretch (stretch) | at least 60 deg | 60.7 deg | ff_cold | schematic | met |
+The five blocks stand side by side, from the left the bias, the NMOS-input stage, the
+PMOS-input stage, the detector and the output stage with its two Miller capacitors. Every
+net between the blocks runs on a Metal4 track of its own along the bottom, with a VSS
+shield between two tracks, and each block brings its ports out on full-height Metal3
+columns at its left edge. SEL and SELB stand beyond the supply columns from the bias lines
+and the stage outputs. The buffer measures 534.5 um by 130.2 um (akerail.area_um2 =
+69,605 um2 in the sign-off report of the whole buffer), above the 0.05 mm2 that was aimed
+at. The outlines of the five blocks add up to 48,900 um2, and the side-by-side plan leaves
+the space above the shorter blocks empty.
 
-The run ends SIGNOFF OPEN, because the model row and the parts listed in
-`signoff/pending` are not built yet. The layout, the model, the ladder frame record, two
-planted faults, the crossings run and the datasheet stand there. Only SIGNOFF PASS is
-signed off.
+Both input pairs and the comparator pair are common-centroid over two rows (ABBA over
+BAAB) with a dummy at each row end. Folding sources, tails, mirrors and the bias units are
+interdigitated with end dummies, and the GREF divider is four equal rhigh units in one row
+with a dummy at each end. MP and MN are each split into four finger groups with ties
+between them, and the output current runs on 1 um wide tracks in the output block.
+
+`make gds` draws every block and the buffer with `layout/draw.py`, a klayout.db script that
+places the kit's PCells and reads every device size from `circuit/`. `make rules` runs
+`layout/rules.py`, which measures two rules that the kit's deck checks only in part:
+every part of an N+ active area outside an NWell lies within 20 um of a substrate tie
+(LU.b), and the wider spacing beside wide Metal1 to Metal5 and TopMetal2 lines.
+
+## Views and results
+
+Each row is judged in up to three views.
+
+| View | Configuration | What is simulated |
+|---|---|---|
+| schematic | `signoff sim signoff/akerail.toml BENCH --schematic` | the hand-written subcircuits of `circuit/` |
+| blocks | `signoff/akerail.toml` | each block drawn and extracted with its own wiring capacitance, joined by `circuit/akerail.spice` with no wiring between them |
+| whole buffer | `signoff/akerail_top.toml` | the flat extraction of `build/gds/akerail.gds`, wiring between the blocks included, after DRC and LVS |
+
+The LVS of a drawn cell refuses the kit's cparasitic, so the estimated wire loads have left
+the schematics. The offsets, the mismatch step and function_tt are judged on the blocks
+alone, and every other row on both the blocks and the whole buffer.
+
+RESULTS_TABLE
+
+Only SIGNOFF PASS is signed off. Both runs end SIGNOFF OPEN or PASS as the table says, and
+`signoff/pending` lists what is not built yet: the behavioural model and its agreement row,
+the ladder frame record, the planted Miller fault and the datasheet.
+
+On the extracted buffer, six benches find their first operating point only through
+ngspice's transient fallback, and signoff notes each of them. The stability bench breaks
+its loop with a series source, so the loop is closed in DC and any operating point settles
+it. The other benches settle for microseconds before they measure.
+
+The crossings of the ranges (ss at 3.6 V and -20 C, ff at 3.0 V and 125 C, and the passives
+against the transistors) are recorded by `make crossings` in
+[doc/crossings.rst](doc/crossings.rst).
 
 ## Using it
 
-You need ngspice with the IHP SG13G2 kit under `PDK_ROOT`, Python 3 with the packages of
-`requirements.txt`, and `signoff`, the sign-off command of this machine, which the project
-uses as its judge and does not contain.
+You need ngspice and KLayout with the IHP SG13G2 kit under `PDK_ROOT`, Python 3 with the
+packages of `requirements.txt`, and `signoff`, the sign-off command of this machine, which
+the project uses as its judge and does not contain. Akerail has no digital logic, so it has
+no logic bench and no OpenROAD flow.
 
 | Command | What it does |
 |---|---|
 | `make sim` | runs the gray-level function bench at tt and prints its figures |
-| `make test` | runs the measurement tests, then `signoff run` on every configuration in `signoff/`, then prints the open items |
+| `make gds` | draws the blocks and the buffer into `build/gds/` and pictures the buffer in `doc/layout.png` |
+| `make rules` | measures LU.b and the wide-metal spacing on the drawn buffer |
+| `make crossings` | runs each block's shortest bench at the crossings of the ranges and writes `doc/crossings.log` |
+| `make test` | draws the layout, runs the rules, the measurement tests, `signoff run` on every configuration in `signoff/`, then prints the open items |
 
-`.ci/run` installs what the checks use and calls `make test`. On this machine a clean run
-takes about five minutes of wall time (271 s), of which the benches of the spec check take
-227 s.
+`.ci/run` installs what the checks use and calls `make test`. CI_WALL_TIME
 
 ## Files
 
@@ -98,6 +120,8 @@ takes about five minutes of wall time (271 s), of which the benches of the spec 
 | `circuit/` | one subcircuit a block, and `akerail.spice`, which wires them |
 | `benches/` | one ngspice deck a bench, named as the rows expect |
 | `measure/` | the measurements that `.meas` cannot make (transitions, hand-over step, settling, slope, phase margin) |
-| `tests/` | pytest tests of the measurements on synthetic waveforms in `tests/cases/`, and the planted faults in `tests/faults/` |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | the design review and the design failures met so far |
+| `tests/` | pytest tests of the measurements on synthetic waveforms in `tests/cases/`, of the layout rules on GDS files written at test time, and the planted faults in `tests/faults/` |
+| `layout/` | the drawing script, the script that pictures the layout and the script that measures LU.b and the wide-metal spacing |
+| `records/` | the configuration of the crossings run, which CI does not run |
+| `signoff/` | the sign-off configurations of the blocks and of the whole buffer, the locked limits and the pending list |
+| `doc/` | the design review, the design failures met so far, the crossings record and the layout picture |
