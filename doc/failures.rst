@@ -181,3 +181,13 @@ layout/draw.py could fail without stopping ``make gds``. The script now ends wit
 ``os._exit(1)`` after any error. The kit's via_stack PCell needs integer row and column
 counts, where the script hands the other PCells their parameters as strings, so it is
 created with parameters of its own.
+
+No operating point for the hand-over deck at a crossing
+-------------------------------------------------------
+
+The first ``make crossings`` on the drawn blocks (revision c3e7577) left the hand-over rows
+unmeasured at ff, 3.6 V, -20 C with wcs passives. Newton, gmin stepping, source stepping
+and the transient fallback all failed at full supply. The hand-over deck now ramps the
+supply from zero over 1 us and the bias current over the next microsecond, before its
+input ramp starts at 5 us, and the park node's range is read from 5 us on. The rerun at
+revision 513baaa measured every crossing (doc/crossings.rst).

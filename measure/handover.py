@@ -53,6 +53,16 @@ def kickback_at(t, kick, edge):
     return np.max(np.abs(values - baseline))
 
 
+def worst_edge(edges, name, measure):
+    """Largest of a measurement in mV over the SEL edges, each logged."""
+    worst = 0.0
+    for time in edges:
+        value = measure(time) * 1e3
+        log(f"{name} at {time * 1e6:.3f} us: {value:.3f} mV")
+        worst = max(worst, value)
+    return worst
+
+
 def main():
     parser = argparse.ArgumentParser(description="Hand-over transitions and output step")
     parser.add_argument("path", nargs="?", help="wrdata file or run folder (default: $SIGNOFF_DIR/handover.txt)")
@@ -89,22 +99,10 @@ def main():
     # Measure the output step at every crossing
     if not edges:
         raise MeasureError("SEL never crosses vdd/2, so there is no step to measure")
-    error = vout - vin
-    worst = 0.0
-    for time in edges:
-        step = step_at(t, error, time) * 1e3
-        log(f"step at {time * 1e6:.3f} us: {step:.3f} mV")
-        worst = max(worst, step)
-    figure("step_mv", worst)
+    figure("step_mv", worst_edge(edges, "step", lambda time: step_at(t, vout - vin, time)))
 
     # Measure the comparator kick on the input pin at every crossing
-    kick = vin - src
-    worst = 0.0
-    for time in edges:
-        kickback = kickback_at(t, kick, time) * 1e3
-        log(f"kickback at {time * 1e6:.3f} us: {kickback:.3f} mV")
-        worst = max(worst, kickback)
-    figure("kickback_mv", worst)
+    figure("kickback_mv", worst_edge(edges, "kickback", lambda time: kickback_at(t, vin - src, time)))
 
 
 if __name__ == "__main__":

@@ -81,11 +81,47 @@ The LVS of a drawn cell refuses the kit's cparasitic, so the estimated wire load
 the schematics. The offsets, the mismatch step and function_tt are judged on the blocks
 alone, and every other row on both the blocks and the whole buffer.
 
-RESULTS_TABLE
+The blocks figures come from `signoff run signoff/akerail.toml` at revision 6ea5b69, the
+whole-buffer figures from `signoff run signoff/akerail_top.toml` at revision 513baaa (its
+benches and layout are unchanged since), both run with signoff 1.6c on this machine. The
+last column keeps the schematic figures of the landed run before layout, with the estimated
+wire loads and the earlier sizing. Each cell gives the worst figure and its corner.
 
-Only SIGNOFF PASS is signed off. Both runs end SIGNOFF OPEN or PASS as the table says, and
-`signoff/pending` lists what is not built yet: the behavioural model and its agreement row,
-the ladder frame record, the planted Miller fault and the datasheet.
+| Row | Limit | Blocks, extracted | Whole buffer, extracted | Schematic, landed run | Status |
+|---|---|---|---|---|---|
+| quiescent_current | at most 600 uA | 436.8 uA (tt) | 436.8 uA (tt) | 435.9 uA (tt) | met |
+| static_error | at most 25 mV | 0.19 mV (ff_hot) | 0.19 mV (ff_hot) | 1.21 mV (ff_hot) | met |
+| offset_n | within 10 mV, mean and 3 sigma | -4.60 mV (tt, -20 C, 50 samples) | not judged | 4.46 mV (tt, 125 C) | met |
+| offset_p | within 10 mV, mean and 3 sigma | -4.22 mV (tt, 125 C, 50 samples) | not judged | 5.67 mV (tt, -20 C) | met |
+| transitions_rising | exactly 1 | 1 (all) | 1 (all) | 1 (all) | met |
+| transitions_falling | exactly 1 | 1 (all) | 1 (all) | 1 (all) | met |
+| handover_step | at most 25 mV | 9.81 mV (ff_hot) | 9.82 mV (ff_hot) | 7.51 mV (ff_hot) | met |
+| handover_step_mismatch | at most 25 mV, mean and 3 sigma | 11.89 mV (tt, 20 samples) | not judged | 9.25 mV (tt) | met |
+| slew_rising | at least 1 V/us | 2.06 V/us (ss_hot) | 2.06 V/us (ss_hot) | 2.82 V/us (ss_hot) | met |
+| slew_falling | at least 1 V/us | 1.80 V/us (ss_hot) | 1.80 V/us (ss_hot) | 2.39 V/us (ss_hot) | met |
+| phase_margin_n | at least 50 deg | 64.9 deg (ff_cold) | 64.6 deg (ff_cold) | 61.6 deg (ff_cold) | met |
+| phase_margin_p | at least 50 deg | 61.9 deg (ff_cold) | 61.7 deg (ff_cold) | 60.7 deg (ff_cold) | met |
+| wake_up | at most 4 us | 1.86 us (ss_hot) | 1.87 us (ss_hot) | 1.05 us (ss_hot) | met |
+| function_tt | at most 25 mV | 0.038 mV (tt) | not judged | 0.035 mV (tt) | met |
+| function | at most 25 mV | 0.19 mV (ff_hot) | 0.19 mV (ff_hot) | 1.21 mV (ff_hot) | met |
+| start_up | at most 25 mV | 0.052 mV (ff_hot) | 0.052 mV (ff_hot) | 0.58 mV (ff_hot) | met |
+| model_agreement | at most 5 mV | none | not judged | none | pending, no model yet |
+| power_down_current (stretch) | at most 200 nA | 15.3 nA (ff_hot) | 15.3 nA (ff_hot) | 14.6 nA (ff_hot) | met |
+| phase_margin_n_stretch (stretch) | at least 60 deg | 64.9 deg (ff_cold) | 64.6 deg (ff_cold) | 61.6 deg (ff_cold) | met |
+| phase_margin_p_stretch (stretch) | at least 60 deg | 61.9 deg (ff_cold) | 61.7 deg (ff_cold) | 60.7 deg (ff_cold) | met |
+
+The whole buffer has zero DRC errors in the kit's deck, matches its schematic in LVS, and
+its run ends SIGNOFF PASS. The run of the blocks ends SIGNOFF OPEN, because the model row
+is on the pending list. The planted faults are caught in both runs: the exchanged select
+lines fail function_tt, and the substrate ties left out beside MN make `make rules` report
+LU.b violations.
+
+The comparator's kick on VIN through the 10 kOhm source, printed by the hand-over bench as
+kickback_mv, is 0.89 mV to 1.05 mV on the extracted whole buffer over the five corners.
+
+Only SIGNOFF PASS is signed off. `signoff/pending` lists what is not built yet: the
+behavioural model and its agreement row, the ladder frame record, the planted Miller fault
+and the datasheet.
 
 On the extracted buffer, six benches find their first operating point only through
 ngspice's transient fallback, and signoff notes each of them. The stability bench breaks
