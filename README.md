@@ -63,13 +63,14 @@ between them, and the output current runs on 1 um wide tracks in the output bloc
 
 `make gds` draws every block and the buffer with `layout/draw.py`, a klayout.db script that
 places the kit's PCells and reads every device size from `circuit/`. `make rules` runs
-`layout/rules.py`, which measures two rules that the kit's deck checks only in part:
-every part of an N+ active area outside an NWell lies within 20 um of a substrate tie
-(LU.b), and the wider spacing beside wide Metal1 to Metal5 and TopMetal2 lines.
+`layout/rules.py`, which measures two of the kit's rules itself. Every part of an N+ active
+area outside an NWell must lie within 20 um of a substrate tie (LU.b), where the kit's deck
+flags an N+ area only when no part of it does, and the wider spacing beside wide Metal1 to
+Metal5 and TopMetal2 lines is measured over its parallel run.
 
 ## Views and results
 
-Each row is judged in up to three views.
+The figures come from three views of the same circuit.
 
 | View | Configuration | What is simulated |
 |---|---|---|
@@ -147,7 +148,8 @@ no logic bench and no OpenROAD flow.
 | `make crossings` | runs each block's shortest bench at the crossings of the ranges and writes `doc/crossings.log` |
 | `make test` | draws the layout, runs the rules, the measurement tests, `signoff run` on every configuration in `signoff/`, then prints the open items |
 
-`.ci/run` installs what the checks use and calls `make test`. CI_WALL_TIME
+`.ci/run` installs what the checks use and calls `make test`. On this machine (8 cores) a
+clean run of revision 4dc4f4d took 787 s of wall time, about 13 minutes.
 
 ## Files
 
