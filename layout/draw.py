@@ -106,7 +106,6 @@ class Block:
         self.drawn = {name: 0.0 for name in self.devices}
         self.rows = []
         self.pins = []          # (channel, net, x) of every strip, gate and tie that needs a track
-        self.extra_columns = {}
         self.wide = {}          # track and column width of nets that carry the output current
         self.cursor = 0.0
         self.overlays = []
@@ -210,7 +209,7 @@ class Block:
 
     # Channels, tracks and spine
 
-    def finish(self, order=None, spine=None, x0=None, local_columns=None):
+    def finish(self, order=None, spine=None, local_columns=None):
         """Lay out rows and channels bottom up, draw devices, tracks and the Metal3 spine.
 
         spine orders the port columns from the left, where the port order would put a switching
@@ -265,7 +264,7 @@ class Block:
             columns[net] = (x + width / 2, width)
             x += width + 0.6
         self.columns = columns
-        left = x0 if x0 is not None else x + 1.0
+        left = x + 1.0
         for net, offset in local_columns.items():
             if net in self.ports:
                 fail(f"{self.name}: port {net} must stay in the spine")
@@ -672,12 +671,6 @@ def draw_output(layout):
                 x += device.size("ng", 1) / unit[1] * (device.size("l") + 0.38) + 0.3 + gap
         return x - gap
 
-    def span(row, units, names):
-        placed = [unit for unit in units if not isinstance(unit, (int, float))]
-        edges = [(drawn["x"], drawn["x"] + drawn["width"])
-                 for unit, drawn in zip(placed, row["units"]) if unit[0] in names]
-        return min(low for low, _ in edges), max(high for _, high in edges)
-
     def groups(name, count):
         units = [(name, count)]
         for _ in range(count - 1):
@@ -718,8 +711,8 @@ def draw_output(layout):
     # Stack the NMOS and PMOS on A and B under MP
     block.row(steering, "n", ties=[("VSS", steering[0], extent(steering, 0.6))])
     row = block.row(floating, "p", gap=spacing)
-    row["wells"] = [("VDD", floating[0], span(row, floating, ["xrepp"])[1]),
-                    ("stackp", *span(row, floating, ["xrepfp"])), ("A", *span(row, floating, ["xfp"]))]
+    row["wells"] = [("VDD", floating[0], block.span(row, ["xrepp"])[1]),
+                    ("stackp", *block.span(row, ["xrepfp"])), ("A", *block.span(row, ["xfp"]))]
     row["ties"] = row["wells"]
 
     # Set MP and MN alone in their rows, against the columns of A and B
