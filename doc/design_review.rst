@@ -138,17 +138,19 @@ Third review: the schematic before layout, and the drawn buffer
      - margin on static_error, function and handover_step
      - headroom shared again (see the design failures, "Cascodes out of saturation at the
        hot corners")
-     - regions bench, schematic: at least 57.7 mV beyond the saturation voltage of every
-       source and cascode at all five corners, against 50 mV. Loop gain 68.2 dB to 83.0 dB
-       (70 dB aimed at, missed by the NMOS stage at ss_hot). static_error on the schematic
-       0.19 mV at ff_hot, against 1.21 mV before
+     - ``signoff sim signoff/akerail.toml regions stability --schematic``: at least
+       57.7 mV beyond the saturation voltage of every source and cascode at all five
+       corners, against 50 mV. Loop gain 68.2 dB to 83.0 dB (70 dB aimed at, missed by the
+       NMOS stage at ss_hot). ``signoff sim signoff/akerail.toml offset static_error
+       --schematic``: static_error 0.19 mV at ff_hot, against 1.21 mV in the landed run
    * - 2
      - m=2 on the bias units xmref and xmnbias and on the detector tail gave both copies one
        mismatch draw, so the offset runs saw less mismatch than two devices would give.
      - verification gap on offset_n and offset_p
      - each repeated as two instances (_a and _b); no m= is left in circuit/, and the
        drawing script refuses one
-     - offset_n and offset_p, 50 seeds at -20 C and 125 C on the schematic: 5.19 mV
+     - ``signoff sim signoff/akerail.toml offset --schematic``, 50 seeds at -20 C and
+       125 C on the schematic: 5.19 mV
        (offset_n at -20 C) and 4.48 mV (offset_p at 125 C) as mean plus 3 sigma, against
        10 mV
    * - 3
@@ -165,7 +167,8 @@ Third review: the schematic before layout, and the drawn buffer
      - verification gap, no row
      - measure/handover.py prints kickback_mv, the largest deviation of VIN at the pin from
        the source within 200 ns of a SEL edge, with tests of known kicks
-     - schematic, ff_cold: 1.3 mV and 4.7 mV at the two edges. Extracted buffer: see row 5
+     - ``signoff sim signoff/akerail.toml handover --schematic --corner ff_cold``: 1.3 mV and
+       4.7 mV at the two edges. Extracted buffer: see row 5
    * - 5
      - On the first complete layout SEL ran beside NTAIL in the detector's port columns,
        and the hand-over step rose to 17.6 mV at ff_cold on the extraction, with a VIN kick

@@ -51,7 +51,7 @@ net between the blocks runs on a Metal4 track of its own along the bottom, with 
 shield between two tracks, and each block brings its ports out on full-height Metal3
 columns at its left edge. SEL and SELB stand beyond the supply columns from the bias lines
 and the stage outputs. The buffer measures 534.5 um by 130.2 um (akerail.area_um2 =
-69,605 um2 in the sign-off report of the whole buffer), above the 0.05 mm2 that was aimed
+69,605 um2 in `signoff run signoff/akerail_top.toml` at revision 513baaa), above the 0.05 mm2 that was aimed
 at. The outlines of the five blocks add up to 48,900 um2, and the side-by-side plan leaves
 the space above the shorter blocks empty.
 
@@ -118,7 +118,8 @@ lines fail function_tt, and the substrate ties left out beside MN make `make rul
 LU.b violations.
 
 The comparator's kick on VIN through the 10 kOhm source, printed by the hand-over bench as
-kickback_mv, is 0.89 mV to 1.05 mV on the extracted whole buffer over the five corners.
+kickback_mv, is 0.89 mV to 1.05 mV over the five corners in the same run of the extracted
+whole buffer.
 
 Only SIGNOFF PASS is signed off. `signoff/pending` lists what is not built yet: the
 behavioural model and its agreement row, the ladder frame record, the planted Miller fault
