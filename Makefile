@@ -5,7 +5,7 @@ PYTHON ?= python3
 KLAYOUT ?= klayout
 KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: sim gds rules test pytest signoff pending crossings clean
+.PHONY: sim gds rules test pytest signoff pending crossings plots clean
 
 # Run the gray-level sequence at the typical corner
 sim:
@@ -56,6 +56,10 @@ crossings: gds
 	   echo "$$ $(CROSSINGS_MISMATCH)"; $(CROSSINGS_MISMATCH); echo "exit status $$?"; \
 	} 2>&1 | tee build/crossings.log
 	cp build/crossings.log doc/crossings.log
+
+# Simulate the datasheet curves on the extracted buffer and draw them into doc/plots
+plots: gds
+	$(PYTHON) measure/plots.py
 
 clean:
 	rm -rf build

@@ -27,10 +27,14 @@ let top = v(vdd) - 0.2
 set top = "$&top"
 
 * sweep up, then down from the other branch of the detector
+set wr_singlescale
+set wr_vecnames
 dc vsrc 0.2 $top 0.01
+wrdata static_up.txt v(vin) v(vout)
 let error_up = vecmax(abs(v(vout) - v(vin))) * 1000
 set error_up = "$&error_up"
 dc vsrc $top 0.2 -0.01
+wrdata static_down.txt v(vin) v(vout)
 let error_down = vecmax(abs(v(vout) - v(vin))) * 1000
 
 let error_mv = max($error_up, error_down)
