@@ -5,11 +5,18 @@ PYTHON ?= python3
 KLAYOUT ?= klayout
 KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: sim gds rules test pytest signoff pending crossings plots clean
+.PHONY: sim model gds rules test pytest signoff pending crossings frame plots clean
 
 # Run the gray-level sequence at the typical corner
 sim:
 	signoff sim signoff/akerail.toml function --corner tt
+
+# Compile the behavioural model
+model: build/model/akerail.osdi
+
+build/model/akerail.osdi: model/akerail.va
+	@mkdir -p build/model
+	openvaf model/akerail.va -o $@
 
 # Draw every leaf and the buffer, then picture the buffer
 gds:
@@ -28,8 +35,8 @@ rules:
 	@cp build/rules.log doc/rules.log
 	@cat doc/rules.log
 
-# Build the layout, run the measurement tests, every sign-off configuration, then list what is open
-test: gds rules pytest signoff pending
+# Build the model and the layout, run the measurement tests, every sign-off configuration, then list what is open
+test: model gds rules pytest signoff pending
 
 pytest:
 	$(PYTHON) -m pytest -v tests
@@ -56,6 +63,19 @@ crossings: gds
 	   echo "$$ $(CROSSINGS_MISMATCH)"; $(CROSSINGS_MISMATCH); echo "exit status $$?"; \
 	} 2>&1 | tee build/crossings.log
 	cp build/crossings.log doc/crossings.log
+
+# Run one panel frame on ten models, with parameters from the extracted leaves at three corners (outside CI)
+FRAME_CARDS := signoff sim signoff/akerail.toml model --corner tt,ss_hot,ff_hot -j 3 --out build/frame/cards
+FRAME := $(PYTHON) model/frame.py --cards build/frame/cards/spec/model --corners tt,ss_hot,ff_hot \
+	--out build/frame/runs --plot doc/frame.png
+
+frame: model gds
+	@mkdir -p build/frame
+	@{ echo "make frame at revision $$(git describe --always --dirty), $$(date -u +%Y-%m-%d)"; \
+	   echo "$$ $(FRAME_CARDS)"; $(FRAME_CARDS); echo "exit status $$?"; \
+	   echo "$$ $(FRAME)"; $(FRAME); echo "exit status $$?"; \
+	} 2>&1 | tee build/frame.log
+	cp build/frame.log doc/frame.log
 
 # Simulate the datasheet curves on the extracted buffer and draw them into doc/plots
 plots: gds

@@ -12,8 +12,8 @@ STEP_WINDOW = 2e-6
 FIT_POINTS = 51
 
 # Kickback is the largest deviation of v(vin) - v(src) within 200 ns after a SEL edge from its mean over the 100 ns that end 20 ns before the edge.
-KICK_BASELINE = 100e-9
-KICK_GAP = 20e-9
+KICK_BASELINE = 200e-9
+KICK_GAP = 200e-9
 KICK_WINDOW = 200e-9
 
 
@@ -38,11 +38,13 @@ def step_at(t, error, crossing):
 
 
 def kickback_at(t, kick, edge):
-    # Average the steady load drop before the edge
+    # Average the steady load drop well before the edge
+    # The comparator kicks the pin while it regenerates, some 50 ns before SEL crosses mid-supply.
     stop = edge - KICK_GAP
     start = stop - KICK_BASELINE
     if start < t[0]:
-        raise MeasureError(f"SEL edge at {edge * 1e6:.3f} us leaves no 120 ns of data before it")
+        raise MeasureError(f"SEL edge at {edge * 1e6:.3f} us leaves no {(KICK_GAP + KICK_BASELINE) * 1e9:.0f} ns "
+                           "of data before it")
     baseline = window_mean(t, kick, start, stop)
 
     # Take the largest deviation from it

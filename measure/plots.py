@@ -94,21 +94,8 @@ def printed(folder, name):
 
 def read_sweep(path):
     """v(vin) and v(vout) of a DC sweep, which may run downwards."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path}: file not found")
-    lines = [line for line in path.read_text(errors="replace").splitlines() if line.strip()]
-    header = lines[0].lower().split() if lines else []
-    if header[1:] != ["v(vin)", "v(vout)"]:
-        raise MeasureError(f"{path}: header must name v(vin) and v(vout) after the sweep scale")
-    try:
-        table = np.loadtxt(lines[1:], ndmin=2)
-    except ValueError as error:
-        raise MeasureError(f"{path}: {error}") from None
-    if table.shape[0] < 10 or table.shape[1] != 3 or not np.all(np.isfinite(table)):
-        raise MeasureError(f"{path}: expected at least 10 finite rows of 3 columns, got {table.shape}")
-    log(f"read {len(table)} rows from {path}")
-    return table[:, 1], table[:, 2]
+    data = read_wrdata(path, ["v(vin)", "v(vout)"], increasing="down" not in Path(path).name)
+    return data["v(vin)"], data["v(vout)"]
 
 
 def finish(axes, xlabel, ylabel, legend=True, **options):

@@ -47,7 +47,7 @@ def input_file(argument, default_name):
     return path
 
 
-def read_wrdata(path, columns):
+def read_wrdata(path, columns, increasing=True):
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: file not found")
@@ -89,10 +89,12 @@ def read_wrdata(path, columns):
         raise MeasureError(f"{path}: only {len(table)} data rows, at least {MIN_ROWS} needed")
 
     # Check the scale column
-    scale = table[:, 0]
+    # A DC sweep downwards writes a falling scale, which the caller asks for.
+    scale = table[:, 0] if increasing else -table[:, 0]
     if np.any(np.diff(scale) < 0):
         step = int(np.argmax(np.diff(scale) < 0)) + 3
-        raise MeasureError(f"{path}: {header[0]} decreases at line {step}")
+        turn = "decreases" if increasing else "increases"
+        raise MeasureError(f"{path}: {header[0]} {turn} at line {step}")
     if scale[-1] <= scale[0]:
         raise MeasureError(f"{path}: {header[0]} does not advance")
 

@@ -91,6 +91,12 @@ def test_handover_kickback_worst_last():
     assert figures["kickback_mv"] == pytest.approx(3.0, abs=0.05)
 
 
+def test_handover_kickback_before_the_edge():
+    code, figures, _ = measure("handover", CASES / "handover_kick_early.txt")
+    assert code == 0
+    assert figures["kickback_mv"] == pytest.approx(2.8, abs=0.05)
+
+
 def test_handover_kickback_missing_source():
     assert_fails("handover", CASES / "handover_kick_missing_column.txt", message="missing column src")
 

@@ -70,7 +70,7 @@ HANDOVER_RISE = 6600
 HANDOVER_FALL = 17000
 
 
-def handover_columns(rise_step, fall_step, sel_glitch=False, switching=True, kicks=(1e-3, -1.5e-3)):
+def handover_columns(rise_step, fall_step, sel_glitch=False, switching=True, kicks=(1e-3, -1.5e-3), kick_lead=0):
     crossings = [HANDOVER_RISE, HANDOVER_FALL]
     segments = [(0, 22500, 200)]
     for crossing in crossings:
@@ -94,11 +94,11 @@ def handover_columns(rise_step, fall_step, sel_glitch=False, switching=True, kic
         start = crossing * NS
         error += np.where(t >= start, offset, 0.0) + bump(t, start, 200 * NS, glitch)
 
-    # Pin lags the source by 0.5 mV on each ramp, then a 10 ns kick at each SEL edge
+    # Pin lags the source by 0.5 mV on each ramp, then a 10 ns kick at or before each SEL edge
     pin_drop = piecewise(t, [(0, 0), (2000, 0), (2010, -0.5e-3), (12000, -0.5e-3), (12010, 0.5e-3),
                              (22000, 0.5e-3), (22010, 0), (22500, 0)])
     for crossing, kick in zip(crossings, kicks):
-        pin_drop += bump(t, crossing * NS, 10 * NS, kick)
+        pin_drop += bump(t, (crossing - kick_lead) * NS, 10 * NS, kick)
     return {"time": t, "vin": vin, "vout": vin + error, "sel": sel, "vdd": np.full_like(t, VDD),
             "src": vin - pin_drop}
 
@@ -116,6 +116,8 @@ def make_handover(folder):
     # Kickback on the input pin, worst edge first and last
     write_wrdata(folder / "handover_kick_worst_first.txt", handover_columns((6e-3, 20e-3), (-3e-3, -9e-3), kicks=(4.4e-3, -1.4e-3)))
     write_wrdata(folder / "handover_kick_worst_last.txt", handover_columns((6e-3, 20e-3), (-3e-3, -9e-3), kicks=(1.4e-3, -3.0e-3)))
+    write_wrdata(folder / "handover_kick_early.txt",
+                 handover_columns((6e-3, 20e-3), (-3e-3, -9e-3), kicks=(0.8e-3, -2.8e-3), kick_lead=50))
     write_wrdata(folder / "handover_kick_missing_column.txt", drop_column(columns, "src"))
     write_wrdata(folder / "handover_kick_garbled.txt", columns)
     garble_field(folder / "handover_kick_garbled.txt", "src", 6.6e-6, "-")

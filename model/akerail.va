@@ -1,0 +1,134 @@
+// Akerail behavioural model
+
+`include "disciplines.vams"
+`include "constants.vams"
+
+module akerail(VDD, VSS, IBIAS, PD, VIN, VFB, VOUT);
+    inout VDD, VSS, IBIAS, PD, VIN, VFB, VOUT;
+    electrical VDD, VSS, IBIAS, PD, VIN, VFB, VOUT;
+    electrical c, sel, bias, lag_n, lag_p;
+
+    // bias and power-down
+    parameter real ibias_nom = 10e-6 from (0:inf);
+    parameter real vibias = 1.0 from (0:inf);
+    parameter real tau_bias = 100e-9 from (0:inf);
+    parameter real iq = 400e-6 from [0:inf);
+    parameter real ipd = 10e-9 from [0:inf);
+
+    // NMOS-input stage
+    parameter real gm_n = 80e-6 from (0:inf);
+    parameter real gain_n = 1e4 from (1:inf);
+    parameter real isource_n = 20e-6 from (0:inf);
+    parameter real isink_n = 20e-6 from (0:inf);
+    parameter real fstage_n = 100e6 from (0:inf);
+    parameter real vos_n0 = 0;
+    parameter real vos_n1 = 0;
+    parameter real vos_n2 = 0;
+    parameter real vcm_n = 2.0;
+
+    // PMOS-input stage
+    parameter real gm_p = 80e-6 from (0:inf);
+    parameter real gain_p = 1e4 from (1:inf);
+    parameter real isource_p = 20e-6 from (0:inf);
+    parameter real isink_p = 20e-6 from (0:inf);
+    parameter real fstage_p = 100e6 from (0:inf);
+    parameter real vos_p0 = 0;
+    parameter real vos_p1 = 0;
+    parameter real vos_p2 = 0;
+    parameter real vcm_p = 1.0;
+
+    // level detector
+    parameter real gref_ratio = 0.5 from (0:1);
+    parameter real vhalf = 0.03 from (0:inf);
+    parameter real loop_h = 2 from (1:inf);
+    parameter real tau_sel = 20e-9 from (0:inf);
+
+    // compensation node and class-AB output
+    parameter real cmiller = 8e-12 from (0:inf);
+    parameter real cnode = 1e-12 from [0:inf);
+    parameter real vquiet = 1.5 from (0:inf);
+    parameter real gm_out = 3e-3 from (0:inf);
+    parameter real gout = 10e-6 from [0:inf);
+    parameter real isource_out = 2e-3 from (0:inf);
+    parameter real isink_out = 2e-3 from (0:inf);
+    parameter real vroom_p = 0.3 from (0:inf);
+    parameter real vroom_n = 0.3 from (0:inf);
+
+    // shape of the logic and range guards, not fitted
+    parameter real vlogic = 0.05 from (0:inf);
+    parameter real vrange = 0.02 from (0:inf);
+
+    real vdd, asleep, awake, target, k, x, w, vos_n, vos_p, drive_n, drive_p, gnode;
+    real u, icore, room, iout, dvn, dvp;
+
+    analog begin
+        vdd = V(VDD, VSS);
+
+        // power-down and bias state
+        asleep = 0.5 * (1 + tanh((V(PD, VSS) - 0.5 * vdd) / vlogic));
+        I(IBIAS, VSS) <+ (1 - asleep) * V(IBIAS, VSS) * ibias_nom / vibias;
+        I(IBIAS, VDD) <+ asleep * V(IBIAS, VDD) * 1e-3;
+        target = (1 - asleep) * V(IBIAS, VSS) / vibias;
+        I(bias) <+ V(bias) - target;
+        I(bias) <+ tau_bias * ddt(V(bias));
+        awake = max(V(bias), 0);
+
+        // level detector with hysteresis from positive feedback
+        // the fold of s = tanh(k x + h s) lies at x = +-vhalf
+        k = (loop_h * sqrt(1 - 1 / loop_h) - atanh(sqrt(1 - 1 / loop_h))) / vhalf;
+        x = V(VIN, VSS) - gref_ratio * vdd;
+        I(sel) <+ V(sel) - tanh(k * x + loop_h * V(sel));
+        I(sel) <+ tau_sel * ddt(V(sel));
+        w = 0.5 * (1 + V(sel));
+
+        // input stages, offset a quadratic in the input level
+        dvn = V(VIN, VSS) - vcm_n;
+        dvp = V(VIN, VSS) - vcm_p;
+        vos_n = vos_n0 + vos_n1 * dvn + vos_n2 * dvn * dvn;
+        vos_p = vos_p0 + vos_p1 * dvp + vos_p2 * dvp * dvp;
+        drive_n = gm_n * (V(VIN, VFB) + vos_n);
+        drive_p = gm_p * (V(VIN, VFB) + vos_p);
+        if (drive_n > 0)
+            drive_n = isource_n * tanh(drive_n / isource_n);
+        else
+            drive_n = isink_n * tanh(drive_n / isink_n);
+        if (drive_p > 0)
+            drive_p = isource_p * tanh(drive_p / isource_p);
+        else
+            drive_p = isink_p * tanh(drive_p / isink_p);
+
+        // half of each stage's current passes its mirror, a lag of unit conductance carrying amperes
+        I(lag_n) <+ V(lag_n) - drive_n;
+        I(lag_n) <+ ddt(V(lag_n)) / (2 * `M_PI * fstage_n);
+        I(lag_p) <+ V(lag_p) - drive_p;
+        I(lag_p) <+ ddt(V(lag_p)) / (2 * `M_PI * fstage_p);
+
+        // compensation node, pulled down by the selected stage
+        gnode = w * gm_n / gain_n + (1 - w) * gm_p / gain_p;
+        I(c, VSS) <+ awake * (w * (drive_n + V(lag_n)) + (1 - w) * (drive_p + V(lag_p))) / 2;
+        I(c, VSS) <+ gnode * (V(c, VSS) - vquiet);
+        I(c, VOUT) <+ cmiller * ddt(V(c, VOUT));
+        I(c, VSS) <+ cnode * ddt(V(c, VSS));
+
+        // class-AB output with its current limits and rail headroom
+        u = vquiet - V(c, VSS);
+        if (u > 0) begin
+            room = tanh(max(vdd - V(VOUT, VSS), 0) / vroom_p);
+            icore = isource_out * room * tanh(gm_out * u / isource_out);
+        end else begin
+            room = tanh(max(V(VOUT, VSS), 0) / vroom_n);
+            icore = isink_out * room * tanh(gm_out * u / isink_out);
+        end
+        iout = awake * (icore - gout * (V(VOUT, VSS) - 0.5 * vdd));
+
+        // sourced current from VDD, sunk current into VSS
+        I(VDD, VOUT) <+ max(iout, 0);
+        I(VOUT, VSS) <+ max(-iout, 0);
+        I(VDD, VSS) <+ ipd + awake * (iq - ipd);
+
+        // keep the inputs defined
+        I(VIN, VSS) <+ 1e-12 * V(VIN, VSS);
+        I(VFB, VSS) <+ 1e-12 * V(VFB, VSS);
+        I(PD, VSS) <+ 1e-12 * V(PD, VSS);
+    end
+endmodule
