@@ -191,3 +191,73 @@ and the transient fallback all failed at full supply. The hand-over deck now ram
 supply from zero over 1 us and the bias current over the next microsecond, before its
 input ramp starts at 5 us, and the park node's range is read from 5 us on. The rerun at
 revision 513baaa measured every crossing (doc/crossings.rst).
+
+Output stage characterised away from its operating point
+--------------------------------------------------------
+
+The first model bench at tt (``signoff sim signoff/akerail.toml model --corner tt``, on the
+extracted blocks) held node A at VDD/2 while it read the output conductance and the
+capacitances. There MP conducts 2 mA, and node A showed 4.35 pF against the 8.16 pF that
+VOUT couples into it, which no single compensation node can represent. Node A sits 0.75 V
+higher at its quiescent level (2.39 V at tt, where VOUT rests at mid-supply into the ladder).
+
+The output stage is now swept first, the quiescent level of A is taken where VOUT crosses
+mid-supply, and the conductance and capacitances are read there. Node A then shows
+7.09 pF with VOUT held, still below the 8.16 pF, because node B follows A only by the ratio of
+the floating source's transconductances. The model keeps the coupling from VOUT as its
+Miller capacitance and gives the node no capacitance of its own.
+
+First-stage gain read from a clipped sweep
+------------------------------------------
+
+The loop deck swept the input 5 mV either way in 0.1 mV steps with VOUT held. The fitted
+gain from the input to node A came out near 1770 at tt, yet the static-error sweep on the
+extracted blocks showed node A moving 0.6 V while the error moved only 0.025 mV, a gain
+above 20,000. With that gain node A crosses the whole supply within 0.1 mV, so the fit
+spanned points where A sat at a rail. The deck now finds each zero in 50 uV steps and then
+sweeps 40 uV either side of it in 0.4 uV steps, and the gain is fitted over 10 uV. The gain
+at tt reads 11,600 for the NMOS stage.
+
+Rail headroom fitted to the triode slope
+----------------------------------------
+
+The first output model scaled its current by tanh of the headroom over a voltage taken from
+the transconductance left 0.2 V from each rail. Toward VDD that slope falls to 6 % of its
+value at mid-supply, because MP is in triode there, and the fitted scale came out at 3.35 V.
+The model then lost half its output transconductance at mid-supply. Its static error rose to
+0.43 mV against 0.043 mV on the transistors and its loop gain to 49 dB against 74 dB, both
+at tt. The headroom scale is now the distance from the rail that the output reaches with
+node A at the far rail (72 mV and 27 mV at tt), so the clamp acts only next to the rails, and
+the difference in static error fell to 0.027 mV.
+
+Mirror doublet taken as a single pole
+-------------------------------------
+
+The stage transconductance with its output held falls 3 dB near 15 MHz (NMOS) and 10 MHz
+(PMOS) at tt, then levels off at half its low-frequency value and recovers above 300 MHz.
+The current-mirror stage sends half its signal current straight to the output and half
+through the mirror, which is a pole-zero doublet and not a single pole. The model carries
+half the current through a lag at the mirror pole, which is 3 dB down at the square root of 2
+times that pole, and its phase margin then lies within 4 degrees of the transistors' at
+every corner (``signoff sim signoff/akerail.toml model`` at all five corners on the extracted
+blocks).
+
+Comparator kick measured after it was over
+------------------------------------------
+
+The hand-over plot at tt on the extracted whole buffer showed the kick on VIN peaking 2.83 mV
+from its earlier level about 50 ns before SEL crossed mid-supply, while the hand-over bench
+printed 1.00 mV. The measurement averaged its baseline from 120 ns to 20 ns before the SEL
+edge and searched only after it, so the kick fell into the baseline. The comparator
+regenerates before its output inverters switch. The baseline now runs from 400 ns to 200 ns
+before the edge and the search from 200 ns before it to 200 ns after, and a test case with a
+kick 50 ns early holds the measurement to it.
+
+Settled error read across the next edge
+---------------------------------------
+
+The function bench on the model at ss_hot gave 0.93 mV where the model's static error at
+the same levels is under 0.1 mV. The measurement took the last 0.2 us of each level up to
+the last sample within 1 mV of the level, and on the model that sample lay inside the next
+10 ns edge, where VIN had moved and VOUT not yet. The window now ends 20 ns before that
+sample, and a test case with such a sample after every edge holds the measurement to it.

@@ -9,6 +9,7 @@ from waveform import MeasureError, figure, input_file, log, read_wrdata, run
 LEVEL_TOLERANCE = 1e-3
 MIN_PLATEAU = 50e-9
 ERROR_WINDOW = 0.2e-6
+EDGE_GUARD = 20e-9
 
 
 def plateaus(t, vsrc):
@@ -42,9 +43,10 @@ def main():
         raise MeasureError(f"found {len(levels)} plateaus of vsrc after the first edge, expected {arguments.steps}")
 
     # Take the error at the end of each level
+    # Stop short of the next edge, where the input has begun to move and the output not yet.
     worst = 0.0
     for number, (first, last) in enumerate(levels, start=1):
-        stop = t[last]
+        stop = t[last] - EDGE_GUARD
         start = stop - ERROR_WINDOW
         if start < t[first]:
             raise MeasureError(f"plateau {number} lasts {(stop - t[first]) * 1e6:.3f} us, shorter than 0.2 us")

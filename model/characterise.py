@@ -342,6 +342,44 @@ def margins(folder, card):
     return result
 
 
+# Benches run on the model as well, with the names under which their figures are printed
+MODEL_BENCHES = [
+    ("quiescent", None, {"idd_ua": "quiescent_model_ua"}),
+    ("slew", "slew.py", {"rise_v_per_us": "slew_rise_model_v_per_us", "fall_v_per_us": "slew_fall_model_v_per_us"}),
+    ("wake", "wake.py", {"wake_us": "wake_model_us"}),
+    ("power_down", None, {"ipd_na": "power_down_model_na"}),
+    ("function", "function.py --steps 8", {"error_mv": "function_model_mv"}),
+]
+FIGURE = re.compile(r"^([a-z_][a-z0-9_]*) = (\S+)\s*$", re.MULTILINE)
+
+
+def model_benches(folder, card):
+    result = {}
+    for bench, post, names in MODEL_BENCHES:
+        run_folder = folder / f"{bench}_model"
+        run_folder.mkdir(exist_ok=True)
+        write_spiceinit(run_folder)
+        simulate(run_folder, "run", with_model((ROOT / "benches" / f"{bench}.sp").read_text(), card), [])
+        text = (run_folder / "run.log").read_text()
+
+        # Add the figures of the post script, which reads the run folder
+        if post:
+            script, *arguments = post.split()
+            environment = dict(os.environ, SIGNOFF_DIR=str(run_folder))
+            done = subprocess.run([sys.executable, str(ROOT / "measure" / script), *arguments], cwd=ROOT,
+                                  env=environment, capture_output=True, text=True)
+            (run_folder / "post.log").write_text(done.stdout + done.stderr)
+            if done.returncode != 0:
+                raise SimulationError(f"{bench} on the model: {script} failed (see {run_folder / 'post.log'})")
+            text += "\n" + done.stdout
+        figures = {name: value for name, value in FIGURE.findall(text)}
+        for name, printed_name in names.items():
+            if name not in figures:
+                raise SimulationError(f"{bench} on the model printed no {name}")
+            result[printed_name] = float(figures[name])
+    return result
+
+
 def main():
     folder, vdd, corner = environment()
     write_spiceinit(folder)
@@ -358,6 +396,7 @@ def main():
     # Compare the model with the transistors
     difference, error_transistors, error_model = static_difference(folder, card)
     phase = margins(folder, card)
+    views = model_benches(folder, card)
 
     # Report the parameters and the comparison
     log(f"every figure below comes from the extracted leaves of this run at {corner}")
@@ -387,6 +426,8 @@ def main():
     figure("iq_ua", (parameters["iq"] + BIAS_CURRENT) * 1e6)
     figure("ipd_na", parameters["ipd"] * 1e9)
     figure("wake_bias_us", parameters["wake_bias"] * 1e6)
+    for name, value in views.items():
+        figure(name, value)
 
 
 if __name__ == "__main__":

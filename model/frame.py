@@ -188,12 +188,20 @@ def main():
                         subprocess.Popen(["ngspice", "-b", "frame.sp"], cwd=folder, stdout=output,
                                          stderr=subprocess.STDOUT))
 
+    # Wait for every run, noting when each one ends
+    ended = {}
+    while len(ended) < len(runs):
+        for corner, (_, _, _, output, process) in runs.items():
+            if corner not in ended and process.poll() is not None:
+                ended[corner] = time.monotonic()
+                output.close()
+        time.sleep(0.2)
+
     # Report each corner, failures included
     failed = False
-    for corner, (vdd, folder, started, output, process) in runs.items():
-        status = process.wait()
-        output.close()
-        seconds = time.monotonic() - started
+    for corner, (vdd, folder, started, _, process) in runs.items():
+        status = process.returncode
+        seconds = ended[corner] - started
         text = (folder / "frame.log").read_text(errors="replace")
         if status != 0 or re.search(r"^\s*error\b|timestep too small|aborted", text, re.IGNORECASE | re.MULTILINE):
             print(f"{corner}: ngspice failed after {seconds:.0f} s (exit status {status}), see {folder / 'frame.log'}")

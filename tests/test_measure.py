@@ -190,6 +190,12 @@ def test_function_worst_last():
     assert figures["error_mv"] == pytest.approx(11.0, abs=0.05)
 
 
+def test_function_ignores_the_next_edge():
+    code, figures, _ = measure("function", CASES / "function_edge_samples.txt")
+    assert code == 0
+    assert figures["error_mv"] == pytest.approx(0.1, abs=0.01)
+
+
 def test_function_wrong_step_count():
     assert_fails("function", "--steps", 7, CASES / "function_worst_first.txt", message="expected 7")
 

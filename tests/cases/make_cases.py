@@ -210,6 +210,20 @@ def function_columns(errors):
     return {"time": t, "vsrc": vsrc, "vin": vin, "vout": vout}
 
 
+def function_with_edge_samples(errors, fraction=1e-3):
+    """A sample just after each edge, where VIN has followed the source and VOUT not yet."""
+    columns = function_columns(errors)
+    t, vsrc, vin, vout = (columns[name].copy() for name in ("time", "vsrc", "vin", "vout"))
+    levels = [1.0] + FUNCTION_LEVELS
+    for index in range(len(FUNCTION_LEVELS)):
+        edge = FUNCTION_HOLD * (index + 1) * NS
+        at = int(np.searchsorted(t, edge, side="right"))
+        moved = levels[index] + (levels[index + 1] - levels[index]) * fraction
+        t, vsrc, vin = np.insert(t, at, edge + 10 * NS * fraction), np.insert(vsrc, at, moved), np.insert(vin, at, moved)
+        vout = np.insert(vout, at, vout[at - 1])
+    return {"time": t, "vsrc": vsrc, "vin": vin, "vout": vout}
+
+
 def make_function(folder):
     worst_first = [-12e-3, 3e-3, 2.5e-3, -4e-3, 1e-3, 5e-3, -2e-3, 6e-3]
     worst_last = [3e-3, -2.5e-3, 4e-3, 1e-3, -6e-3, 2e-3, 5e-3, -11e-3]
@@ -218,6 +232,7 @@ def make_function(folder):
     columns = function_columns(worst_first)
     write_wrdata(folder / "function_missing_column.txt", drop_column(columns, "vin"))
     write_wrdata(folder / "function_short.txt", {name: values[:3] for name, values in columns.items()})
+    write_wrdata(folder / "function_edge_samples.txt", function_with_edge_samples([0.1e-3] * 8))
 
 
 # Loop gain
