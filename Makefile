@@ -19,9 +19,14 @@ build/model/akerail.osdi: model/akerail.va
 	openvaf model/akerail.va -o $@
 
 # Draw every leaf and the buffer, then picture the buffer
+# The kit's PCell library writes preprocessed modules into the temporary folder and deletes
+# them after loading, so two copies of the project drawing at once need folders of their own.
+DRAW := TMPDIR=$(CURDIR)/build/tmp KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -r
+
 gds:
-	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -r layout/draw.py
-	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -r layout/picture.py
+	@mkdir -p build/tmp
+	$(DRAW) layout/draw.py
+	$(DRAW) layout/picture.py
 
 # Measure LU.b and the wide-metal spacing rules on the drawn buffer
 RULES := $(PYTHON) layout/rules.py build/gds/akerail.gds

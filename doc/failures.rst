@@ -261,3 +261,12 @@ the same levels is under 0.1 mV. The measurement took the last 0.2 us of each le
 the last sample within 1 mV of the level, and on the model that sample lay inside the next
 10 ns edge, where VIN had moved and VOUT not yet. The window now ends 20 ns before that
 sample, and a test case with such a sample after every edge holds the measurement to it.
+
+Two drawings at once
+--------------------
+
+In ``signoff run signoff/akerail.toml`` at revision 6afd561 the two Miller faults built
+their copies of the project at the same time, and one drawing stopped with "the kit has no
+PCell ptap1". The kit's PCell library writes each preprocessed module into the temporary
+folder and deletes it after loading, so the second KLayout run found the file of the first
+gone. ``make gds`` now gives KLayout a temporary folder inside the copy's own build folder.
