@@ -270,3 +270,14 @@ their copies of the project at the same time, and one drawing stopped with "the 
 PCell ptap1". The kit's PCell library writes each preprocessed module into the temporary
 folder and deletes it after loading, so the second KLayout run found the file of the first
 gone. ``make gds`` now gives KLayout a temporary folder inside the copy's own build folder.
+
+Comparator toggles counted during power-up
+------------------------------------------
+
+The hand-over bench on the schematic (``signoff sim signoff/akerail.toml ... --schematic``
+at revision ab6a355, all five corners) gave no figure. SEL crossed VDD/2 four times during
+the first 1.6 us, while the supply and then the bias current ramped up and before the input
+moved, and the measurement counted those as crossings of the input ramp. The extracted
+blocks did not toggle there. The measurement now counts SEL edges from the start of the
+source ramp and needs SEL low there, and a test case with toggles during power-up holds it
+to that.

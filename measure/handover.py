@@ -88,8 +88,16 @@ def main():
     turn_time = t[turn]
     log(f"vin turns at {turn_time * 1e6:.3f} us, {vin[turn]:.3f} V")
 
-    # Count SEL crossings on each ramp
-    events = crossings(t, sel, vdd / 2)
+    # Count SEL crossings on each ramp, from where the source starts to rise
+    # The comparator may toggle while the supply and bias ramp up, before any input crossing.
+    moving = np.nonzero(src > src[0] + 0.01 * supply)[0]
+    if moving.size == 0:
+        raise MeasureError("src never rises, so the input ramp has no start")
+    start = t[max(moving[0] - 1, 0)]
+    if sel[moving[0] - 1] > vdd[moving[0] - 1] / 2:
+        raise MeasureError(f"SEL is high at {start * 1e6:.3f} us, where the input ramp starts from 0 V")
+    log(f"input ramp starts at {start * 1e6:.3f} us")
+    events = [(time, direction) for time, direction in crossings(t, sel, vdd / 2) if time >= start]
     edges = [time for time, _ in events]
     rising = [time for time in edges if time < turn_time]
     falling = [time for time in edges if time >= turn_time]

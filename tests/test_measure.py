@@ -78,6 +78,14 @@ def test_handover_garbled():
     assert_fails("handover", CASES / "handover_garbled.txt", message="line 151")
 
 
+def test_handover_ignores_power_up():
+    code, figures, _ = measure("handover", CASES / "handover_power_up.txt")
+    assert code == 0
+    assert figures["transitions_rising"] == 1
+    assert figures["transitions_falling"] == 1
+    assert figures["step_mv"] == pytest.approx(26.0, abs=0.3)
+
+
 def test_handover_kickback_worst_first():
     code, figures, _ = measure("handover", CASES / "handover_kick_worst_first.txt")
     assert code == 0

@@ -70,7 +70,8 @@ HANDOVER_RISE = 6600
 HANDOVER_FALL = 17000
 
 
-def handover_columns(rise_step, fall_step, sel_glitch=False, switching=True, kicks=(1e-3, -1.5e-3), kick_lead=0):
+def handover_columns(rise_step, fall_step, sel_glitch=False, switching=True, kicks=(1e-3, -1.5e-3), kick_lead=0,
+                     power_up=False):
     crossings = [HANDOVER_RISE, HANDOVER_FALL]
     segments = [(0, 22500, 200)]
     for crossing in crossings:
@@ -81,6 +82,8 @@ def handover_columns(rise_step, fall_step, sel_glitch=False, switching=True, kic
     vin = piecewise(t, [(0, 0), (2000, 0), (12000, VDD), (22000, 0), (22500, 0)])
     if switching:
         corners = [(0, 0), (HANDOVER_RISE - 5, 0), (HANDOVER_RISE + 5, VDD)]
+        if power_up:
+            corners[1:1] = [(300, 0), (310, VDD), (600, VDD), (610, 0)]
         if sel_glitch:
             corners += [(10595, VDD), (10605, 0), (10635, 0), (10645, VDD)]
         corners += [(HANDOVER_FALL - 5, VDD), (HANDOVER_FALL + 5, 0), (22500, 0)]
@@ -108,6 +111,7 @@ def make_handover(folder):
     write_wrdata(folder / "handover_worst_last.txt", handover_columns((3e-3, 8e-3), (-7e-3, -17e-3)))
     write_wrdata(folder / "handover_sel_glitch.txt", handover_columns((6e-3, 20e-3), (-3e-3, -9e-3), sel_glitch=True))
     write_wrdata(folder / "handover_no_switch.txt", handover_columns((0, 0), (0, 0), switching=False))
+    write_wrdata(folder / "handover_power_up.txt", handover_columns((6e-3, 20e-3), (-3e-3, -9e-3), power_up=True))
     columns = handover_columns((6e-3, 20e-3), (-3e-3, -9e-3))
     write_wrdata(folder / "handover_missing_column.txt", drop_column(columns, "sel"))
     write_wrdata(folder / "handover_garbled.txt", columns)
