@@ -288,14 +288,14 @@ MODEL_PARAMETERS = ["ibias_nom", "vibias", "tau_bias", "iq", "ipd",
                     "vroom_p", "vroom_n"]
 
 
-def write_card(folder, corner, parameters):
+def write_card(folder, corner, parameters, name=None):
     missing = [name for name in MODEL_PARAMETERS if name not in parameters]
     if missing:
         raise MeasureError(f"model card: no value for {', '.join(missing)}")
     lines = [f"* Akerail model parameters at {corner}, from the extracted leaves of this run",
              ".model akerail_model akerail"]
     lines += [f"+ {name}={parameters[name]:.8g}" for name in MODEL_PARAMETERS]
-    card = folder / f"akerail_{corner}.model"
+    card = folder / (name or f"akerail_{corner}.model")
     card.write_text("\n".join(lines) + "\n")
     log(f"wrote {card}")
     return card
@@ -353,31 +353,68 @@ MODEL_BENCHES = [
 FIGURE = re.compile(r"^([a-z_][a-z0-9_]*) = (\S+)\s*$", re.MULTILINE)
 
 
+def bench_figures(folder, bench, post=None, card=None, name=None):
+    """Every figure that a bench deck and its post script print, on the model or the transistors."""
+    run_folder = folder / (name or f"{bench}_{'model' if card else 'transistors'}")
+    run_folder.mkdir(exist_ok=True)
+    write_spiceinit(run_folder)
+    text = (ROOT / "benches" / f"{bench}.sp").read_text()
+    simulate(run_folder, "run", with_model(text, card) if card else with_transistors(text), [])
+    output = (run_folder / "run.log").read_text()
+
+    # Add the figures of the post script, which reads the run folder
+    if post:
+        script, *arguments = post.split()
+        environment = dict(os.environ, SIGNOFF_DIR=str(run_folder))
+        done = subprocess.run([sys.executable, str(ROOT / "measure" / script), *arguments], cwd=ROOT,
+                              env=environment, capture_output=True, text=True)
+        (run_folder / "post.log").write_text(done.stdout + done.stderr)
+        if done.returncode != 0:
+            raise SimulationError(f"{bench} in {run_folder.name}: {script} failed (see {run_folder / 'post.log'})")
+        output += "\n" + done.stdout
+    return {figure_name: float(value) for figure_name, value in FIGURE.findall(output)}
+
+
 def model_benches(folder, card):
     result = {}
     for bench, post, names in MODEL_BENCHES:
-        run_folder = folder / f"{bench}_model"
-        run_folder.mkdir(exist_ok=True)
-        write_spiceinit(run_folder)
-        simulate(run_folder, "run", with_model((ROOT / "benches" / f"{bench}.sp").read_text(), card), [])
-        text = (run_folder / "run.log").read_text()
-
-        # Add the figures of the post script, which reads the run folder
-        if post:
-            script, *arguments = post.split()
-            environment = dict(os.environ, SIGNOFF_DIR=str(run_folder))
-            done = subprocess.run([sys.executable, str(ROOT / "measure" / script), *arguments], cwd=ROOT,
-                                  env=environment, capture_output=True, text=True)
-            (run_folder / "post.log").write_text(done.stdout + done.stderr)
-            if done.returncode != 0:
-                raise SimulationError(f"{bench} on the model: {script} failed (see {run_folder / 'post.log'})")
-            text += "\n" + done.stdout
-        figures = {name: value for name, value in FIGURE.findall(text)}
+        figures = bench_figures(folder, bench, post, card)
         for name, printed_name in names.items():
             if name not in figures:
                 raise SimulationError(f"{bench} on the model printed no {name}")
-            result[printed_name] = float(figures[name])
+            result[printed_name] = figures[name]
     return result
+
+
+def fit_wake(folder, corner, parameters):
+    """Bias time constant at which the model's wake bench gives the transistors' wake time."""
+    figures = bench_figures(folder, "wake", "wake.py")
+    if "wake_us" not in figures:
+        raise SimulationError("wake on the transistors printed no wake_us")
+    target = figures["wake_us"]
+
+    def wake_of(tau):
+        card = write_card(folder, corner, dict(parameters, tau_bias=tau), f"akerail_{corner}_wake.model")
+        figures = bench_figures(folder, "wake", "wake.py", card, "wake_fit")
+        if "wake_us" not in figures:
+            raise SimulationError("wake on the model printed no wake_us")
+        return figures["wake_us"]
+
+    # Bisect in log time between an instant bias and one far slower than the bias block
+    low, high = 1e-9, 20 * parameters["tau_bias"]
+    fastest = wake_of(low)
+    if fastest >= target:
+        log(f"wake: the model takes {fastest:.3f} us with an instant bias, more than the "
+            f"transistors' {target:.3f} us, so the bias block's own time constant stays")
+        return parameters["tau_bias"], target
+    if wake_of(high) <= target:
+        raise MeasureError(f"wake: the model wakes within {target:.3f} us even with tau {high:.3g} s")
+    for _ in range(14):
+        middle = math.sqrt(low * high)
+        low, high = (middle, high) if wake_of(middle) < target else (low, middle)
+    tau = math.sqrt(low * high)
+    log(f"wake: tau {tau * 1e9:.1f} ns gives the transistors' {target:.3f} us")
+    return tau, target
 
 
 def main():
@@ -391,6 +428,9 @@ def main():
     parameters.update(loop(folder, vdd, {"n": parameters["vcm_n"], "p": parameters["vcm_p"]}))
     parameters.update(detector(folder, vdd))
     parameters.update(supply(folder, vdd, parameters["vquiet"]))
+
+    # Let the bias state carry the whole wake, the detector and the output gates included
+    parameters["tau_bias"], wake_transistors = fit_wake(folder, corner, parameters)
     card = write_card(folder, corner, parameters)
 
     # Compare the model with the transistors
@@ -426,6 +466,8 @@ def main():
     figure("iq_ua", (parameters["iq"] + BIAS_CURRENT) * 1e6)
     figure("ipd_na", parameters["ipd"] * 1e9)
     figure("wake_bias_us", parameters["wake_bias"] * 1e6)
+    figure("wake_transistors_us", wake_transistors)
+    figure("tau_bias_ns", parameters["tau_bias"] * 1e9)
     for name, value in views.items():
         figure(name, value)
 
