@@ -6,7 +6,8 @@ was raised later from the plan and the specification. This page keeps each faili
 its severity, the fix and the test or run that covers it, with the result of that run
 where one exists. The first two tables give the results of the landed schematic, from the
 ``signoff run signoff/akerail.toml`` report of that revision. The third names its runs and
-says whether each figure comes from the schematic or the extracted layout.
+says whether each figure comes from the schematic or the extracted layout. The last section
+records the Miller fault's effect on the model and the cases met while the model was built.
 
 First review
 ------------
@@ -196,3 +197,88 @@ Third review: the schematic before layout, and the drawn buffer
      - signoff notes each such bench. The README lists the figures of both views side by
        side
 
+
+The model and the quarter-area Miller fault
+-------------------------------------------
+
+The planted fault ``tests/faults/miller_quarter.patch`` draws and netlists both Miller
+capacitors with w and l halved, a quarter of their area. The figures below come from one
+recorded run, ``signoff run signoff/akerail.toml`` at revision ab6a355 on the extracted
+blocks, which ran the model bench without the patch in its spec check and with the patch in
+its fault miller_quarter_model. The transistors' phase margin with the patch comes from the
+fault miller_quarter of the same run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Cc seen by the model, pF
+     - gbw_n_mhz
+     - pm_n_deg, model
+     - pm_n, transistors
+   * - tt, as drawn
+     - 8.16
+     - 1.73
+     - 66.5
+     - 67.6
+   * - tt, quarter area
+     - 2.06
+     - 6.85
+     - 36.4
+     - 33.5
+   * - ff_cold, as drawn
+     - 7.34
+     - 2.17
+     - 61.0
+     - 64.9
+   * - ff_cold, quarter area
+     - 1.86
+     - 8.59
+     - 30.2
+     - 29.6
+
+The slip moves the model as it moves the transistors, so model_phase_margin_n (at least
+50 deg, a row of ``signoff/akerail.toml`` alone) fails at every corner, from 30.2 deg at
+ff_cold to 42.5 deg at ss_hot, and phase_margin_n fails from 29.6 deg at ff_cold to 38.1
+deg at ss_hot. The cases below were met while the model was built and compared with the
+transistors.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and result
+   * - 1
+     - The current-mirror stage's transconductance falls to half above its mirror pole, a
+       pole-zero doublet, so a single pole at its 3 dB point would give the model several
+       degrees too little phase margin.
+     - agreement of pm_n_deg and pm_p_deg
+     - half of each stage's current passes a lag at the mirror pole, taken as the 3 dB
+       point over the square root of 2
+     - model bench at every corner: within 4 deg of the transistors (61.0 against 64.9 deg
+       at ff_cold)
+   * - 2
+     - A clamp of the output current fitted to the triode slope near VDD left the model half
+       its transconductance at mid-supply.
+     - model_agreement
+     - the clamp's scale is the headroom that the output keeps with node A at the far rail
+     - model_agreement: at most 0.124 mV (ff_hot)
+   * - 3
+     - The bias block alone settles in 0.3 us to 0.4 us, while the buffer wakes in 0.9 us to
+       1.9 us, so a bias state timed from the bias block alone made the frame record's wake
+       optimistic.
+     - meaning of the frame record's wake time
+     - the model bench fits the bias time constant to the wake bench on the transistors at
+       each corner
+     - model bench: the model's wake matches the transistors' within 1 ns at each corner
+       (1.86 us at ss_hot)
+   * - 4
+     - The model has no mismatch, and its detector and output have no inner nets that the
+       hand-over and start-up benches probe.
+     - gap in the model view
+     - none; those rows are judged on the transistors alone
+     - the datasheet leaves those cells of the model empty

@@ -70,62 +70,59 @@ Metal5 and TopMetal2 lines is measured over its parallel run.
 
 ## Views and results
 
-The figures come from three views of the same circuit.
+The figures come from four views of the same circuit. The
+[datasheet](doc/datasheet.rst) gives every row in every view, with the run that made each
+figure, and the curves.
 
 | View | Configuration | What is simulated |
 |---|---|---|
 | schematic | `signoff sim signoff/akerail.toml BENCH --schematic` | the hand-written subcircuits of `circuit/` |
 | blocks | `signoff/akerail.toml` | each block drawn and extracted with its own wiring capacitance, joined by `circuit/akerail.spice` with no wiring between them |
 | whole buffer | `signoff/akerail_top.toml` | the flat extraction of `build/gds/akerail.gds`, wiring between the blocks included, after DRC and LVS |
+| model | the `model` bench of `signoff/akerail.toml` | `model/akerail.va` with its parameters taken from the extracted blocks at the same corner |
 
 The LVS of a drawn cell refuses the kit's cparasitic, so the estimated wire loads have left
 the schematics. The offsets, the mismatch step and function_tt are judged on the blocks
 alone, and every other row on both the blocks and the whole buffer.
 
-The blocks figures come from `signoff run signoff/akerail.toml` at revision 6ea5b69, the
-whole-buffer figures from `signoff run signoff/akerail_top.toml` at revision 513baaa (its
-benches and layout are unchanged since), both run with signoff 1.6c on this machine. The
-last column keeps the schematic figures of the landed run before layout, with the estimated
-wire loads and the earlier sizing. Each cell gives the worst figure and its corner.
+The blocks figures come from `signoff run signoff/akerail.toml` at revision ab6a355 and the
+whole-buffer figures from `signoff run signoff/akerail_top.toml` at the same revision, both
+with signoff 1.6c on this machine. Each cell gives the worst figure and its corner.
 
-| Row | Limit | Blocks, extracted | Whole buffer, extracted | Schematic, landed run | Status |
-|---|---|---|---|---|---|
-| quiescent_current | at most 600 uA | 436.8 uA (tt) | 436.8 uA (tt) | 435.9 uA (tt) | met |
-| static_error | at most 25 mV | 0.19 mV (ff_hot) | 0.19 mV (ff_hot) | 1.21 mV (ff_hot) | met |
-| offset_n | within 10 mV, mean and 3 sigma | -4.60 mV (tt, -20 C, 50 samples) | not judged | 4.46 mV (tt, 125 C) | met |
-| offset_p | within 10 mV, mean and 3 sigma | -4.22 mV (tt, 125 C, 50 samples) | not judged | 5.67 mV (tt, -20 C) | met |
-| transitions_rising | exactly 1 | 1 (all) | 1 (all) | 1 (all) | met |
-| transitions_falling | exactly 1 | 1 (all) | 1 (all) | 1 (all) | met |
-| handover_step | at most 25 mV | 9.81 mV (ff_hot) | 9.82 mV (ff_hot) | 7.51 mV (ff_hot) | met |
-| handover_step_mismatch | at most 25 mV, mean and 3 sigma | 11.89 mV (tt, 20 samples) | not judged | 9.25 mV (tt) | met |
-| slew_rising | at least 1 V/us | 2.06 V/us (ss_hot) | 2.06 V/us (ss_hot) | 2.82 V/us (ss_hot) | met |
-| slew_falling | at least 1 V/us | 1.80 V/us (ss_hot) | 1.80 V/us (ss_hot) | 2.39 V/us (ss_hot) | met |
-| phase_margin_n | at least 50 deg | 64.9 deg (ff_cold) | 64.6 deg (ff_cold) | 61.6 deg (ff_cold) | met |
-| phase_margin_p | at least 50 deg | 61.9 deg (ff_cold) | 61.7 deg (ff_cold) | 60.7 deg (ff_cold) | met |
-| wake_up | at most 4 us | 1.86 us (ss_hot) | 1.87 us (ss_hot) | 1.05 us (ss_hot) | met |
-| function_tt | at most 25 mV | 0.038 mV (tt) | not judged | 0.035 mV (tt) | met |
-| function | at most 25 mV | 0.19 mV (ff_hot) | 0.19 mV (ff_hot) | 1.21 mV (ff_hot) | met |
-| start_up | at most 25 mV | 0.052 mV (ff_hot) | 0.052 mV (ff_hot) | 0.58 mV (ff_hot) | met |
-| model_agreement | at most 5 mV | none | not judged | none | pending, no model yet |
-| power_down_current (stretch) | at most 200 nA | 15.3 nA (ff_hot) | 15.3 nA (ff_hot) | 14.6 nA (ff_hot) | met |
-| phase_margin_n_stretch (stretch) | at least 60 deg | 64.9 deg (ff_cold) | 64.6 deg (ff_cold) | 61.6 deg (ff_cold) | met |
-| phase_margin_p_stretch (stretch) | at least 60 deg | 61.9 deg (ff_cold) | 61.7 deg (ff_cold) | 60.7 deg (ff_cold) | met |
+| Row | Limit | Blocks, extracted | Whole buffer, extracted | Status |
+|---|---|---|---|---|
+| quiescent_current | at most 600 uA | 436.8 uA (tt) | 436.8 uA (tt) | met |
+| static_error | at most 25 mV | 0.19 mV (ff_hot) | 0.19 mV (ff_hot) | met |
+| offset_n | within 10 mV, mean and 3 sigma | -4.60 mV (tt, -20 C) | not judged | met |
+| offset_p | within 10 mV, mean and 3 sigma | -4.22 mV (tt, 125 C) | not judged | met |
+| transitions_rising, transitions_falling | exactly 1 | 1 (all) | 1 (all) | met |
+| handover_step | at most 25 mV | 9.81 mV (ff_hot) | 9.82 mV (ff_hot) | met |
+| handover_step_mismatch | at most 25 mV, mean and 3 sigma | 11.89 mV (tt, 20 samples) | not judged | met |
+| slew_rising | at least 1 V/us | 2.06 V/us (ss_hot) | 2.06 V/us (ss_hot) | met |
+| slew_falling | at least 1 V/us | 1.80 V/us (ss_hot) | 1.80 V/us (ss_hot) | met |
+| phase_margin_n | at least 50 deg | 64.9 deg (ff_cold) | 64.6 deg (ff_cold) | met |
+| phase_margin_p | at least 50 deg | 61.9 deg (ff_cold) | 61.7 deg (ff_cold) | met |
+| wake_up | at most 4 us | 1.86 us (ss_hot) | 1.87 us (ss_hot) | met |
+| function_tt | at most 25 mV | 0.038 mV (tt) | not judged | met |
+| function | at most 25 mV | 0.19 mV (ff_hot) | 0.19 mV (ff_hot) | met |
+| start_up | at most 25 mV | 0.052 mV (ff_hot) | 0.052 mV (ff_hot) | met |
+| model_agreement | at most 5 mV | 0.124 mV (ff_hot) | not judged | met |
+| power_down_current (stretch) | at most 200 nA | 15.3 nA (ff_hot) | 15.3 nA (ff_hot) | met |
+| phase_margin_n_stretch, phase_margin_p_stretch (stretch) | at least 60 deg | 61.9 deg (ff_cold) | 61.7 deg (ff_cold) | met |
 
-The whole buffer has zero DRC errors in the kit's deck, matches its schematic in LVS, and
-its run ends SIGNOFF PASS. The run of the blocks ends SIGNOFF OPEN, because the model row
-is on the pending list. The planted faults are caught in both runs: the exchanged select
-lines fail function_tt, and the substrate ties left out beside MN make `make rules` report
-LU.b violations.
+Both runs end SIGNOFF PASS. The whole buffer has zero DRC errors in the kit's deck and
+matches its schematic in LVS. The planted faults are caught: the exchanged select lines
+fail function_tt, both Miller capacitors at a quarter of their area fail phase_margin_n on
+the transistors and model_phase_margin_n on the model, and the substrate ties left out
+beside MN make `make rules` report LU.b violations. `signoff/pending` holds no open item.
+Only SIGNOFF PASS is signed off.
 
-The comparator's kick on VIN through the 10 kOhm source, printed by the hand-over bench as
-kickback_mv, is 0.89 mV to 1.05 mV over the five corners in the same run of the extracted
-whole buffer.
+The model bench of the same blocks run puts the model's static error within 0.124 mV of the
+transistors' over the whole sweep at every corner, and the model's phase margins within
+4 deg of theirs. The frame record in [doc/frame.rst](doc/frame.rst) runs ten models on the
+gamma string through one 1080-line frame at tt, ss_hot and ff_hot.
 
-Only SIGNOFF PASS is signed off. `signoff/pending` lists what is not built yet: the
-behavioural model and its agreement row, the ladder frame record, the planted Miller fault
-and the datasheet.
-
-On the extracted buffer, six benches find their first operating point only through
+On the extracted buffer, several benches find their first operating point only through
 ngspice's transient fallback, and signoff notes each of them. The stability bench breaks
 its loop with a series source, so the loop is closed in DC and any operating point settles
 it. The other benches settle for microseconds before they measure.
@@ -136,18 +133,21 @@ against the transistors) are recorded by `make crossings` in
 
 ## Using it
 
-You need ngspice and KLayout with the IHP SG13G2 kit under `PDK_ROOT`, Python 3 with the
-packages of `requirements.txt`, and `signoff`, the sign-off command of this machine, which
+You need ngspice, OpenVAF and KLayout with the IHP SG13G2 kit under `PDK_ROOT`, Python 3
+with the packages of `requirements.txt`, and `signoff`, the sign-off command of this machine, which
 the project uses as its judge and does not contain. Akerail has no digital logic, so it has
 no logic bench and no OpenROAD flow.
 
 | Command | What it does |
 |---|---|
 | `make sim` | runs the gray-level function bench at tt and prints its figures |
+| `make model` | compiles `model/akerail.va` with OpenVAF into `build/model/akerail.osdi` |
 | `make gds` | draws the blocks and the buffer into `build/gds/` and pictures the buffer in `doc/layout.png` |
 | `make rules` | measures LU.b and the wide-metal spacing on the drawn buffer |
 | `make crossings` | runs each block's shortest bench at the crossings of the ranges and writes `doc/crossings.log` |
-| `make test` | draws the layout, runs the rules, the measurement tests, `signoff run` on every configuration in `signoff/`, then prints the open items |
+| `make frame` | characterises the model at tt, ss_hot and ff_hot and runs the frame record, writing `doc/frame.log` and `doc/frame.png` |
+| `make plots` | simulates the datasheet's curves on the extracted buffer and draws them into `doc/plots/` |
+| `make test` | builds the model, draws the layout, runs the rules, the measurement tests, `signoff run` on every configuration in `signoff/`, then prints the open items |
 
 `.ci/run` installs what the checks use and calls `make test`. On this machine (8 cores) a
 clean run of revision 4dc4f4d took 787 s of wall time, about 13 minutes.
@@ -158,9 +158,10 @@ clean run of revision 4dc4f4d took 787 s of wall time, about 13 minutes.
 |---|---|
 | `circuit/` | one subcircuit a block, and `akerail.spice`, which wires them |
 | `benches/` | one ngspice deck a bench, named as the rows expect |
-| `measure/` | the measurements that `.meas` cannot make (transitions, hand-over step, settling, slope, phase margin) |
+| `measure/` | the measurements that `.meas` cannot make (transitions, hand-over step, settling, slope, phase margin), and the script that draws the datasheet's curves |
+| `model/` | the Verilog-A model, its characterisation bench with the block decks in `model/decks/`, and the frame record script |
 | `tests/` | pytest tests of the measurements on synthetic waveforms in `tests/cases/`, of the layout rules on GDS files written at test time, and the planted faults in `tests/faults/` |
 | `layout/` | the drawing script, the script that pictures the layout and the script that measures LU.b and the wide-metal spacing |
 | `records/` | the configuration of the crossings run, which CI does not run |
 | `signoff/` | the sign-off configurations of the blocks and of the whole buffer, the locked limits and the pending list |
-| `doc/` | the design review, the design failures met so far, the crossings record and the layout picture |
+| `doc/` | the datasheet, the design review, the design failures met so far, the crossings and frame records, the curves and the layout picture |
