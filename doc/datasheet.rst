@@ -447,7 +447,8 @@ on both configurations, and prints the open items. The planted faults are caught
 SEL and SELB exchanged at the output block fail function_tt, both Miller capacitors at a
 quarter of their area fail phase_margin_n on the transistors and model_phase_margin_n on the
 model, and the substrate ties beside MN left out make ``make rules`` report LU.b violations.
-A clean clone passed ``.ci/run`` in CI_TIME on this machine (8 cores).
+A clean clone of revision b4392b1 passed ``.ci/run`` in 1284 s, about 21 minutes, on this
+machine (8 cores), with both configurations ending SIGNOFF PASS.
 
 Limitations
 -----------

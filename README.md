@@ -150,7 +150,7 @@ no logic bench and no OpenROAD flow.
 | `make test` | builds the model, draws the layout, runs the rules, the measurement tests, `signoff run` on every configuration in `signoff/`, then prints the open items |
 
 `.ci/run` installs what the checks use and calls `make test`. On this machine (8 cores) a
-clean run of revision 4dc4f4d took 787 s of wall time, about 13 minutes.
+clean run of revision b4392b1 took 1284 s of wall time, about 21 minutes.
 
 ## Files
 
