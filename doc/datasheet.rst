@@ -71,6 +71,10 @@ Operating conditions
 Using the buffer
 ----------------
 
+The figures in this section come from the extracted layout in the runs named under
+electrical characteristics. The comparator thresholds and the IBIAS pin voltage come from
+the detector and bias blocks of the model bench at a5993b4, also extracted.
+
 Tie VFB to VOUT at the tap itself, so that the drop along the wire to the tap is inside
 the loop. Feed IBIAS from a current source of 10 uA at VDD. Every bias current of the
 buffer is mirrored from it.

@@ -210,10 +210,11 @@ Miller capacitance and gives the node no capacitance of its own.
 First-stage gain read from a clipped sweep
 ------------------------------------------
 
-The loop deck swept the input 5 mV either way in 0.1 mV steps with VOUT held. The fitted
-gain from the input to node A came out near 1770 at tt, yet the static-error sweep on the
-extracted blocks showed node A moving 0.6 V while the error moved only 0.025 mV, a gain
-above 20,000. With that gain node A crosses the whole supply within 0.1 mV, so the fit
+The loop deck of the model bench (``signoff sim signoff/akerail.toml model --corner tt``, on
+the extracted blocks) swept the input 5 mV either way in 0.1 mV steps with VOUT held. The
+fitted gain from the input to node A came out near 1770 at tt, yet the static-error sweep on
+the same extracted blocks showed node A moving 0.6 V while the error moved only 0.025 mV, a
+gain above 20,000. With that gain node A crosses the whole supply within 0.1 mV, so the fit
 spanned points where A sat at a rail. The deck now finds each zero in 50 uV steps and then
 sweeps 40 uV either side of it in 0.4 uV steps, and the gain is fitted over 10 uV. The gain
 at tt reads 11,600 for the NMOS stage.
@@ -222,7 +223,8 @@ Rail headroom fitted to the triode slope
 ----------------------------------------
 
 The first output model scaled its current by tanh of the headroom over a voltage taken from
-the transconductance left 0.2 V from each rail. Toward VDD that slope falls to 6 % of its
+the transconductance left 0.2 V from each rail, in the same model bench at tt on the
+extracted blocks. Toward VDD that slope falls to 6 % of its
 value at mid-supply, because MP is in triode there, and the fitted scale came out at 3.35 V.
 The model then lost half its output transconductance at mid-supply. Its static error rose to
 0.43 mV against 0.043 mV on the transistors and its loop gain to 49 dB against 74 dB, both
@@ -233,8 +235,8 @@ the difference in static error fell to 0.027 mV.
 Mirror doublet taken as a single pole
 -------------------------------------
 
-The stage transconductance with its output held falls 3 dB near 15 MHz (NMOS) and 10 MHz
-(PMOS) at tt, then levels off at half its low-frequency value and recovers above 300 MHz.
+In the stage deck of the model bench at tt on the extracted blocks, the stage
+transconductance with its output held falls 3 dB near 15 MHz (NMOS) and 10 MHz (PMOS), then levels off at half its low-frequency value and recovers above 300 MHz.
 The current-mirror stage sends half its signal current straight to the output and half
 through the mirror, which is a pole-zero doublet and not a single pole. The model carries
 half the current through a lag at the mirror pole, which is 3 dB down at the square root of 2
@@ -245,7 +247,8 @@ blocks).
 Comparator kick measured after it was over
 ------------------------------------------
 
-The hand-over plot at tt on the extracted whole buffer showed the kick on VIN peaking 2.83 mV
+The hand-over plot at tt on the extracted whole buffer (``make plots``, which runs
+``signoff sim signoff/akerail_top.toml handover --corner tt``, at revision ab80c3a) showed the kick on VIN peaking 2.83 mV
 from its earlier level about 50 ns before SEL crossed mid-supply, while the hand-over bench
 printed 1.00 mV. The measurement averaged its baseline from 120 ns to 20 ns before the SEL
 edge and searched only after it, so the kick fell into the baseline. The comparator
@@ -256,7 +259,8 @@ kick 50 ns early holds the measurement to it.
 Settled error read across the next edge
 ---------------------------------------
 
-The function bench on the model at ss_hot gave 0.93 mV where the model's static error at
+The function bench on the model at ss_hot (``signoff sim signoff/akerail.toml model --corner
+ss_hot``, parameters from the extracted blocks) gave 0.93 mV where the model's static error at
 the same levels is under 0.1 mV. The measurement took the last 0.2 us of each level up to
 the last sample within 1 mV of the level, and on the model that sample lay inside the next
 10 ns edge, where VIN had moved and VOUT not yet. The window now ends 20 ns before that

@@ -54,9 +54,8 @@ module akerail(VDD, VSS, IBIAS, PD, VIN, VFB, VOUT);
     parameter real vroom_p = 0.3 from (0:inf);
     parameter real vroom_n = 0.3 from (0:inf);
 
-    // shape of the logic and range guards, not fitted
+    // shape of the PD input, not fitted
     parameter real vlogic = 0.05 from (0:inf);
-    parameter real vrange = 0.02 from (0:inf);
 
     real vdd, asleep, awake, target, k, x, w, vos_n, vos_p, drive_n, drive_p, gnode;
     real u, icore, room, iout, dvn, dvp;
