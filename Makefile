@@ -5,10 +5,11 @@ PYTHON ?= python3
 KLAYOUT ?= klayout
 KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: sim model gds rules test pytest signoff pending crossings frame plots clean
+.PHONY: sim model gds rules rules-record test pytest signoff pending crossings frame plots clean
 
 # Run the gray-level sequence at the typical corner
-sim:
+# The leaves are simulated from their extracted layout, so the blocks are drawn first.
+sim: gds
 	signoff sim signoff/akerail.toml function --corner tt
 
 # Compile the behavioural model
@@ -31,14 +32,17 @@ gds:
 # Measure LU.b and the wide-metal spacing rules on the drawn buffer
 RULES := $(PYTHON) layout/rules.py build/gds/akerail.gds
 
-# Take the revision before the record is written, which would make the tree dirty
 rules:
 	@mkdir -p build
 	@{ echo "make rules at revision $$(git describe --always --dirty 2>/dev/null || echo unknown)"; \
 	   echo "$$ $(RULES)"; } > build/rules.log
 	@$(RULES) >> build/rules.log 2>&1 || { cat build/rules.log; exit 1; }
-	@cp build/rules.log doc/rules.log
-	@cat doc/rules.log
+	@cat build/rules.log
+
+# Keep the rules log under doc/
+# The rules run takes the revision before the copy, because the copy makes the tree dirty.
+rules-record: rules
+	cp build/rules.log doc/rules.log
 
 # Build the model and the layout, run the measurement tests, every sign-off configuration, then list what is open
 test: model gds rules pytest signoff pending

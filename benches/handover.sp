@@ -1,37 +1,51 @@
 Akerail hand-over between the input pairs
 .include circuit/akerail.spice
+.param pol=0
 
-* supply, then bias, ramped from zero before the input ramp starts
-* At ff, 3.6 V, -20 C with wcs passives no operating point at full supply converged.
-vdd vdd 0 pwl(0 0 1u {vdd})
-ibias vdd ibias pwl(0 0 1u 0 2u 10u)
-vpd pd 0 0
+* supply and bias at full, power-down until 3 us
+* The operating point is taken in power-down, where it converges at every corner. With PD
+* low no operating point at full supply converged at ff, 3.6 V, -20 C, and a ramp of the
+* supply from zero stalled at the IBIAS pin there once the choppers were in.
+vdd vdd 0 {vdd}
+ibias vdd ibias 10u
+vpd pd 0 pwl(0 {vdd} 3u {vdd} 3.01u 0)
+vpol pol 0 {pol*vdd}
 
 * input ramp rail to rail in 10 us and back in 10 us
-vsrc src 0 pwl(0 0 5u 0 15u {vdd} 25u 0 28u 0)
+vsrc src 0 pwl(0 0 7u 0 17u {vdd} 27u 0 30u 0)
 rsrc src vin 10k
 
 * ladder load to mid-supply
 vmid mid 0 {vdd/2}
 rload vout mid 2k
 cload vout 0 100p
-xdut vdd 0 ibias pd vin vout vout akerail
+xdut vdd 0 ibias pd vin vout vout pol akerail
+
+.csparam polarity={pol}
+.csparam supply={vdd}
 
 .control
-tran 5n 28u 0 5n
+tran 5n 30u 0 5n
 
 * park node stays near its operating point while a stage is parked
-meas tran park_min_v min v(xdut.xoutput.park) from=5u to=28u
-meas tran park_max_v max v(xdut.xoutput.park) from=5u to=28u
+meas tran park_min_v min v(xdut.xoutput.park) from=7u to=30u
+meas tran park_max_v max v(xdut.xoutput.park) from=7u to=30u
 
-* waveforms for the post script
-set wr_singlescale
-set wr_vecnames
-let sel = v(xdut.sel)
-let vin = v(vin)
-let vout = v(vout)
-let vdd = v(vdd)
-let src = v(src)
-wrdata handover.txt vin vout sel vdd src
+* check the polarity latch before writing the waveforms
+meas tran chop avg v(xdut.chop) from=29u to=30u
+let latch = chop gt supply / 2
+echo "latch = $&latch"
+if abs(latch - polarity) > 0.5
+  echo "error: polarity latch holds $&latch with pol = $&polarity"
+else
+  set wr_singlescale
+  set wr_vecnames
+  let sel = v(xdut.sel)
+  let vin = v(vin)
+  let vout = v(vout)
+  let vdd = v(vdd)
+  let src = v(src)
+  wrdata handover.txt vin vout sel vdd src
+end
 .endc
 .end

@@ -1,10 +1,12 @@
 Akerail power-down current
 .include circuit/akerail.spice
+.param pol=0
 
 * supply, bias off and power-down asserted
 vdd vdd 0 {vdd}
 ibias vdd ibias 0
 vpd pd 0 {vdd}
+vpol pol 0 {pol*vdd}
 vsrc src 0 {vdd/2}
 rsrc src vin 10k
 
@@ -12,15 +14,24 @@ rsrc src vin 10k
 vmid mid 0 {vdd/2}
 rload vout mid 2k
 cload vout 0 100p
-xdut vdd 0 ibias pd vin vout vout akerail
+xdut vdd 0 ibias pd vin vout vout pol akerail
 
-* start the stage outputs near node A so that the operating point converges
-.nodeset v(xdut.outn)={vdd-0.8} v(xdut.outp)={vdd-0.8}
+.csparam polarity={pol}
+.csparam supply={vdd}
 
 .control
 tran 5n 10u 0 5n
-meas tran supply avg i(vdd) from=9u to=10u
-let ipd_na = -supply * 1e9
-echo "ipd_na = $&ipd_na"
+meas tran supply_current avg i(vdd) from=9u to=10u
+
+* check the polarity latch, transparent in power-down
+meas tran chop avg v(xdut.chop) from=9u to=10u
+let latch = chop gt supply / 2
+echo "latch = $&latch"
+if abs(latch - polarity) > 0.5
+  echo "error: polarity latch holds $&latch with pol = $&polarity"
+else
+  let ipd_na = -supply_current * 1e9
+  echo "ipd_na = $&ipd_na"
+end
 .endc
 .end

@@ -1,21 +1,27 @@
 Akerail saturation margins of the current sources and cascodes
 .include circuit/akerail.spice
+.param pol=0
 
 * supply
 vdd vdd 0 {vdd}
 vpd pd 0 0
+vpol pol 0 {pol*vdd}
 vmid mid 0 {vdd/2}
 ibias vdd ibias 10u
 
 * closed loop into the ladder load
 vsrc src 0 {vdd/2}
 rsrc src vin 10k
-xdut vdd 0 ibias pd vin vout vout akerail
+xdut vdd 0 ibias pd vin vout vout pol akerail
 rload vout mid 2k
 cload vout 0 100p
 
 * start the stage outputs near node A so that the operating point converges
 .nodeset v(xdut.outn)={vdd-0.8} v(xdut.outp)={vdd-0.8}
+
+* set the polarity latch from pol, as PD never opens it here
+.nodeset v(xdut.xpolarity.d)={pol*vdd} v(xdut.xpolarity.df)={pol*vdd}
++ v(xdut.xpolarity.db)={(1-pol)*vdd} v(xdut.chop)={pol*vdd} v(xdut.chopb)={(1-pol)*vdd}
 
 .csparam supply={vdd}
 

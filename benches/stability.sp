@@ -1,9 +1,11 @@
 Akerail loop stability with each pair selected
 .include circuit/akerail.spice
+.param pol=0
 
 * supply
 vdd vdd 0 {vdd}
 vpd pd 0 0
+vpol pol 0 {pol*vdd}
 vmid mid 0 {vdd/2}
 ibias vdd ibias 10u
 
@@ -13,7 +15,7 @@ ibias vdd ibias 10u
 * settles the loop.
 .param vpoint={vdd/2}
 vsrc vin 0 {vpoint}
-xdut vdd 0 ibias pd vin vfb vout akerail
+xdut vdd 0 ibias pd vin vfb vout pol akerail
 vdrive vfb vout dc 0 ac 1
 rload vout mid 2k
 cload vout 0 100p
@@ -23,9 +25,24 @@ cload vout 0 100p
 * operating point at VIN = 0.2 V without convergence on the extracted buffer.
 .nodeset v(vout)={vpoint} v(vfb)={vpoint} v(xdut.outn)={vdd-0.8} v(xdut.outp)={vdd-0.8}
 
+* start node A, node B and the comparator near each point's own solution
+* Without them no method reached the point at VIN = 0.2 V at ff_cold on the extracted buffer.
+.nodeset v(xdut.xoutput.a)={vpoint > vdd-0.6 ? vdd-1.4 : vdd-0.8} v(xdut.xoutput.b)={0.7 + 0.3*max(0, 1-vpoint)}
+.nodeset v(xdut.sel)={vpoint > vdd/2 ? vdd : 0} v(xdut.selb)={vpoint > vdd/2 ? 0 : vdd}
+
+* set the polarity latch from pol, as PD never opens it here
+.nodeset v(xdut.xpolarity.d)={pol*vdd} v(xdut.xpolarity.df)={pol*vdd}
++ v(xdut.xpolarity.db)={(1-pol)*vdd} v(xdut.chop)={pol*vdd} v(xdut.chopb)={(1-pol)*vdd}
+
 .csparam supply={vdd}
+.csparam polarity={pol}
 
 .control
+* refine the transient that ngspice falls back on for an operating point
+* With its default 100 ns step it stalled at the IBIAS pin at VIN = 0.2 V at ff_cold on the
+* extracted buffer, and with 10 ns it settles.
+optran 1 1 1 10n 20u 0
+
 * one buffer, four operating points solved one after another: two for each pair,
 * outside the detector's hysteresis so that each point has a single SEL state
 let vins = vector(4)
@@ -35,6 +52,7 @@ let vins[2] = supply / 2 - 0.15
 let vins[3] = 0.2
 let k = 0
 set supply = "$&supply"
+set polarity = "$&polarity"
 set wr_singlescale
 set wr_vecnames
 
@@ -46,7 +64,14 @@ foreach point stab_n1.txt stab_n2.txt stab_p1.txt stab_p2.txt
   op
   let vsel = v(xdut.sel)
   set vsel = "$&vsel"
-  echo "$point: sel = $vsel"
+  let latch = v(xdut.chop) gt $supply / 2
+  set latch = "$&latch"
+  echo "$point: sel = $vsel, latch = $latch"
+  if abs($latch - $polarity) > 0.5
+    echo "error: polarity latch holds $latch with pol = $polarity at $point"
+    let const.k = const.k + 1
+    continue
+  end
   ac dec 20 100 1g
   let gain = -v(vout) / v(vfb)
   let re = real(gain)

@@ -1,45 +1,80 @@
 Akerail static error
 .include circuit/akerail.spice
+.param pol=0
 
-* supply, bias and input
+* supply and bias
 vdd vdd 0 {vdd}
 ibias vdd ibias 10u
 vpd pd 0 0
-vsrc src 0 0.2
+vpol pol 0 {pol*vdd}
+
+* input from VDD-0.2 V down to 0.2 V and back up, in one sweep of vsweep
+* A second sweep would need its own operating point at 0.2 V, which converges at no
+* corner once the choppers are in, while the one at VDD-0.2 V converges at every corner.
+vsweep sweep 0 0
+bsrc src 0 v = 0.2 + abs(v(sweep))
 rsrc src vin 10k
 
 * ladder load to mid-supply
 vmid mid 0 {vdd/2}
 rload vout mid 2k
-xdut vdd 0 ibias pd vin vout vout akerail
+xdut vdd 0 ibias pd vin vout vout pol akerail
 
 * start the stage outputs near node A so that the operating point converges
 .nodeset v(xdut.outn)={vdd-0.8} v(xdut.outp)={vdd-0.8}
 
-* start the comparator low, as VIN = 0.2 V selects the PMOS pair
-.nodeset v(xdut.sel)=0 v(xdut.selb)={vdd} v(xdut.xdetector.out)=0
-+ v(xdut.xdetector.vint)={vdd} v(xdut.xdetector.reft)={vdd-0.8} v(vout)=0.2
+* start the comparator high, as VIN = VDD-0.2 V selects the NMOS pair
+.nodeset v(xdut.sel)={vdd} v(xdut.selb)=0 v(xdut.xdetector.out)={vdd} v(vout)={vdd-0.2}
+
+* set the polarity latch from pol, as PD never opens it here
+.nodeset v(xdut.xpolarity.d)={pol*vdd} v(xdut.xpolarity.df)={pol*vdd}
++ v(xdut.xpolarity.db)={(1-pol)*vdd} v(xdut.chop)={pol*vdd} v(xdut.chopb)={(1-pol)*vdd}
+
+.csparam polarity={pol}
+.csparam span={vdd-0.4}
 
 .control
-* find the sweep end from the supply
-op
-let top = v(vdd) - 0.2
-set top = "$&top"
+* sweep down and back up in 10 mV steps
+let start = -span
+let stop = span
+set start = "$&start"
+set stop = "$&stop"
+dc vsweep $start $stop 0.01
+let supply = v(vdd)[0]
+set supply = "$&supply"
+let latch_low = vecmin(v(xdut.chop) gt $supply / 2)
+let latch_high = vecmax(v(xdut.chop) gt $supply / 2)
 
-* sweep up, then down from the other branch of the detector
+* split the sweep at its turning point, each direction with VIN as its scale
+let last = length(v(vin)) - 1
+let turn = floor(last / 2)
+let vin_down = v(vin)[0,turn]
+let vout_down = v(vout)[0,turn]
+let vin_up = v(vin)[turn,last]
+let vout_up = v(vout)[turn,last]
+let error_down = vecmax(abs(vout_down - vin_down)) * 1000
+let error_up = vecmax(abs(vout_up - vin_up)) * 1000
 set wr_singlescale
 set wr_vecnames
-dc vsrc 0.2 $top 0.01
-wrdata static_up.txt v(vin) v(vout)
-let error_up = vecmax(abs(v(vout) - v(vin))) * 1000
-set error_up = "$&error_up"
-dc vsrc $top 0.2 -0.01
-wrdata static_down.txt v(vin) v(vout)
-let error_down = vecmax(abs(v(vout) - v(vin))) * 1000
+let vin = vin_down
+let vout = vout_down
+setscale vin
+wrdata static_down.txt vin vout
+let vin = vin_up
+let vout = vout_up
+setscale vin
+wrdata static_up.txt vin vout
 
-let error_mv = max($error_up, error_down)
-echo "error_up_mv = $error_up"
-echo "error_down_mv = $&error_down"
-echo "error_mv = $&error_mv"
+* report only where the latch held pol through the whole sweep
+echo "latch = $&latch_low"
+echo "latch = $&latch_high"
+if abs(latch_low - polarity) + abs(latch_high - polarity) > 0.5
+  echo "error: polarity latch holds $&latch_low to $&latch_high with pol = $&polarity"
+else
+  let error_mv = max(error_up, error_down)
+  echo "error_up_mv = $&error_up"
+  echo "error_down_mv = $&error_down"
+  echo "error_mv = $&error_mv"
+end
 .endc
 .end

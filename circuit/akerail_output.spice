@@ -1,5 +1,5 @@
 * Akerail output stage
-.subckt akerail_output VDD VSS OUTN OUTP SEL SELB PD PDB NBIAS NCAS PBIAS PCAS VOUT
+.subckt akerail_output VDD VSS OUTN OUTP SEL SELB PD PDB NBIAS NCAS PBIAS PCAS VOUT CHOP CHOPB
 
 * steering switches
 * small switches keep the charge injected at a hand-over low
@@ -20,7 +20,7 @@ xparksink PARK NBIAS VSS VSS sg13_hv_nmos w=16u l=10u ng=2
 
 * drive branch source into A
 * two PBIAS units for 10 uA, gm/ID about 5 for matching with the sink below
-xsrc src PBIAS VDD VDD sg13_hv_pmos w=28u l=5u ng=4
+xsrc srca PBIAS VDD VDD sg13_hv_pmos w=28u l=5u ng=4
 * wide for a VDsat near 0.18 V, as node A sits 0.67 V below VDD at ff, 125 C
 xsrccas A PCAS src VDD sg13_hv_pmos w=40u l=1u ng=4
 
@@ -32,7 +32,7 @@ xfn A VFN B VSS sg13_hv_nmos w=5u l=1u
 * drive branch sink from B
 * The sink copies a replica of the source rather than NBIAS, because any difference
 * between source and sink must come from the selected stage and reads as offset.
-xrefsrc refsrc PBIAS VDD VDD sg13_hv_pmos w=28u l=5u ng=4
+xrefsrc srcb PBIAS VDD VDD sg13_hv_pmos w=28u l=5u ng=4
 xrefsrccas ref PCAS refsrc VDD sg13_hv_pmos w=40u l=1u ng=4
 * wide-swing mirror with its own cascode bias, which sets the VDS of both sides alike
 * NCAS would leave the sink 0.6 V, more than node B has to give at ff, 125 C.
@@ -42,9 +42,23 @@ xcasdrivesrc casdrive PBIAS VDD VDD sg13_hv_pmos w=14u l=5u ng=2
 * W/L 0.4 sets the sink VDS about 70 mV above its VDsat under the cascode
 xcasdrive casdrive casdrive VSS VSS sg13_hv_nmos w=4u l=10u
 * 320 um2 at gm/ID about 6, VDsat 0.28 V at ff, 125 C
-xrefsink refsink ref VSS VSS sg13_hv_nmos w=32u l=10u ng=4
+xrefsink sinkb ref VSS VSS sg13_hv_nmos w=32u l=10u ng=4
 xsinkcas B casdrive sink VSS sg13_hv_nmos w=16u l=1u ng=2
-xsink sink ref VSS VSS sg13_hv_nmos w=32u l=10u ng=4
+xsink sinka ref VSS VSS sg13_hv_nmos w=32u l=10u ng=4
+
+* drive-branch chopper
+* Exchanges the source with its replica and the sink with its diode, so that their
+* mismatch, which the selected stage must supply, changes sign with CHOP.
+* PMOS switches alone near VDD and NMOS alone near VSS; each carries 10 uA under a
+* cascode, so its drop of a few millivolts moves no current.
+xchsrc1 srca CHOP src VDD sg13_hv_pmos w=4u l=0.4u
+xchsrc2 srcb CHOP refsrc VDD sg13_hv_pmos w=4u l=0.4u
+xchsrc3 srca CHOPB refsrc VDD sg13_hv_pmos w=4u l=0.4u
+xchsrc4 srcb CHOPB src VDD sg13_hv_pmos w=4u l=0.4u
+xchsink1 sinka CHOPB sink VSS sg13_hv_nmos w=4u l=0.45u
+xchsink2 sinkb CHOPB refsink VSS sg13_hv_nmos w=4u l=0.45u
+xchsink3 sinka CHOP refsink VSS sg13_hv_nmos w=4u l=0.45u
+xchsink4 sinkb CHOP sink VSS sg13_hv_nmos w=4u l=0.45u
 
 * gate stack for the floating PMOS
 * MP replica at one sixteenth of MP, so MP idles at 16 x 10 uA

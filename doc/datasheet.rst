@@ -43,6 +43,10 @@ Pins
    * - PD
      - input
      - power-down, active high, CMOS levels of VDD
+   * - POL
+     - input
+     - offset polarity, CMOS levels of VDD, taken while PD is high and held while PD is low;
+       tie it low for a buffer that never inverts
 
 Operating conditions
 --------------------
@@ -102,7 +106,9 @@ Electrical characteristics
 --------------------------
 
 Each cell gives the worst figure over the corners, and the corner where it occurs. The
-views are these, and each names its run.
+views are these, and each names its run. The runs below predate the polarity latch and the
+choppers. The figures of the chopped buffer, at POL low and POL high, are in the README's
+results table with their own runs, and the residual offset in the design review.
 
 .. list-table::
    :header-rows: 1

@@ -6,8 +6,10 @@ was raised later from the plan and the specification. This page keeps each faili
 its severity, the fix and the test or run that covers it, with the result of that run
 where one exists. The first two tables give the results of the landed schematic, from the
 ``signoff run signoff/akerail.toml`` report of that revision. The third names its runs and
-says whether each figure comes from the schematic or the extracted layout. The last section
+says whether each figure comes from the schematic or the extracted layout. A further section
 records the Miller fault's effect on the model and the cases met while the model was built.
+The last sections cover the review of the landed buffer, the review of the polarity plan
+and the breakdown of the offset and of its residual by block.
 
 First review
 ------------
@@ -282,3 +284,204 @@ transistors.
      - gap in the model view
      - none; those rows are judged on the transistors alone
      - the datasheet leaves those cells of the model empty
+
+
+Review of the landed buffer
+---------------------------
+
+A review of the landed buffer, before the polarity work, raised the cases below. Each
+names the run that covers it and that run's result. Unless a row says otherwise, its result comes from ``signoff run signoff/akerail.toml``
+(blocks, extracted) and ``signoff run signoff/akerail_top.toml`` (whole buffer, extracted) at
+revision fdf5d1b.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and result
+   * - 1
+     - ``make sim``, the README's first command, failed in a fresh clone with "layout of
+       akerail_bias: there is no file build/gds/akerail_bias.gds", because the leaves
+       list a layout.
+     - usability
+     - ``make sim`` draws the layout first
+     - ``make sim`` in a fresh clone: at revision fdf5d1b it drew every GDS, then gave function_tt 0.038 mV at
+       tt on the extracted blocks, in 157 s, and left the tree clean
+   * - 2
+     - ``make test`` rewrote doc/rules.log with a new revision line, so every test run
+       left the tree dirty.
+     - usability
+     - ``make rules`` writes build/rules.log only, and ``make rules-record`` writes the
+       record under doc/
+     - ``git status`` after ``make test`` in a clean clone: ``CI=true bash .ci/run`` in a clean clone of
+       c732785 passed and left ``git status`` clean
+   * - 3
+     - quiescent, static_error, slew, stability and function on the blocks, and more
+       benches on the whole buffer, found their first operating point only through
+       ngspice's transient fallback. The polarity latch is one more state that such a
+       start leaves undefined.
+     - verification gap on every row
+     - the transient decks start in power-down with full supply and bias, where the
+       operating point converges, and release PD after the latch has taken POL. The
+       static error is swept down from VDD-0.2 V and back up in one DC sweep from the one
+       operating point that converges at every corner. The stability points get node
+       values for A, B and SEL (see the design failures)
+     - no transient decks and no static-error run reach the fallback at any corner in
+       either view. The stability bench still reaches some points through it, with a
+       10 ns step, after three recorded attempts (design failures, "Transient fallback
+       left in the stability deck")
+   * - 4
+     - The NMOS pair's loop gain at 100 Hz was 68.2 dB at ss_hot, against the 70 dB aimed
+       at.
+     - margin on static_error
+     - none yet. The choppers were checked not to lower it
+     - stability bench, POL low: 67.7 dB at ss_hot with the NMOS pair on the whole
+       buffer, against 68.2 dB before the choppers, and 70.6 dB to 76.7 dB at the other
+       corners. The PMOS pair gives 74.8 dB to 82.9 dB. No figure at POL high (finding 2
+       below). The 70 dB aim is missed at ss_hot by 2.3 dB
+
+The choppers add a switch drop under every cascode of the signal path. The regions bench
+on the schematic with the choppers (``signoff sim signoff/akerail.toml regions --corner
+ss_hot,ff_hot --schematic`` at revision d418131) still finds every current source and
+cascode at least 57.8 mV beyond its saturation voltage (ff_hot) and 80.9 mV at ss_hot,
+against 57.7 mV at ff_hot before the choppers.
+
+Review of the polarity plan
+---------------------------
+
+The plan's section on polarity inversion was reviewed against the specification, the
+landed circuit and signoff's help. Findings 3 to 5 are covered by the gamma-bank work that
+follows and stand in signoff/pending until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and result
+   * - 1
+     - Rows at ``pol = 1`` never invert the buffer if the deck holds PD low from the start,
+       and the offset deck's first reading would rest on the latch's power-up state.
+     - every inverted row, and the residual rows
+     - transient decks hold PD high for at least 1 us with full supply and bias, DC and AC
+       decks set the latch's storage nodes with .nodeset, every deck prints the latch
+       output and refuses a figure when it disagrees with pol, and the offset deck takes
+       POL low and POL high in two power-downs of one transient
+     - every deck prints its latch output. The offset deck gives both polarities from
+       one draw (residual_n 0.107 mV and residual_p 0.076 mV, mean and 3 sigma, tt,
+       125 C, blocks). The DC and AC decks cannot hold POL high (see the design
+       failures), so they refuse the run there
+   * - 2
+     - Only static error, hand-over and wake were to be judged at POL high, although the
+       signal then runs through the other cascode branch and switches.
+     - stability, slew and function at POL high unjudged
+     - rows static_error_inverted, transitions_rising_inverted,
+       transitions_falling_inverted, handover_step_inverted, phase_margin_n_inverted,
+       phase_margin_p_inverted, slew_rising_inverted, slew_falling_inverted and
+       function_inverted at every corner on the whole buffer
+     - whole buffer: transitions 1 at every corner, handover_step_inverted 9.97 mV,
+       slew 2.05 and 1.80 V/us, function_inverted 0.20 mV, all met. static_error_inverted
+       and both phase_margin inverted rows give no figure and stand in signoff/pending
+   * - 3
+     - A model agreement row at nominal matching cannot see a model that ignores POL.
+     - the model's polarity untested
+     - model_agreement_mismatch, with the model's polarity state, in the gamma-bank work
+     - not built. The model has a POL port and ignores it (signoff/pending, model_polarity)
+   * - 4
+     - The current-density rule cannot be met by the output path as drawn.
+     - EM margin of the output path
+     - checked path and via arrays sized per segment, in the gamma-bank work
+     - not built (signoff/pending, current_density)
+   * - 5
+     - The 0.05 mm2 area aim cannot be reached by placement alone.
+     - area aim pending by construction
+     - area budget, then a shrink and a two-row placement, in the gamma-bank work
+     - not built. The buffer measures 77,184 um2 (signoff/pending, area)
+
+Where the offset and the residual come from
+-------------------------------------------
+
+The offset of Akerail is set almost entirely by the selected input pair, and
+polarity-inversion chopping removes all but a few tens of microvolts of it. The
+residual that is left comes from the output stage.
+
+The breakdown was taken with the offset testbench (``benches/offset.sp``) on the
+schematic view at revision 34c20f9, before the latch's skew capacitors changed from MOS
+gates to MIM, which moves no offset, at tt and 125 C with 50 mismatch samples and
+signoff's default seeds::
+
+   signoff sim signoff/akerail.toml offset --corner tt --schematic --samples 50 --at temp=125 -j 2 --out build/breakdown
+
+Each case was run in its own scratch copy of the project, outside the repository
+and never committed. In each copy ``mm_ok=0`` was added to every ``sg13_hv_nmos``
+and ``sg13_hv_pmos`` instance of every block except the one under study, which
+removes that instance's threshold and mobility draw in the kit's mismatch
+models. The reference case keeps mismatch in every block. The figures below
+come from the per-sample ngspice logs (``build/breakdown/spec/offset/*/run.log``),
+because ``values.csv`` holds only the 3 sigma extremes of each row.
+
+Every figure is in mV. The sigma is the sample standard deviation of the 50
+samples, and the limit column is ``|mean| + 3 sigma``. The offsets are taken at
+POL low.
+
+=====================================  ==========  ==========  ==========  ===============  ==========  ===============
+Mismatch in                            offset_n    offset_p    residual_n  residual_n       residual_p  residual_p
+                                       sigma       sigma       sigma       mean + 3 sigma   sigma       mean + 3 sigma
+=====================================  ==========  ==========  ==========  ===============  ==========  ===============
+akerail_stage_n                        1.280       0           0.0014      0.056            0           0.006
+akerail_stage_p                        0           1.486       0           0.052            0.00007     0.006
+akerail_output                         0.512       0.654       0.0206      0.111            0.0224      0.073
+akerail_bias                           0.0025      0.0005      0.0025      0.060            0.0005      0.007
+akerail_detector                       0           0           0           0.052            0           0.006
+akerail_polarity                       0           0           0           0.052            0           0.006
+all blocks                             1.405       1.521       0.0219      0.116            0.0189      0.066
+akerail_output without xsrc, xrefsrc,  0.0168      0.0180      0.0168      0.103            0.0179      0.054
+xsink and xrefsink
+=====================================  ==========  ==========  ==========  ===============  ==========  ===============
+
+A sigma of 0 means that all 50 samples gave the same figure to the six digits
+that ngspice prints. With no transistor mismatch at all, the offset is 0.0525 mV
+with the NMOS pair and 0.0059 mV with the PMOS pair in both polarities. That
+systematic part sets the floor of the residual limits.
+
+The input pairs give 86 % (NMOS) and 84 % (PMOS) of the offset variance at a
+fixed polarity, and the output stage gives the rest. The bias block adds
+0.0025 mV, and its residual equals its offset, so it is not chopped. The
+detector and the polarity latch do not move the offset, which is expected
+because they only drive switch gates to a rail. The resistor and MIM capacitor mismatch
+stays on in every case and moves no offset either, as the samples with every
+transistor matched were identical.
+
+Chopping leaves 0.1 % of the NMOS pair's sigma and less than 0.01 % of the PMOS
+pair's. The output stage keeps 3 % to 4 % of its own sigma, and it gives 98 % of
+the residual variance with the NMOS pair and all of it with the PMOS pair. The
+last row shows where this comes from. With the four chopped drive devices
+matched, the rest of the output stage still gives 0.017 mV to 0.018 mV, and its
+residual is as large as its offset. Those devices (the drive cascodes,
+the class-AB gate stacks, the floating source, the park branch and the steering
+switches) sit outside the drive chopper, so their mismatch is not chopped. The
+residual is still well inside the 1 mV limit.
+
+The root sum of squares of the six per-block sigmas agrees with the all-blocks
+sigma within the scatter of 50 samples, whose sigma has a standard error of
+about 10 %.
+
+============  ===================  ==========  =====
+Figure        Root sum of squares  All blocks  Ratio
+============  ===================  ==========  =====
+offset_n      1.379                1.405       0.98
+offset_p      1.624                1.521       1.07
+residual_n    0.0208               0.0219      0.95
+residual_p    0.0224               0.0189      1.19
+============  ===================  ==========  =====
+
+Note that the cases are not the same parts sample by sample. A device with
+``mm_ok=0`` draws no random number, so every device after it takes a different
+draw from the same seed. Compare the cases by their statistics only.

@@ -285,3 +285,146 @@ moved, and the measurement counted those as crossings of the input ramp. The ext
 blocks did not toggle there. The measurement now counts SEL edges from the start of the
 source ramp and needs SEL low there, and a test case with toggles during power-up holds it
 to that.
+
+Supply ramp stalled at the IBIAS pin
+------------------------------------
+
+Once the choppers were in, the offset deck that ramps the supply from zero failed in 2 of
+3 samples at -20 C on the schematic (``signoff sim signoff/akerail.toml offset --corner tt
+--schematic --samples 3``) with "timestep too small" at the IBIAS pin near 0.8 V of supply.
+The pin hangs between the PMOS pass switch and the PMOS pull-up, and both are barely on
+there, so the bench current source sees a node with almost no path. Holding PD high during
+the ramp gave the same stall at 0.16 us, and a 100 MOhm leak beside the bench source did
+not help. The offset deck now starts at full supply in power-down, where the operating
+point converges under mismatch by gmin stepping, and releases PD at 2 us. The hand-over
+deck keeps its ramp, as it converged there, and raises PD only after the supply is up.
+
+Polarity latch lost in DC and AC operating points
+-------------------------------------------------
+
+The static-error and stability decks set the latch's storage nodes with .nodeset from
+``pol``, as PD never opens the latch there. At POL high the latch came out low
+(``signoff sim signoff/akerail_top.toml static_error stability --corner tt --at pol=0,1``
+at revision 0846d98), and the decks refused the runs. ngspice's first Newton iteration
+never converges on this buffer, even from a nodeset of every named net taken from a
+converged solution, because each PSP device adds internal nodes that start at 0 V. Gmin
+stepping then loads every node with up to 1 mS to ground, and source stepping starts every
+source at zero. Both collapse the latch to the state that its skew gives, CHOP low (see the next
+entry), whatever its nodeset. At POL low that state is the wanted one, so every row at POL
+low is measured.
+
+Three attempts were recorded, each on the schematic or the whole buffer at tt:
+
+1. Solver options on the first iteration: itl1 up to 5000, abstol 1e-9 with vntol 1e-5,
+   gmin 1e-10, pivtol and pivrel, KLU, and rshunt removed. The first iteration still
+   failed in every case.
+2. Stepping that starts near the solution: spice3 gmin stepping from 1e-7 S, 1e-5 S and
+   1e-3 S (gminsteps 5, 7 and 9), and source stepping alone (gminsteps 0). The spice3
+   stepping failed from every start, and source stepping kept the latch only with a
+   nodeset on all 70 named nets of a solution, which no deck can carry to the extracted
+   buffer.
+3. Continuation from power-down: a DC sweep that starts with PD high, where the latch
+   takes POL, and lowers PD before it sweeps VIN, with PD and VIN as functions of one swept
+   source. The sweep stalled at PD near 1.2 V at the IBIAS pin. A transient operating point
+   from the nodesets (``optran 0 0 0``) ended with "timestep too small" at node A.
+
+static_error_inverted, phase_margin_n_inverted and phase_margin_p_inverted therefore have
+no figure and stand in signoff/pending. The static-error deck's later form, one sweep from
+VDD-0.2 V, does not change this, as its one operating point is also reached by gmin
+stepping. The transient rows at POL high (function, slew,
+hand-over, polarity) set the latch through PD and are measured.
+
+Latch at CHOP high after a transient operating point
+----------------------------------------------------
+
+In the first whole runs with the choppers (``signoff run signoff/akerail.toml`` and
+``signoff run signoff/akerail_top.toml`` at revision 0846d98), static_error and the
+stability point at VIN = 0.2 V gave no figure at ss_cold, because their operating point
+came from ngspice's transient fallback and left the latch at CHOP high with POL low. That
+transient starts the supply as a step, and the latch then resolved by the race of its two
+inverters, which the gate capacitance of the CHOP drivers on D could win. The start-up
+bench, with its 10 us ramp, always ended at CHOP low. Two MIM capacitors of about 55 fF
+now hold D to VSS and DB to VDD, so a step of the supply leaves the latch at CHOP low.
+The same scratch deck at ss_cold, with 50 fF in those places, then came out at CHOP low.
+
+The next whole run on the buffer (``signoff run signoff/akerail_top.toml`` at revision
+ebd6160) found the stability point at VIN = 1.8 V at tt with CHOP high after plain gmin
+stepping, and the blocks run of the same revision found one at ff_hot. Gmin stepping
+pulls every node toward 0 V and the latch then resolves by the DC strength of its two
+inverters, which were 2 to 1. The pull-up on DB and the pull-down on DF are now six times
+the devices that oppose them, and the same deck with those widths in the extracted
+netlist settled at CHOP low at all four points.
+
+Operating points lost at VIN = 0.2 V
+------------------------------------
+
+With the choppers, no method of ngspice reached the operating point of the static-error
+deck at VIN = 0.2 V at ff_cold on the blocks, nor the stability point at 0.2 V at ff_cold
+on the whole buffer (``signoff sim ... static_error stability --corner ff_cold`` at
+revision 0eaf86e). Every failure named the IBIAS pin. A scan of single operating points at
+ff_cold converged for VIN from 2.2 V up and for no VIN from 1.4 V down. The static-error
+deck now sweeps VIN from VDD-0.2 V down to 0.2 V and back up in one DC sweep of a bench
+source, so that its only operating point is the one at VDD-0.2 V and every other point
+continues from its neighbour. It converged without the transient fallback at all five
+corners on the blocks. The stability deck sets node A, node B and SEL near each point's
+own solution, taken from such a sweep. The point at 0.2 V then converged through the
+transient fallback at ff_cold in a scratch run, but in the next whole runs (revision
+5abb9a7) that fallback stalled at the IBIAS pin again at ff_cold on both views. The
+stability deck now sets the fallback's step to 10 ns over 20 us (``optran 1 1 1 10n 20u
+0``), where ngspice's default is 100 ns over 10 us, and every point then settled at all five
+corners on the whole buffer (``signoff sim signoff/akerail_top.toml stability`` at revision
+5abb9a7 with that change).
+
+The hand-over deck ramped its supply from zero, and with the choppers that ramp stalled at
+the IBIAS pin at ff_cold as the offset deck's did. It now starts at full supply in
+power-down as well.
+
+Transient fallback left in the stability deck
+---------------------------------------------
+
+The transient decks now start in power-down with full supply and bias, where the
+operating point converges, and no transient fallback remains in them. The static-error
+deck starts at VDD-0.2 V, where the operating point converges at every corner. The
+stability deck still reaches some of its points through ngspice's transient fallback, at
+VIN = 0.2 V and at tt, ss_cold and ff_cold, after the three attempts recorded above.
+The fallback can move no figure of those rows as long as it settles: the deck checks SEL
+and the latch at each point, and the loop is closed in DC, so the AC analysis linearises a
+settled loop.
+
+Hold window reaching into the PD edge
+-------------------------------------
+
+The polarity bench on the whole buffer at tt (``signoff sim signoff/akerail_top.toml
+polarity --corner tt`` at revision 0846d98) gave a hold of 2.02 mV against 1 mV at both
+POL edges. VOUT stayed within 6 uV of its value from each POL edge to the next power-down,
+and the 2 mV came from the first 5 ns of the PD edge, where the output stage is already
+released and VOUT starts to fall toward mid-supply. The hold window ended at the PD
+crossing of VDD/2. It now ends at the last sample before that crossing at which PD is
+below a tenth of VDD, and a test case whose output falls from the start of each PD edge
+holds the measurement to it (29.3 mV with the old window, 3.0 mV with the new one).
+
+Control-language traps in the latch check
+-----------------------------------------
+
+The first latch check in the wake deck read ``let latch = chop > supply / 2``, and ngspice
+took ``>`` as a redirection to a file named supply, so the check compared a voltage with
+pol. The decks now compare with ``gt`` and ``lt``. A vector named ``pol`` from .csparam
+was also shadowed by the node ``pol`` of the POL source, so the parameter reaches the
+control block as ``polarity``.
+
+make sim on a fresh clone
+-------------------------
+
+``make sim``, the first command of the README, stopped in a fresh clone with "layout of
+akerail_bias: there is no file build/gds/akerail_bias.gds", because the leaves list their
+layout in the sign-off configuration and nothing had drawn it. ``make sim`` now draws the
+layout first. In a fresh clone of revision fdf5d1b it drew every GDS, gave function_tt
+0.038 mV at tt and left the tree clean.
+
+Records rewritten by make test
+------------------------------
+
+``make test`` ran ``make rules``, which copied its log with a new revision line to
+doc/rules.log, so every test run left the tree dirty. ``make rules`` now writes
+build/rules.log only, and ``make rules-record`` writes the record under doc/ with the
+command and the revision, as the crossings and frame records are written.

@@ -490,6 +490,17 @@ def group(block, names, order, parts, net=None):
     return [dummy] + [(names[ord(letter) - ord("A")], parts) for letter in order] + [dummy]
 
 
+def beside(block, rows, nets):
+    """Local columns just right of the given rows, where they are narrower than the rows above and below."""
+    edge = max(block.rows[index]["width"] for index in rows) + 1.0
+    return {net: edge + 0.9 * i for i, net in enumerate(nets)}
+
+
+def chopper(prefix, suffix=""):
+    """The switches of a chopper, each beside the one of the other phase on a shared node (1 with 3, 2 with 4)."""
+    return [(f"{prefix}{number}{suffix}", 1) for number in (1, 3, 2, 4)]
+
+
 def draw_stage_n(layout):
     block = Block(layout, "akerail_stage_n")
     pair = ("xin1", "xin2")
@@ -497,15 +508,20 @@ def draw_stage_n(layout):
     sources = ("xsrc1", "xsrc2")
 
     # Place NMOS mirror, pair, cascodes and tail
+    # The NMOS switches fill the pair rows up to the width of the mirror row.
     block.row(group(block, ("xmir1", "xmir2"), "ABBA", 2), "n")
-    block.row(group(block, pair, "ABBA", 4) + group(block, cascodes, "ABBA", 2), "n")
-    block.row(group(block, pair, "BAAB", 4) + group(block, ("xtail",), "A", 1), "n")
+    block.row(group(block, pair, "ABBA", 4) + group(block, cascodes, "ABBA", 2) + chopper("xchout", "n"), "n")
+    block.row(group(block, pair, "BAAB", 4) + group(block, ("xtail",), "A", 1) + chopper("xchin", "n"), "n")
 
-    # Place PMOS cascodes and folding sources
-    block.row(group(block, ("xcasp1", "xcasp2"), "ABBAAB", 3), "p", gap=PMOS_GAP)
+    # Place PMOS cascodes and switches, then folding sources
+    switches = chopper("xchin", "p") + chopper("xchout", "p")
+    block.row(group(block, ("xcasp1", "xcasp2"), "ABBAAB", 3) + switches, "p", gap=PMOS_GAP)
     block.row(group(block, sources, "AB", 2), "p", gap=PMOS_GAP)
     block.row(group(block, sources, "BA", 2), "p", gap=PMOS_GAP)
-    block.finish()
+
+    # Join the switch nets right of the middle rows rather than in the spine
+    # The folding sources drop their gates left of these columns, at the start of each unit.
+    block.finish(local_columns=beside(block, (1, 2, 3), ["gate1", "gate2", "branch1", "branch2"]))
     return block
 
 
@@ -520,11 +536,17 @@ def draw_stage_p(layout):
     # Place folding sinks beside NMOS cascodes
     block.row(group(block, ("xsnk1", "xsnk2"), "ABBA", 2) + group(block, ("xcasn1", "xcasn2"), "ABBA", 2), "n")
 
-    # Place pair beside tail and PMOS cascodes
+    # Give the NMOS switches a row of their own
+    # The sink row is already the widest. A row adds only height, and the block stays lower than
+    # the output stage, which sets the height of the buffer.
+    block.row(chopper("xchin", "n") + chopper("xchout", "n"), "n")
+
+    # Place pair beside tail with the PMOS switches, and beside PMOS cascodes
     # The pair and its dummies sit in a well tied to tail. A well reaches 1.82 um left and 0.62 um right
     # of its units, so the space below keeps the tail well WELL_GAP from the VDD well.
     space = WELL_GAP + 1.82 + 0.62 - PMOS_GAP
-    others = (group(block, ("xtail",), "A", 1), group(block, ("xcasp1", "xcasp2"), "ABBAAB", 3))
+    switches = chopper("xchin", "p") + chopper("xchout", "p")
+    others = (group(block, ("xtail",), "A", 1) + switches, group(block, ("xcasp1", "xcasp2"), "ABBAAB", 3))
     for order, other in zip(("ABBA", "BAAB"), others):
         units = group(block, pair, order, 4, "tail")
         row = block.row(units + [space] + other, "p", gap=PMOS_GAP)
@@ -534,7 +556,10 @@ def draw_stage_p(layout):
     # Place PMOS mirror
     block.row(group(block, mirror, "AB", 2), "p", gap=PMOS_GAP)
     block.row(group(block, mirror, "BA", 2), "p", gap=PMOS_GAP)
-    block.finish()
+
+    # Join the switch nets right of the middle rows rather than in the spine
+    # The mirror drops its gates left of these columns, at the start of each unit.
+    block.finish(local_columns=beside(block, (1, 2, 3), ["gate1", "gate2", "branch1", "branch2"]))
     return block
 
 
@@ -685,14 +710,16 @@ def draw_output(layout):
     switches_p = [("xtna_p", 1), ("xtpa_p", 1), ("xtnk_p", 1), ("xtpk_p", 1)]
 
     # Line up the PMOS switches over the NMOS ones
+    # The source chopper follows its cascodes in the space that the alignment leaves free.
     head_n = [("xparksink", 1), ("xstackp", 1), ("xpdfn", 1), ("xpdref", 1)]
     head_p = [("xpark", 1), ("xpdfp", 1), ("xpda", 1), source_cascode, ("xrefsrccas", 1), ("xsrccas", 1), source_cascode]
+    head_p += chopper("xchsrc")
     shift = extent(head_n, 0.6) + 0.6 - extent(head_p, spacing) - spacing
 
     # Gather the NMOS on A and B, the MN replica last
     steering = [max(0.0, -shift)] + head_n + switches_n
-    steering += [sink_cascode, ("xrefcas", 1), ("xsinkcas", 1), sink_cascode, ("xrepfn", 1), ("xfn", 1), ("xpdb", 1),
-                 ("xrepn", 1)]
+    steering += [sink_cascode, ("xrefcas", 1), ("xsinkcas", 1), sink_cascode] + chopper("xchsink")
+    steering += [("xrepfn", 1), ("xfn", 1), ("xpdb", 1), ("xrepn", 1)]
 
     # Gather the PMOS on A and B, the floating PMOS and its replica last in wells of their own
     floating = [max(0.0, shift)] + head_p + switches_p
@@ -730,8 +757,9 @@ def draw_output(layout):
     block.wide = {"VOUT": 1.0, "VDD": 1.0, "VSS": 1.0}
 
     # Keep A and B in short columns right of the rows
-    # Keep SEL and SELB beyond the supply columns from the stage outputs and bias lines
-    spine = ["NBIAS", "NCAS", "PBIAS", "PCAS", "PD", "PDB", "VDD", "OUTN", "OUTP", "VOUT", "VSS", "SEL", "SELB"]
+    # Keep SEL, SELB and the chopper lines beyond the supply columns from the stage outputs and bias lines
+    spine = ["NBIAS", "NCAS", "PBIAS", "PCAS", "PD", "PDB", "VDD", "OUTN", "OUTP", "VOUT", "VSS", "SEL", "SELB",
+             "CHOP", "CHOPB"]
     block.finish(spine=spine, local_columns={"A": right + 1.0, "B": right + 1.9})
     floor = block.rows[0]["y"] + block.rows[0]["height"]
     draw_miller(block, drive["index"] + 1, block.left + right - 2.0, floor)
@@ -794,6 +822,76 @@ def via_stack(block, x, y, top):
 
 
 # ---- end of draw_output ----
+
+
+def draw_skew_caps(block, left, y, below, above, touch, k):
+    """xcapd and xcapdb side by side over the spine, top plates on the D and DB columns."""
+    size = block.devices["xcapd"].size("w")
+    vdd, width = block.columns["VDD"]
+    xd, xdb = block.columns["D"][0], block.columns["DB"][0]
+    bottom = y + 0.9
+
+    # Check plates and nets
+    for name, nets in (("xcapd", ["D", "VSS"]), ("xcapdb", ["DB", "VDD"])):
+        device = block.devices[name]
+        if device.nets != nets or device.size("w") != size or device.size("l") != size:
+            fail(f"{block.name}: {name} is not a {size:g} um square MIM from {nets[0]} to {nets[1]}")
+
+    # Place xcapd from the spine edge and xcapdb right of the DB island
+    # An island is 0.7 um of Metal5 under 1.64 um of TopMetal1, which must keep 0.21 um and 1.64 um
+    # from the plates of the other net.
+    first = vdd - width / 2 + 0.6
+    second = xdb + 0.35 + 0.3 + 0.6
+    if first + size + 0.6 + 0.21 > xd - 0.35 or first + size - 0.48 + 1.64 > xdb - 0.82 \
+            or second + 0.48 - 1.64 < xd + 0.82:
+        fail(f"{block.name}: the skew capacitors do not clear the D and DB islands")
+    for x in (first, second):
+        block.pcell("cmim", {"w": f"{size}u", "l": f"{size}u"}, x, bottom)
+    block.rows[k]["width"] = second + size + 0.6 - left
+
+    # Drop the top plates onto the D and DB columns
+    # The two islands overlap in x, so D lands at the foot of the plates and DB at their head.
+    low, high = bottom + 1.3, bottom + size - 1.3
+    block.box("TopMetal1", first + size - 1.0, low - 0.82, xd + 0.82, low + 0.82)
+    block.box("TopMetal1", xdb - 0.82, high - 0.82, second + 1.0, high + 0.82)
+    for net, x, yc in (("D", xd, low), ("DB", xdb, high)):
+        via_stack(block, x, yc, "TopMetal1")
+        top = max(tracks[net] for tracks in block.track_y if net in tracks)
+        block.box("Metal3", x - 0.15, top, x + 0.15, yc)
+
+    # Drop the bottom plates onto VSS and VDD
+    # Each tab keeps its Via4 0.3 um below the MIM, so no via lies under a capacitor. xcapd lands
+    # on the VSS column, xcapdb on the VDD track beside the spine.
+    tab = y + 0.31
+    via_stack(block, block.columns["VSS"][0], tab, "Metal5")
+    x = left - 0.5
+    via_stack(block, x, tab, "Metal5")
+    block.box("Metal3", x - 0.145, below["VDD"], x + 0.145, tab)
+    block.via2(x, below["VDD"])
+    touch(k, "VDD", x)
+
+
+def draw_polarity(layout):
+    block = Block(layout, "akerail_polarity")
+    size = block.devices["xcapd"].size("w")
+
+    # Stack the gates and the storage pair in the middle rows, the drivers outside
+    # Four short rows rather than two long ones, because the width of the block adds to the buffer
+    # and its height does not.
+    block.row([("xchopn", 1), ("xchopbn", 1)], "n")
+    block.row([("xinn", 1), ("xholdn", 1), ("xstoren", 1), ("xkeepn", 1)], "n")
+    block.row([("xinp", 1), ("xholdp", 1), ("xstorep", 1), ("xkeepp", 1)], "p", gap=PMOS_GAP)
+    block.row([("xchopp", 1), ("xchopbp", 1)], "p", gap=PMOS_GAP)
+
+    # Lay the MIM capacitors over the spine above the rows
+    # The top cell keeps its Metal4 tracks clear of leaf plates, and the lowest tracks are this
+    # block's own. Plates above the rows lift only the tracks that pass over the block.
+    block.special(size + 1.5, draw_skew_caps, channel_nets_below=["VDD"])
+    block.finish(order=["PD", "PDB", "POL", "D", "DB", "DF"])
+    return block
+
+
+# ---- end of draw_polarity ----
 
 
 LEAF_GAP = 3.0
@@ -865,7 +963,7 @@ def draw_top(layout, leaves):
         origin[name] = x - box.left
         top.cell.insert(db.DCellInstArray(leaf.cell.cell_index(), db.DTrans(db.DVector(origin[name], 0.0))))
         x += box.width() + LEAF_GAP
-    height = min(leaves[name].height for name in LEAVES)
+    height = max(leaves[name].height for name in LEAVES)
 
     # Collect the leaf port columns of every net of the buffer
     columns = {}
@@ -885,17 +983,24 @@ def draw_top(layout, leaves):
         high = max(xc for _, xc, _ in columns[net]) + 0.5
         return (min(low, 0.0) if net in ports else low), high
 
-    def clear(low, high, y, width):
+    # Keep a track below the top of every column it joins
+    # A leaf lower than the stack, such as the polarity latch, is crossed on Metal4 with no via.
+    def reach(net):
+        low, high = span(net)
+        return min(leaves[name].height for name, xc, _ in columns[net] if low <= xc <= high)
+
+    def clear(low, high, y, width, limit=None):
+        limit = height if limit is None else limit
         while any(x1 < high and x2 > low and y1 < y + width and y2 > y for x1, x2, y1, y2 in bands):
             y += 0.1
-        if y + width > height:
-            fail(f"akerail: no room for a Metal4 track below {height:.1f} um")
+        if y + width > limit:
+            fail(f"akerail: no room for a Metal4 track below {limit:.1f} um")
         return y
 
     def track(net, low, high, y, width, pin=True):
         top.box("Metal4", low, y, high, y + width)
-        for _, xc, _ in columns[net]:
-            if low <= xc <= high:
+        for name, xc, _ in columns[net]:
+            if low <= xc <= high and y + width <= leaves[name].height:
                 count = 3 if width >= 1.5 else 1
                 for i in range(count):
                     top.via3(xc, y + (i + 0.5) * width / count)
@@ -910,11 +1015,11 @@ def draw_top(layout, leaves):
     y = 1.0
     for net in SUPPLIES[::-1]:
         width = TOP_WIDE[net]
-        y = track(net, *span(net), clear(*span(net), y, width), width)
+        y = track(net, *span(net), clear(*span(net), y, width, reach(net)), width)
     signals = [net for net in columns if net not in SUPPLIES]
     for i, net in enumerate(signals):
         width = TOP_WIDE.get(net, TOP_TRACK_WIDTH)
-        y = track(net, *span(net), clear(*span(net), y, width), width)
+        y = track(net, *span(net), clear(*span(net), y, width, reach(net)), width)
         if i + 1 < len(signals):
             high = max(span(net)[1], span(signals[i + 1])[1])
             y = track("VSS", 0.0, high, clear(0.0, high, y, TOP_TRACK_WIDTH), TOP_TRACK_WIDTH, pin=False)
@@ -936,7 +1041,9 @@ def draw_top(layout, leaves):
 # ---- end of draw_top ----
 
 
-LEAVES = ["akerail_bias", "akerail_stage_n", "akerail_stage_p", "akerail_detector", "akerail_output"]
+# The polarity latch stands first, so its nets take the lowest tracks, which its short columns reach
+LEAVES = ["akerail_polarity", "akerail_bias", "akerail_stage_n", "akerail_stage_p", "akerail_detector",
+          "akerail_output"]
 
 
 def main():

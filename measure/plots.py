@@ -93,9 +93,9 @@ def printed(folder, name):
 
 
 def read_sweep(path):
-    """v(vin) and v(vout) of a DC sweep, which may run downwards."""
-    data = read_wrdata(path, ["v(vin)", "v(vout)"], increasing="down" not in Path(path).name)
-    return data["v(vin)"], data["v(vout)"]
+    """VIN and VOUT of one direction of the DC sweep, which may run downwards."""
+    data = read_wrdata(path, ["vin", "vout"], increasing="down" not in Path(path).name)
+    return data["vin"], data["vout"]
 
 
 def finish(axes, xlabel, ylabel, legend=True, **options):

@@ -2,9 +2,7 @@
 
 import argparse
 
-import numpy as np
-
-from waveform import MeasureError, crossings, figure, input_file, log, read_wrdata, run, window_mean
+from waveform import MeasureError, crossings, figure, input_file, log, read_wrdata, run, settling_time, window_mean
 
 MIN_TAIL = 10e-6
 FINAL_WINDOW = 0.1e-6
@@ -40,20 +38,10 @@ def main():
         raise MeasureError(f"buffer did not wake to the input level (vout - vin = {miss * 1e3:.1f} mV)")
 
     # Find the last exit from the 5 mV band
-    after = t > release
-    times = np.concatenate(([release], t[after]))
-    deviation = np.concatenate(([np.interp(release, t, vout)], vout[after])) - final
-    outside = np.nonzero(np.abs(deviation) > BAND)[0]
-    if outside.size == 0:
-        wake = 0.0
-    else:
-        last = outside[-1]
-        if last == len(times) - 1:
-            raise MeasureError("vout is still outside the 5 mV band at the end of the data")
-        boundary = BAND if deviation[last] > 0 else -BAND
-        fraction = (deviation[last] - boundary) / (deviation[last] - deviation[last + 1])
-        settled = times[last] + fraction * (times[last + 1] - times[last])
-        wake = settled - release
+    settled = settling_time(t, vout, release, t[-1], final, BAND)
+    if settled is None:
+        raise MeasureError("vout is still outside the 5 mV band at the end of the data")
+    wake = settled - release
     log(f"vout settles within 5 mV at {(release + wake) * 1e6:.3f} us")
     figure("wake_us", wake * 1e6)
 

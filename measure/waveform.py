@@ -137,3 +137,24 @@ def window_values(t, x, start, stop):
     times = np.concatenate(([start], t[inside], [stop]))
     values = np.concatenate(([np.interp(start, t, x)], x[inside], [np.interp(stop, t, x)]))
     return times, values
+
+
+def settling_time(t, x, start, stop, final, band):
+    """Time over [start, stop] after which x stays within band of final, or None if x is outside at stop."""
+    inside = (t > start) & (t <= stop)
+    times = np.concatenate(([start], t[inside]))
+    deviation = np.concatenate(([np.interp(start, t, x)], x[inside])) - final
+    if times[-1] < stop:
+        times = np.append(times, stop)
+        deviation = np.append(deviation, np.interp(stop, t, x) - final)
+
+    # Interpolate the last exit from the band
+    outside = np.nonzero(np.abs(deviation) > band)[0]
+    if outside.size == 0:
+        return start
+    last = outside[-1]
+    if last == len(times) - 1:
+        return None
+    boundary = band if deviation[last] > 0 else -band
+    fraction = (deviation[last] - boundary) / (deviation[last] - deviation[last + 1])
+    return times[last] + fraction * (times[last + 1] - times[last])

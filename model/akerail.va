@@ -3,9 +3,9 @@
 `include "disciplines.vams"
 `include "constants.vams"
 
-module akerail(VDD, VSS, IBIAS, PD, VIN, VFB, VOUT);
-    inout VDD, VSS, IBIAS, PD, VIN, VFB, VOUT;
-    electrical VDD, VSS, IBIAS, PD, VIN, VFB, VOUT;
+module akerail(VDD, VSS, IBIAS, PD, VIN, VFB, VOUT, POL);
+    inout VDD, VSS, IBIAS, PD, VIN, VFB, VOUT, POL;
+    electrical VDD, VSS, IBIAS, PD, VIN, VFB, VOUT, POL;
     electrical c, sel, bias, lag_n, lag_p;
 
     // bias and power-down

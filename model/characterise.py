@@ -115,6 +115,9 @@ def with_model(text, card):
 
     # Read the detector state as a logic level
     body = re.sub(r"v\(xdut\.sel\)", "((v(ndut#sel) + 1) * $supply / 2)", body)
+
+    # Read the polarity from the POL pin, because the model holds no polarity state
+    body = re.sub(r"v\(xdut\.chop\)", "v(pol)", body)
     if "xdut." in body:
         raise SimulationError(f"an inner net of xdut is still named: {body[body.index('xdut.'):][:40]!r}")
     header = os.environ["SIGNOFF_HEADER"]
@@ -302,9 +305,9 @@ def write_card(folder, corner, parameters, name=None):
 
 
 def sweeps(folder, name):
-    up = read_wrdata(folder / name / "static_up.txt", ["v(vin)", "v(vout)"])
-    down = read_wrdata(folder / name / "static_down.txt", ["v(vin)", "v(vout)"], increasing=False)
-    return [(data["v(vin)"], 1e3 * (data["v(vout)"] - data["v(vin)"])) for data in (up, down)]
+    up = read_wrdata(folder / name / "static_up.txt", ["vin", "vout"])
+    down = read_wrdata(folder / name / "static_down.txt", ["vin", "vout"], increasing=False)
+    return [(data["vin"], 1e3 * (data["vout"] - data["vin"])) for data in (up, down)]
 
 
 def static_difference(folder, card):

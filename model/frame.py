@@ -77,7 +77,7 @@ def deck(card, vdd, lines):
         text += [f"vlevel{tap} src{tap} 0 {pwl(points)}",
                  f"rsrc{tap} src{tap} in{tap} {SOURCE_RESISTANCE:g}",
                  f"ibias{tap} vdd ibias{tap} 10u",
-                 f"nbuffer{tap} vdd 0 ibias{tap} pd in{tap} tap{tap} tap{tap} akerail_model",
+                 f"nbuffer{tap} vdd 0 ibias{tap} pd in{tap} tap{tap} tap{tap} 0 akerail_model",
                  f"ctap{tap} tap{tap} 0 {TAP_CAPACITANCE:g}"]
         if tap:
             text.append(f"rtap{tap} tap{tap - 1} tap{tap} {TAP_RESISTANCE:g}")

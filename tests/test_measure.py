@@ -279,6 +279,67 @@ def test_stability_missing_files(tmp_path):
     assert_fails("stability", tmp_path, message="no stab_*.txt")
 
 
+# Polarity change
+
+def test_polarity_worst_first():
+    code, figures, stderr = measure("polarity", CASES / "polarity_worst_first.txt")
+    assert code == 0
+    assert figures["changes"] == 2
+    assert figures["hold_edges"] == 2
+    assert figures["wake_us"] == pytest.approx(1.660, abs=0.01)
+    assert figures["hold_mv"] == pytest.approx(3.0, abs=0.05)
+    assert stderr.count("wake-up not judged") == 1
+
+
+def test_polarity_worst_last():
+    code, figures, _ = measure("polarity", CASES / "polarity_worst_last.txt")
+    assert code == 0
+    assert figures["wake_us"] == pytest.approx(1.956, abs=0.01)
+    assert figures["hold_mv"] == pytest.approx(2.6, abs=0.05)
+
+
+def test_polarity_hold_ends_before_power_down():
+    code, figures, _ = measure("polarity", CASES / "polarity_release_early.txt")
+    assert code == 0
+    assert figures["hold_mv"] == pytest.approx(3.0, abs=0.05)
+
+
+def test_polarity_no_change():
+    assert_fails("polarity", CASES / "polarity_no_change.txt", message="no change is judged")
+
+
+def test_polarity_no_edge_while_awake():
+    assert_fails("polarity", CASES / "polarity_no_hold.txt", message="no hold is judged")
+
+
+def test_polarity_latch_stuck():
+    assert_fails("polarity", CASES / "polarity_latch_stuck.txt", message="CHOP is low at 17.000 us")
+
+
+def test_polarity_chop_moves_in_hold():
+    assert_fails("polarity", CASES / "polarity_chop_follows.txt", message="CHOP changes at 7.050 us")
+
+
+def test_polarity_asleep():
+    assert_fails("polarity", CASES / "polarity_asleep.txt", message="did not wake after 21.000 us")
+
+
+def test_polarity_short_data():
+    assert_fails("polarity", CASES / "polarity_short.txt", message="2 us needed")
+
+
+def test_polarity_missing_column():
+    assert_fails("polarity", CASES / "polarity_missing_column.txt", message="missing column chop")
+
+
+def test_polarity_garbled():
+    assert_fails("polarity", CASES / "polarity_garbled.txt", message="line 401")
+
+
+def test_polarity_missing_file(tmp_path):
+    assert_fails("polarity", tmp_path / "polarity.txt", message="file not found")
+
+
 # Run folder from SIGNOFF_DIR
 
 @pytest.mark.parametrize("script, case, name, expected", [
@@ -286,6 +347,7 @@ def test_stability_missing_files(tmp_path):
     ("slew", "slew_known.txt", "rise_v_per_us", 2.0),
     ("wake", "wake_plain.txt", "wake_us", 1.66),
     ("function", "function_worst_last.txt", "error_mv", 11.0),
+    ("polarity", "polarity_worst_first.txt", "wake_us", 1.66),
 ])
 def test_signoff_dir(tmp_path, script, case, name, expected):
     shutil.copy(CASES / case, tmp_path / f"{script}.txt")

@@ -13,10 +13,9 @@ vsel sel 0 {vselect}
 vselb selb 0 {vdd-vselect}
 vin vin 0 {vlevel}
 vhold vout 0 {vlevel}
-xstagen vdd 0 vin vout outn nbias ncas pbias pcas ntail ptail akerail_stage_n
-xstagep vdd 0 vin vout outp nbias ncas pbias pcas ntail ptail akerail_stage_p
-xoutput vdd 0 outn outp sel selb pd pdb nbias ncas pbias pcas vout akerail_output
-
+xstagen vdd 0 vin vout outn nbias ncas pbias pcas ntail ptail 0 vdd akerail_stage_n
+xstagep vdd 0 vin vout outp nbias ncas pbias pcas ntail ptail 0 vdd akerail_stage_p
+xoutput vdd 0 outn outp sel selb pd pdb nbias ncas pbias pcas vout 0 vdd akerail_output
 .csparam supply={vdd}
 .csparam window={window}
 .csparam step={step}

@@ -13,12 +13,12 @@ xbias2 vdd 0 ibias2 pd pdb2 nbias2 ncas2 pbias2 pcas2 ntail2 ptail2 akerail_bias
 
 * node A held at its quiescent level, VOUT driven, for the output conductance and the Miller capacitance
 vdrive1 outn1 0 {vquiet}
-xoutput1 vdd 0 outn1 outp1 sel selb pd pdb1 nbias1 ncas1 pbias1 pcas1 vout1 akerail_output
+xoutput1 vdd 0 outn1 outp1 sel selb pd pdb1 nbias1 ncas1 pbias1 pcas1 vout1 0 vdd akerail_output
 vhold1 vout1 0 dc {vdd/2} ac 1
 
 * node A driven in AC with VOUT held, for the capacitance at A
 vdrive2 outn2 0 dc {vquiet} ac 1
-xoutput2 vdd 0 outn2 outp2 sel selb pd pdb2 nbias2 ncas2 pbias2 pcas2 vout2 akerail_output
+xoutput2 vdd 0 outn2 outp2 sel selb pd pdb2 nbias2 ncas2 pbias2 pcas2 vout2 0 vdd akerail_output
 vhold2 vout2 0 {vdd/2}
 
 .csparam supply={vdd}

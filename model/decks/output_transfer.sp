@@ -11,7 +11,7 @@ xbias vdd 0 ibias pd pdb nbias ncas pbias pcas ntail ptail akerail_bias
 
 * node A driven through OUTN, ladder load to mid-supply
 vdrive outn 0 {vdd/2}
-xoutput vdd 0 outn outp sel selb pd pdb nbias ncas pbias pcas vout akerail_output
+xoutput vdd 0 outn outp sel selb pd pdb nbias ncas pbias pcas vout 0 vdd akerail_output
 rload vout mid 2k
 
 .csparam supply={vdd}

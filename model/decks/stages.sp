@@ -11,11 +11,11 @@ xbiasp vdd 0 ibiasp pd pdbp nbiasp ncasp pbiasp pcasp ntailp ptailp akerail_bias
 * each stage at its own input level, output held at the quiescent level of node A
 vfbn fbn 0 {vcm_n}
 vinn inn 0 dc {vcm_n} ac 1
-xstagen vdd 0 inn fbn outn nbiasn ncasn pbiasn pcasn ntailn ptailn akerail_stage_n
+xstagen vdd 0 inn fbn outn nbiasn ncasn pbiasn pcasn ntailn ptailn 0 vdd akerail_stage_n
 vholdn outn 0 {vquiet}
 vfbp fbp 0 {vcm_p}
 vinp inp 0 dc {vcm_p} ac 1
-xstagep vdd 0 inp fbp outp nbiasp ncasp pbiasp pcasp ntailp ptailp akerail_stage_p
+xstagep vdd 0 inp fbp outp nbiasp ncasp pbiasp pcasp ntailp ptailp 0 vdd akerail_stage_p
 vholdp outp 0 {vquiet}
 
 .csparam centre_n={vcm_n}

@@ -5,7 +5,7 @@ vdd vdd 0 {vdd}
 ibias vdd ibias 0
 vpd pd 0 {vdd}
 vin vin 0 1.0
-xdut vdd 0 ibias pd vin vout vout akerail
+xdut vdd 0 ibias pd vin vout vout 0 akerail
 
 .control
 * leakage only, so the operating point is the settled state

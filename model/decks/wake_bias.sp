@@ -11,10 +11,9 @@ vhold vout 0 {vdd/2}
 vouta outn 0 {vquiet}
 voutb outp 0 {vquiet}
 xbias vdd 0 ibias pd pdb nbias ncas pbias pcas ntail ptail akerail_bias
-xstagen vdd 0 vin vout outn nbias ncas pbias pcas ntail ptail akerail_stage_n
-xstagep vdd 0 vin vout outp nbias ncas pbias pcas ntail ptail akerail_stage_p
-xoutput vdd 0 outn outp sel selb pd pdb nbias ncas pbias pcas vout akerail_output
-
+xstagen vdd 0 vin vout outn nbias ncas pbias pcas ntail ptail 0 vdd akerail_stage_n
+xstagep vdd 0 vin vout outp nbias ncas pbias pcas ntail ptail 0 vdd akerail_stage_p
+xoutput vdd 0 outn outp sel selb pd pdb nbias ncas pbias pcas vout 0 vdd akerail_output
 .control
 set wr_singlescale
 set wr_vecnames

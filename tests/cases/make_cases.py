@@ -9,11 +9,11 @@ VDD = 3.3
 NS = 1e-9
 
 
-def write_wrdata(path, columns):
+def write_wrdata(path, columns, digits=8):
     names = list(columns)
     table = np.column_stack([columns[name] for name in names])
     lines = ["".join(f" {name:<15}" for name in names)]
-    lines += ["".join(f"{value: .8e} " for value in row) for row in table]
+    lines += ["".join(f"{value: .{digits}e} " for value in row) for row in table]
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines) + "\n")
     print(f"wrote {path} ({len(table)} rows)")
@@ -293,6 +293,102 @@ def make_stability(folder):
     write_wrdata(folder / "stability_no_100hz" / "stab_p1.txt", loop_columns(60.0, 1.0e6, sel=0.0, start=3))
 
 
+# Polarity change
+
+POLARITY_RELEASES = [2000, 11000, 21000]
+POLARITY_RISES = [10000, 20000]
+POLARITY_STEP = 20200
+
+
+def polarity_columns(taus=(0.4e-6, 0.25e-6, 0.15e-6), holds=((1e-3, 2e-3), (-0.5e-3, -1e-3)), pol_edges=(7000, 17000),
+                     latch="good", stop=30000, release_lead=0):
+    """Three wake-ups with POL edges between them. Each hold is a lasting step with a kick of the same sign on top."""
+    releases = [time for time in POLARITY_RELEASES if time < stop]
+    rises = [time for time in POLARITY_RISES if time < stop]
+    segments = [(0, stop, 200), (releases[0], releases[0] + 3000, 20)]
+    segments += [(release, release + 2600, 10) for release in releases[1:]]
+    segments += [(edge - 10, edge + 60, 5) for edge in releases + rises + list(pol_edges)]
+    segments += [(edge, edge + 400, 10) for edge in pol_edges]
+    t = time_grid(*[(start, min(end, stop), step) for start, end, step in segments])
+
+    # Draw PD, POL and the input
+    corners = [(0, VDD)]
+    for rise, release in zip([None] + rises, releases):
+        if rise is not None:
+            corners += [(rise - 5, 0), (rise + 5, VDD)]
+        corners += [(release - 5, VDD), (release + 5, 0)]
+    pd = piecewise(t, corners + [(stop, 0)])
+    corners = [(0, 0)]
+    for number, edge in enumerate(pol_edges):
+        before, after = (0, VDD) if number % 2 == 0 else (VDD, 0)
+        corners += [(edge - 5, before), (edge + 5, after)]
+    pol = piecewise(t, corners + [(stop, corners[-1][1])])
+    vin = piecewise(t, [(0, 2.8), (POLARITY_STEP - 5, 2.8), (POLARITY_STEP + 5, 0.4), (stop, 0.4)])
+
+    # Latch POL into CHOP 50 ns after each edge that reaches it
+    def pd_high(time):
+        return any(rise <= time < release for rise, release in zip([0] + rises, releases))
+
+    level = 0
+    corners = [(0, 0)]
+    for edge in sorted(rises + list(pol_edges)):
+        if latch == "stuck" or not (latch == "transparent" or pd_high(edge)):
+            continue
+        target = sum(1 for time in pol_edges if time <= edge) % 2
+        if target != level:
+            corners += [(edge + 45, level * VDD), (edge + 55, target * VDD)]
+            level = target
+    chop = piecewise(t, corners + [(stop, level * VDD)])
+
+    # Settle VOUT from mid-supply after each release, 2 mV above VIN
+    # Every hold step and kick starts at a POL edge while PD is low, and VOUT falls back to mid-supply after a PD rise.
+    vout = np.full_like(t, VDD / 2)
+    awake_edges = [edge for edge in pol_edges if not pd_high(edge)]
+    for release, rise, tau in zip(releases, rises + [stop], taus):
+        start = (release + 300) * NS
+        target = np.interp(rise * NS, t, vin) + 2e-3
+        awake = np.full_like(t, VDD / 2)
+        if tau is not None:
+            decay = np.exp(-np.clip(t - start, 0, None) / tau)
+            awake = np.where(t >= start, target - (target - VDD / 2) * decay, awake)
+        for edge in awake_edges:
+            if release < edge < rise:
+                step, kick = holds[awake_edges.index(edge)]
+                awake += piecewise(t, [(0, 0), (edge, 0), (edge + 10, step), (stop, step)])
+                awake += bump(t, edge * NS, 100 * NS, kick)
+        inside = (t >= release * NS) & (t <= rise * NS)
+        vout[inside] = awake[inside]
+        if rise < stop:
+            first = rise - release_lead
+            ramp = (t > first * NS) & (t < (first + 200) * NS)
+            vout[ramp] = np.interp(t[ramp], [first * NS, (first + 200) * NS], [np.interp(first * NS, t, awake), VDD / 2])
+    return {"time": t, "pd": pd, "pol": pol, "vin": vin, "vout": vout, "vdd": np.full_like(t, VDD), "chop": chop}
+
+
+def make_polarity(folder):
+    def write(name, columns):
+        write_wrdata(folder / name, columns, digits=6)
+
+    # Make the first wake the slowest in every case
+    # It follows no earlier release, so it is no polarity change and must not set wake_us.
+    write("polarity_worst_first.txt", polarity_columns())
+    write("polarity_worst_last.txt", polarity_columns(taus=(0.4e-6, 0.15e-6, 0.3e-6),
+                                                      holds=((0.4e-3, 0.8e-3), (-1e-3, -1.6e-3))))
+    write("polarity_no_change.txt", polarity_columns(pol_edges=()))
+
+    # Release the output from the start of each PD rise, 5 ns before its crossing, as the buffer does
+    write("polarity_release_early.txt", polarity_columns(release_lead=5))
+    write("polarity_no_hold.txt", polarity_columns(pol_edges=(10500, 20500)))
+    write("polarity_latch_stuck.txt", polarity_columns(latch="stuck"))
+    write("polarity_chop_follows.txt", polarity_columns(latch="transparent"))
+    write("polarity_asleep.txt", polarity_columns(taus=(0.4e-6, 0.25e-6, None)))
+    write("polarity_short.txt", polarity_columns(stop=22500))
+    columns = polarity_columns()
+    write("polarity_missing_column.txt", drop_column(columns, "chop"))
+    write("polarity_garbled.txt", columns)
+    garble(folder / "polarity_garbled.txt", 400, "Warning: timestep too small; time = 1.23e-05, timestep = 1.25e-20")
+
+
 def main():
     folder = Path(sys.argv[1]) if len(sys.argv) > 1 else Path(__file__).resolve().parent
     make_handover(folder)
@@ -300,6 +396,7 @@ def main():
     make_wake(folder)
     make_function(folder)
     make_stability(folder)
+    make_polarity(folder)
 
 
 if __name__ == "__main__":

@@ -11,6 +11,13 @@ which stage drives the class-AB output stage. The other stage's output current i
 into a park node held at the quiescent gate voltage of the output device, so the parked
 stage never saturates and starts from its operating point at the hand-over.
 
+The offset of each buffer is chopped by polarity inversion, so that a bank of buffers can
+hold the levels of a 10-bit source driver, whose step is 2.9 mV at 3.0 V. POL exchanges
+the gates of each input pair, the output branches of each stage and the source and sink of
+the drive branch, so every mismatch of the signal path changes sign with POL while the
+signal keeps its own. When the driver inverts POL once a frame, the mean of the two
+frames carries only the residual offset.
+
 ```
             +-------------------+  OUTN  +-------------------------------+
  VIN ---+-->| akerail_stage_n   |------->|         akerail_output        |
@@ -25,6 +32,7 @@ stage never saturates and starts from its operating point at the hand-over.
             | GREF = VDD/2      |
             +-------------------+
  IBIAS, PD -> akerail_bias -> NBIAS NCAS PBIAS PCAS NTAIL PTAIL PDB to every block
+ POL, PD ---> akerail_polarity -> CHOP, CHOPB to both stages and akerail_output
 ```
 
 ## Ports
@@ -37,29 +45,56 @@ stage never saturates and starts from its operating point at the hand-over.
 | VOUT | output | 2 kOhm to mid-supply in parallel with up to 100 pF |
 | IBIAS | input | 10 uA sunk into the pin from a current source at VDD |
 | PD | input | power-down, active high, CMOS levels of VDD |
+| POL | input | offset polarity, CMOS levels of VDD, taken while PD is high; tie it low for a buffer that never inverts |
 
 SEL high selects the NMOS stage. In power-down the bias lines, the detector and both
 output gates are clamped, and the supply current falls to a few nanoamperes.
+
+## Polarity timing
+
+The polarity latch is transparent while PD is high and holds while PD is low, so you
+change POL during a power-down and the buffer wakes with the new polarity. An edge of POL
+while PD is low has no effect until the next power-down. The latch powers up with CHOP
+low, the connection of a buffer with POL tied low.
+
+| Event | Behaviour |
+|---|---|
+| PD high | CHOP follows POL within 50 ns, both output gates clamped |
+| PD falls | CHOP holds, the buffer wakes within the wake-up row's 4 us |
+| POL edge while PD is low | VOUT moves by at most 1 mV (polarity_hold) |
+| supply ramp with PD low | CHOP low |
+
+Every testbench sets the latch before it measures. A transient testbench holds PD high
+for at least 1 us with full supply and bias, then releases it. A DC or AC testbench sets
+the latch's storage nodes with .nodeset from its pol parameter. Every testbench checks
+the latch output and prints an error line in place of its figure when it disagrees.
 
 ## Layout
 
 ![Layout of the whole buffer](doc/layout.png)
 
-The five blocks stand side by side, from the left the bias, the NMOS-input stage, the
-PMOS-input stage, the detector and the output stage with its two Miller capacitors. Every
-net between the blocks runs on a Metal4 track of its own along the bottom, with a VSS
-shield between two tracks, and each block brings its ports out on full-height Metal3
-columns at its left edge. SEL and SELB stand beyond the supply columns from the bias lines
-and the stage outputs. The buffer measures 534.5 um by 130.2 um (akerail.area_um2 =
-69,605 um2 in `signoff run signoff/akerail_top.toml` at revision 513baaa), above the 0.05 mm2 that was aimed
-at. The outlines of the five blocks add up to 48,900 um2, and the side-by-side plan leaves
-the space above the shorter blocks empty.
+The six blocks stand side by side, from the left the polarity latch, the bias, the
+NMOS-input stage, the PMOS-input stage, the detector and the output stage with its two
+Miller capacitors. Every net between the blocks runs on a Metal4 track of its own along
+the bottom, with a VSS shield between two tracks, and each block brings its ports out on
+full-height Metal3 columns at its left edge. The nets of the polarity latch take the lowest
+tracks, because its columns are lower than the stack, and the tracks above cross it on
+Metal4 alone. The two MIM capacitors of the latch lie above its rows, where they move up
+only the tracks that pass over the latch. SEL and SELB stand beyond the supply columns from
+the bias lines and the stage outputs, and so do CHOP and CHOPB in the output stage. The
+buffer measures 568.2 um by 135.8 um (akerail.area_um2 = 77,184 um2 in
+`signoff run signoff/akerail_top.toml --only drc,lvs` at revision 49ee8d9), above the
+0.05 mm2 that was aimed at. The outlines of the six blocks add up to 54,900 um2, and the
+side-by-side plan leaves the space above the shorter blocks empty.
 
 Both input pairs and the comparator pair are common-centroid over two rows (ABBA over
 BAAB) with a dummy at each row end. Folding sources, tails, mirrors and the bias units are
 interdigitated with end dummies, and the GREF divider is four equal rhigh units in one row
 with a dummy at each end. MP and MN are each split into four finger groups with ties
 between them, and the output current runs on 1 um wide tracks in the output block.
+The switches of each chopper stand in one orientation in the rows of their block, NMOS
+and PMOS apart, with each switch beside the one of the other phase that shares a node
+with it (1 beside 3, 2 beside 4).
 
 `make gds` draws every block and the buffer with `layout/draw.py`, a klayout.db script that
 places the kit's PCells and reads every device size from `circuit/`. `make rules` runs
@@ -82,50 +117,88 @@ figure, and the curves.
 | model | the `model` bench of `signoff/akerail.toml` | `model/akerail.va` with its parameters taken from the extracted blocks at the same corner |
 
 The LVS of a drawn cell refuses the kit's cparasitic, so the estimated wire loads have left
-the schematics. The offsets, the mismatch step and function_tt are judged on the blocks
-alone, and every other row on both the blocks and the whole buffer.
+the schematics. The offsets, their residuals, the mismatch step and function_tt are judged
+on the blocks alone, the rows at POL high and the polarity rows on the whole buffer alone,
+and every other row on both.
 
-The blocks figures come from `signoff run signoff/akerail.toml` at revision ab6a355 and the
+The blocks figures come from `signoff run signoff/akerail.toml` at revision fdf5d1b and the
 whole-buffer figures from `signoff run signoff/akerail_top.toml` at the same revision, both
-with signoff 1.6c on this machine. Each cell gives the worst figure and its corner.
+with signoff 1.6c on this machine. Each cell gives the worst figure and its corner. Rows
+marked POL high run their bench with `.param pol=1`, where the signal passes the other
+cascode branch and the other switches of every chopper.
 
 | Row | Limit | Blocks, extracted | Whole buffer, extracted | Status |
 |---|---|---|---|---|
-| quiescent_current | at most 600 uA | 436.8 uA (tt) | 436.8 uA (tt) | met |
-| static_error | at most 25 mV | 0.19 mV (ff_hot) | 0.19 mV (ff_hot) | met |
-| offset_n | within 10 mV, mean and 3 sigma | -4.60 mV (tt, -20 C) | not judged | met |
-| offset_p | within 10 mV, mean and 3 sigma | -4.22 mV (tt, 125 C) | not judged | met |
+| quiescent_current | at most 600 uA | 436.9 uA (tt) | 436.9 uA (tt) | met |
+| static_error | at most 25 mV | 0.20 mV (ff_hot) | 0.20 mV (ff_hot) | met |
+| offset_n | within 10 mV, mean and 3 sigma | 4.34 mV (tt, -20 C) | not judged | met |
+| offset_p | within 10 mV, mean and 3 sigma | 4.46 mV (tt, 125 C) | not judged | met |
+| residual_n | within 1 mV, mean and 3 sigma | 0.107 mV (tt, 125 C) | not judged | met |
+| residual_p | within 1 mV, mean and 3 sigma | 0.076 mV (tt, 125 C) | not judged | met |
 | transitions_rising, transitions_falling | exactly 1 | 1 (all) | 1 (all) | met |
-| handover_step | at most 25 mV | 9.81 mV (ff_hot) | 9.82 mV (ff_hot) | met |
-| handover_step_mismatch | at most 25 mV, mean and 3 sigma | 11.89 mV (tt, 20 samples) | not judged | met |
-| slew_rising | at least 1 V/us | 2.06 V/us (ss_hot) | 2.06 V/us (ss_hot) | met |
+| handover_step | at most 25 mV | 9.88 mV (ff_hot) | 9.87 mV (ff_hot) | met |
+| handover_step_mismatch | at most 25 mV, mean and 3 sigma | 12.80 mV (tt, 20 samples) | not judged | met |
+| slew_rising | at least 1 V/us | 2.06 V/us (ss_hot) | 2.05 V/us (ss_hot) | met |
 | slew_falling | at least 1 V/us | 1.80 V/us (ss_hot) | 1.80 V/us (ss_hot) | met |
-| phase_margin_n | at least 50 deg | 64.9 deg (ff_cold) | 64.6 deg (ff_cold) | met |
-| phase_margin_p | at least 50 deg | 61.9 deg (ff_cold) | 61.7 deg (ff_cold) | met |
-| wake_up | at most 4 us | 1.86 us (ss_hot) | 1.87 us (ss_hot) | met |
+| phase_margin_n | at least 50 deg | 64.0 deg (ff_cold) | 63.7 deg (ff_cold) | met |
+| phase_margin_p | at least 50 deg | 61.1 deg (ff_cold) | 61.0 deg (ff_cold) | met |
+| wake_up | at most 4 us | 1.85 us (ss_hot) | 1.86 us (ss_hot) | met |
 | function_tt | at most 25 mV | 0.038 mV (tt) | not judged | met |
-| function | at most 25 mV | 0.19 mV (ff_hot) | 0.19 mV (ff_hot) | met |
-| start_up | at most 25 mV | 0.052 mV (ff_hot) | 0.052 mV (ff_hot) | met |
-| model_agreement | at most 5 mV | 0.124 mV (ff_hot) | not judged | met |
-| power_down_current (stretch) | at most 200 nA | 15.3 nA (ff_hot) | 15.3 nA (ff_hot) | met |
-| phase_margin_n_stretch, phase_margin_p_stretch (stretch) | at least 60 deg | 61.9 deg (ff_cold) | 61.7 deg (ff_cold) | met |
+| function | at most 25 mV | 0.20 mV (ff_hot) | 0.20 mV (ff_hot) | met |
+| start_up | at most 25 mV | 0.053 mV (ff_hot) | 0.053 mV (ff_hot) | met |
+| model_agreement | at most 5 mV | 0.127 mV (ff_hot) | not judged | met |
+| static_error_inverted (POL high) | at most 25 mV | not judged | no figure | open |
+| transitions_rising_inverted, transitions_falling_inverted (POL high) | exactly 1 | not judged | 1 (all) | met |
+| handover_step_inverted (POL high) | at most 25 mV | not judged | 9.97 mV (ff_hot) | met |
+| phase_margin_n_inverted, phase_margin_p_inverted (POL high) | at least 50 deg | not judged | no figure | open |
+| slew_rising_inverted (POL high) | at least 1 V/us | not judged | 2.05 V/us (ss_hot) | met |
+| slew_falling_inverted (POL high) | at least 1 V/us | not judged | 1.80 V/us (ss_hot) | met |
+| function_inverted (POL high) | at most 25 mV | not judged | 0.20 mV (ff_hot) | met |
+| wake_up_polarity | at most 4 us | not judged | 2.03 us (ss_hot) | met |
+| polarity_hold | at most 1 mV | not judged | 0.010 mV (ss_hot) | met |
+| power_down_current (stretch) | at most 200 nA | 17.9 nA (ff_hot) | 17.9 nA (ff_hot) | met |
+| phase_margin_n_stretch, phase_margin_p_stretch (stretch) | at least 60 deg | 61.1 deg (ff_cold) | 61.0 deg (ff_cold) | met |
 
-Both runs end SIGNOFF PASS. The whole buffer has zero DRC errors in the kit's deck and
-matches its schematic in LVS. The planted faults are caught: the exchanged select lines
-fail function_tt, both Miller capacitors at a quarter of their area fail phase_margin_n on
-the transistors and model_phase_margin_n on the model, and the substrate ties left out
-beside MN make `make rules` report LU.b violations. `signoff/pending` holds no open item.
-Only SIGNOFF PASS is signed off.
+The whole buffer has zero DRC errors in the kit's deck and matches its schematic in LVS.
+The blocks run ends SIGNOFF PASS, and the whole-buffer run ends SIGNOFF OPEN, open only
+on the three rows at POL high that give no figure. Their DC and AC operating points are
+found only by gmin or source stepping, and both settle the polarity latch at CHOP low
+whatever its nodeset, so each deck refuses the run ([doc/failures.rst](doc/failures.rst),
+"Polarity latch lost in DC and AC operating points"). Every transient row at POL high is
+met, and signoff/pending lists the three rows with the parts of the specification not
+built yet. Only SIGNOFF PASS is signed off.
 
-The model bench of the same blocks run puts the model's static error within 0.124 mV of the
-transistors' over the whole sweep at every corner, and the model's phase margins within
-4 deg of theirs. The frame record in [doc/frame.rst](doc/frame.rst) runs ten models on the
-gamma string through one 1080-line frame at tt, ss_hot and ff_hot.
+The planted faults are caught in the same runs: the exchanged select lines (358 mV) and
+CHOP and CHOPB exchanged at the NMOS stage's output chopper (3073 mV) fail function_tt, both Miller
+capacitors at a quarter of their area fail phase_margin_n on the transistors and
+model_phase_margin_n on the model, and the substrate ties left out beside MN make
+`make rules` report LU.b violations.
 
-On the extracted buffer, several benches find their first operating point only through
-ngspice's transient fallback, and signoff notes each of them. The stability bench breaks
-its loop with a series source, so the loop is closed in DC and any operating point settles
-it. The other benches settle for microseconds before they measure.
+The residual offset is the mean of one part's offsets at POL low and POL high, which is
+what a panel shows when POL inverts once a frame. At 0.11 mV (mean and 3 sigma) it is a
+fortieth of the untrimmed offset and under a twentieth of a 10-bit step at 3.0 V. Most of
+it comes from the output stage's devices outside the drive-branch chopper
+([doc/design_review.rst](doc/design_review.rst), "Where the offset and the residual come
+from").
+
+The loop gain at 100 Hz, printed by the stability bench at POL low, is 67.7 dB to 76.7 dB
+with the NMOS pair and 74.8 dB to 82.9 dB with the PMOS pair on the whole buffer, so the
+70 dB aimed at is missed by the NMOS pair at ss_hot (67.7 dB, against 68.2 dB before the
+choppers) and met everywhere else. At POL high the stability bench gives no figure, as
+above.
+
+The model bench of the same blocks run puts the model's static error within 0.127 mV of the
+transistors' over the whole sweep at every corner. The model takes POL as its last port
+and does not yet model the polarity. The frame record in [doc/frame.rst](doc/frame.rst),
+made before the choppers, runs ten models on the gamma string through one 1080-line frame
+at tt, ss_hot and ff_hot.
+
+Every transient bench but the start-up bench now starts in power-down with full supply and
+bias, where the operating point converges, and the static-error bench sweeps down from
+VDD-0.2 V and back up from its one operating point. The stability bench still reaches some of its points
+through ngspice's transient fallback, which signoff notes, with a step of 10 ns set in the
+deck. It breaks its loop with a series source, so the loop is closed in DC and a settled
+operating point is all it needs.
 
 The crossings of the ranges (ss at 3.6 V and -20 C, ff at 3.0 V and 125 C, and the passives
 against the transistors) are recorded by `make crossings` in
@@ -140,17 +213,21 @@ no logic bench and no OpenROAD flow.
 
 | Command | What it does |
 |---|---|
-| `make sim` | runs the gray-level function bench at tt and prints its figures |
+| `make sim` | draws the layout, then runs the gray-level function bench at tt and prints its figures |
 | `make model` | compiles `model/akerail.va` with OpenVAF into `build/model/akerail.osdi` |
 | `make gds` | draws the blocks and the buffer into `build/gds/` and pictures the buffer in `doc/layout.png` |
-| `make rules` | measures LU.b and the wide-metal spacing on the drawn buffer |
+| `make rules` | measures LU.b and the wide-metal spacing on the drawn buffer and writes `build/rules.log` |
+| `make rules-record` | runs `make rules` and copies its log, with the command and the revision, to `doc/rules.log` |
 | `make crossings` | runs each block's shortest bench at the crossings of the ranges and writes `doc/crossings.log` |
 | `make frame` | characterises the model at tt, ss_hot and ff_hot and runs the frame record, writing `doc/frame.log` and `doc/frame.png` |
 | `make plots` | simulates the datasheet's curves on the extracted buffer and draws them into `doc/plots/` |
 | `make test` | builds the model, draws the layout, runs the rules, the measurement tests, `signoff run` on every configuration in `signoff/`, then prints the open items |
 
 `.ci/run` installs what the checks use and calls `make test`. On this machine (8 cores) a
-clean run of revision b4392b1 took 1284 s of wall time, about 21 minutes.
+clean run of revision c732785 took 2849 s of wall time, about 47 minutes, over the 30
+minutes aimed at. Of that, the blocks configuration took 36 minutes (its rows 1279 s, its
+four faults 841 s) and the whole buffer 11 minutes. Before the choppers a clean run of
+b4392b1 took 1284 s.
 
 ## Files
 
@@ -158,7 +235,7 @@ clean run of revision b4392b1 took 1284 s of wall time, about 21 minutes.
 |---|---|
 | `circuit/` | one subcircuit a block, and `akerail.spice`, which wires them |
 | `benches/` | one ngspice deck a bench, named as the rows expect |
-| `measure/` | the measurements that `.meas` cannot make (transitions, hand-over step, settling, slope, phase margin), and the script that draws the datasheet's curves |
+| `measure/` | the measurements that `.meas` cannot make (transitions, hand-over step, settling, slope, phase margin, wake-up and hold at a polarity change), and the script that draws the datasheet's curves |
 | `model/` | the Verilog-A model, its characterisation bench with the block decks in `model/decks/`, and the frame record script |
 | `tests/` | pytest tests of the measurements on synthetic waveforms in `tests/cases/`, of the layout rules on GDS files written at test time, and the planted faults in `tests/faults/` |
 | `layout/` | the drawing script, the script that pictures the layout and the script that measures LU.b and the wide-metal spacing |
