@@ -26,7 +26,9 @@ xdut vdd 0 ibias pd vin vout vout pol akerail
 .csparam supply={vdd}
 
 .control
-tran 5n 47u 0 5n
+* at most 20 ns a step: at tt on the blocks the error was 0.038223 mV, as with 5 ns steps,
+* in a third of the time
+tran 5n 47u 0 20n
 
 * check the polarity latch before writing the waveforms
 meas tran chop avg v(xdut.chop) from=46u to=47u

@@ -25,6 +25,9 @@ xdut vdd 0 ibias pd vin vout vout pol akerail
 .csparam supply={vdd}
 
 .control
+* at most 5 ns a step: with 20 ns steps, 4 of 20 mismatch samples at tt stopped at a SEL
+* edge with "timestep too small", and 1 of 20 with 10 ns steps or with a charge tolerance of
+* 1e-16 C
 tran 5n 30u 0 5n
 
 * park node stays near its operating point while a stage is parked

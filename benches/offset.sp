@@ -2,17 +2,18 @@ Akerail input offset of each pair in both polarities
 .include circuit/akerail.spice
 
 * supply and bias at full, power-down at the start
-* The operating point is taken in power-down, where it converges under mismatch. A ramp of
-* the supply from zero stalled at about 0.8 V in 2 of 3 samples at -20 C once the choppers
-* were in, with "timestep too small" at the IBIAS pin.
+* The run starts from zero node voltages (uic) with PD high, where every bias is off, in
+* place of an operating point: the op needed gmin stepping on both buffers, a quarter of
+* the run's time, and a ramp of the supply from zero stalled at about 0.8 V in 2 of 3
+* samples at -20 C once the choppers were in, with "timestep too small" at the IBIAS pin.
 vdd vdd 0 {vdd}
 ibias_n vdd ibias_n 10u
 ibias_p vdd ibias_p 10u
 
 * POL low in the first power-down, high in the second
 * The latch takes POL only while PD is high, so neither reading rests on its power-up state.
-vpd pd 0 pwl(0 {vdd} 2u {vdd} 2.01u 0 10.5u 0 10.51u {vdd} 11.5u {vdd} 11.51u 0)
-vpol pol 0 pwl(0 0 10.2u 0 10.21u {vdd})
+vpd pd 0 pwl(0 {vdd} 1u {vdd} 1.01u 0 5.2u 0 5.21u {vdd} 6.2u {vdd} 6.21u 0)
+vpol pol 0 pwl(0 0 5.5u 0 5.51u {vdd})
 
 * NMOS pair selected above mid-supply
 vsrc_n src_n 0 {vdd/2 + 0.4}
@@ -24,26 +25,30 @@ vsrc_p src_p 0 {vdd/2 - 0.4}
 rsrc_p src_p vin_p 10k
 xdut_p vdd 0 ibias_p pd vin_p vout_p vout_p pol akerail
 
+* The error is static, so a 50 ns step is enough. On one sample at 125 C and at -20 C this
+* gave the same figures to six digits as the earlier form of this deck (an operating point
+* and 7 us of settling after each release) in about 30 % less time. With the truncation-error
+* tolerance loosened as well (trtol 20) one sample in eight stopped at PD's fall with
+* "timestep too small" at the IBIAS pin.
+
 .control
-* settle for 7 us after each release, then average over the last microsecond
-* The error is static, so a 50 ns step is enough. On one sample it gave the same figures to
-* six digits as a 5 ns step at 15 us, in a quarter of the time.
-tran 10n 19.5u 0 50n
+* settle for 3.5 us after each release, then average over the last half microsecond
+tran 10n 10.2u 0 50n uic
 let error_n = v(vout_n) - v(vin_n)
 let error_p = v(vout_p) - v(vin_p)
-meas tran supply avg v(vdd) from=9u to=10u
-meas tran diff_n avg error_n from=9u to=10u
-meas tran diff_p avg error_p from=9u to=10u
-meas tran sel_n avg v(xdut_n.sel) from=9u to=10u
-meas tran sel_p avg v(xdut_p.sel) from=9u to=10u
-meas tran chop_n avg v(xdut_n.chop) from=9u to=10u
-meas tran chop_p avg v(xdut_p.chop) from=9u to=10u
-meas tran diff_n_inv avg error_n from=18.5u to=19.5u
-meas tran diff_p_inv avg error_p from=18.5u to=19.5u
-meas tran sel_n_inv avg v(xdut_n.sel) from=18.5u to=19.5u
-meas tran sel_p_inv avg v(xdut_p.sel) from=18.5u to=19.5u
-meas tran chop_n_inv avg v(xdut_n.chop) from=18.5u to=19.5u
-meas tran chop_p_inv avg v(xdut_p.chop) from=18.5u to=19.5u
+meas tran supply avg v(vdd) from=4.7u to=5.2u
+meas tran diff_n avg error_n from=4.7u to=5.2u
+meas tran diff_p avg error_p from=4.7u to=5.2u
+meas tran sel_n avg v(xdut_n.sel) from=4.7u to=5.2u
+meas tran sel_p avg v(xdut_p.sel) from=4.7u to=5.2u
+meas tran chop_n avg v(xdut_n.chop) from=4.7u to=5.2u
+meas tran chop_p avg v(xdut_p.chop) from=4.7u to=5.2u
+meas tran diff_n_inv avg error_n from=9.7u to=10.2u
+meas tran diff_p_inv avg error_p from=9.7u to=10.2u
+meas tran sel_n_inv avg v(xdut_n.sel) from=9.7u to=10.2u
+meas tran sel_p_inv avg v(xdut_p.sel) from=9.7u to=10.2u
+meas tran chop_n_inv avg v(xdut_n.chop) from=9.7u to=10.2u
+meas tran chop_p_inv avg v(xdut_p.chop) from=9.7u to=10.2u
 
 * check the selected pair and the polarity before reporting
 let ready_n = (sel_n gt supply / 2) * (sel_n_inv gt supply / 2)

@@ -21,7 +21,8 @@ cload vout 0 100p
 xdut vdd 0 ibias pd vin vout vout pol akerail
 
 .control
-tran 5n 30u 0 5n
+* at most 20 ns a step, as in the other transient decks
+tran 5n 30u 0 20n
 set wr_singlescale
 set wr_vecnames
 let pd = v(pd)

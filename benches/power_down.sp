@@ -20,7 +20,8 @@ xdut vdd 0 ibias pd vin vout vout pol akerail
 .csparam supply={vdd}
 
 .control
-tran 5n 10u 0 5n
+* at most 20 ns a step, as in the other transient decks
+tran 5n 10u 0 20n
 meas tran supply_current avg i(vdd) from=9u to=10u
 
 * check the polarity latch, transparent in power-down

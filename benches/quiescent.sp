@@ -18,7 +18,8 @@ xdut vdd 0 ibias pd vin vout vout pol akerail
 
 .control
 * settle, then average over the last microsecond
-tran 5n 20u 0 5n
+* at most 20 ns a step: at tt on the blocks the current was 436.879 uA, as with 5 ns steps
+tran 5n 20u 0 20n
 meas tran supply_low avg i(vdd) from=19u to=20u
 meas tran chop_low avg v(xdut.chop) from=19u to=20u
 let current_low = -supply_low * 1e6
@@ -27,7 +28,7 @@ let latch_low = chop_low gt supply / 2
 set latch_low = "$&latch_low"
 alterparam input_high=1
 reset
-tran 5n 20u 0 5n
+tran 5n 20u 0 20n
 meas tran supply_high avg i(vdd) from=19u to=20u
 meas tran chop_high avg v(xdut.chop) from=19u to=20u
 let latch_high = chop_high gt supply / 2

@@ -20,10 +20,20 @@ cload vout 0 100p
 .nodeset v(xdut.outn)={vdd-0.8} v(xdut.outp)={vdd-0.8}
 
 * set the polarity latch from pol, as PD never opens it here
+* A nodeset alone does not outlast ngspice's gmin stepping, which loads every node with up
+* to 1 mS to ground and leaves the latch at CHOP low, so each storage node is also tied to
+* its level through 100 Ohm. Once the latch holds, a tie carries only its node's leakage; a
+* latch that did not hold would draw milliamperes, and the deck then gives no figure.
 .nodeset v(xdut.xpolarity.d)={pol*vdd} v(xdut.xpolarity.df)={pol*vdd}
 + v(xdut.xpolarity.db)={(1-pol)*vdd} v(xdut.chop)={pol*vdd} v(xdut.chopb)={(1-pol)*vdd}
+vtie_d tie_d 0 {pol*vdd}
+rtie_d xdut.xpolarity.d tie_d 100
+vtie_db tie_db 0 {(1-pol)*vdd}
+rtie_db xdut.xpolarity.db tie_db 100
 
 .csparam supply={vdd}
+
+.csparam polarity={pol}
 
 .control
 let vins = vector(4)
@@ -46,6 +56,16 @@ foreach point low mid_low mid_high high
   let above_park = v(vdd) - v(xdut.xoutput.park)
   let above_b = v(xdut.xoutput.b)
   echo "$point: vin $vin V, sel $vsel V, VDD-A $&above_a V, VDD-PARK $&above_park V, B $&above_b V"
+
+  * list no device where the latch disagrees with pol or leans on its ties
+  let latch = v(xdut.chop) gt v(vdd) / 2
+  let tie_na = max(abs(i(vtie_d)), abs(i(vtie_db))) * 1e9
+  echo "$point: latch = $&latch, tie current $&tie_na nA"
+  if abs(latch - polarity) + (tie_na gt 10) > 0.5
+    echo "error: polarity latch holds $&latch with pol = $&polarity, ties $&tie_na nA, at $point"
+    let const.k = const.k + 1
+    continue
+  end
 
   foreach device xbias.xmsinkp xbias.xmsinkpc xbias.xmsinkpt xbias.xmfoln xbias.xmref_a xbias.xmref_b xbias.xmnbias_a xbias.xmnbias_b xbias.xmncas xbias.xmntail xstage_n.xtail xstage_n.xcasn1 xstage_n.xcasn2 xstage_n.xmir1 xstage_n.xmir2 xstage_p.xsnk1 xstage_p.xsnk2 xstage_p.xcasn1 xstage_p.xcasn2 xdetector.xmtail_a xdetector.xmtail_b xoutput.xparksink xoutput.xcasdrive xoutput.xrefcas xoutput.xrefsink xoutput.xsinkcas xoutput.xsink xoutput.xstackp xoutput.xfn
     let vds = @n.xdut.{$device}.nsg13_hv_nmos[vds]

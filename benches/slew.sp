@@ -22,7 +22,9 @@ xdut vdd 0 ibias pd vin vout vout pol akerail
 .csparam supply={vdd}
 
 .control
-tran 5n 24u 0 5n
+* at most 20 ns a step: at tt on the blocks the rates were 2.3717 and 2.1032 V/us, where
+* 5 ns steps gave 2.3716 and 2.1034 V/us, in a fifth of the time
+tran 5n 24u 0 20n
 
 * check the polarity latch before writing the waveforms
 meas tran chop avg v(xdut.chop) from=23u to=24u

@@ -31,8 +31,16 @@ cload vout 0 100p
 .nodeset v(xdut.sel)={vpoint > vdd/2 ? vdd : 0} v(xdut.selb)={vpoint > vdd/2 ? 0 : vdd}
 
 * set the polarity latch from pol, as PD never opens it here
+* A nodeset alone does not outlast ngspice's gmin stepping, which loads every node with up
+* to 1 mS to ground and leaves the latch at CHOP low, so each storage node is also tied to
+* its level through 100 Ohm. Once the latch holds, a tie carries only its node's leakage; a
+* latch that did not hold would draw milliamperes, and the deck then gives no figure.
 .nodeset v(xdut.xpolarity.d)={pol*vdd} v(xdut.xpolarity.df)={pol*vdd}
 + v(xdut.xpolarity.db)={(1-pol)*vdd} v(xdut.chop)={pol*vdd} v(xdut.chopb)={(1-pol)*vdd}
+vtie_d tie_d 0 {pol*vdd}
+rtie_d xdut.xpolarity.d tie_d 100
+vtie_db tie_db 0 {(1-pol)*vdd}
+rtie_db xdut.xpolarity.db tie_db 100
 
 .csparam supply={vdd}
 .csparam polarity={pol}
@@ -66,9 +74,11 @@ foreach point stab_n1.txt stab_n2.txt stab_p1.txt stab_p2.txt
   set vsel = "$&vsel"
   let latch = v(xdut.chop) gt $supply / 2
   set latch = "$&latch"
-  echo "$point: sel = $vsel, latch = $latch"
-  if abs($latch - $polarity) > 0.5
-    echo "error: polarity latch holds $latch with pol = $polarity at $point"
+  let tie_na = max(abs(i(vtie_d)), abs(i(vtie_db))) * 1e9
+  set tie_na = "$&tie_na"
+  echo "$point: sel = $vsel, latch = $latch, tie current $tie_na nA"
+  if abs($latch - $polarity) + ($tie_na gt 10) > 0.5
+    echo "error: polarity latch holds $latch with pol = $polarity, ties $tie_na nA, at $point"
     let const.k = const.k + 1
     continue
   end

@@ -27,8 +27,16 @@ xdut vdd 0 ibias pd vin vout vout pol akerail
 .nodeset v(xdut.sel)={vdd} v(xdut.selb)=0 v(xdut.xdetector.out)={vdd} v(vout)={vdd-0.2}
 
 * set the polarity latch from pol, as PD never opens it here
+* A nodeset alone does not outlast ngspice's gmin stepping, which loads every node with up
+* to 1 mS to ground and leaves the latch at CHOP low, so each storage node is also tied to
+* its level through 100 Ohm. Once the latch holds, a tie carries only its node's leakage; a
+* latch that did not hold would draw milliamperes, and the deck then gives no figure.
 .nodeset v(xdut.xpolarity.d)={pol*vdd} v(xdut.xpolarity.df)={pol*vdd}
 + v(xdut.xpolarity.db)={(1-pol)*vdd} v(xdut.chop)={pol*vdd} v(xdut.chopb)={(1-pol)*vdd}
+vtie_d tie_d 0 {pol*vdd}
+rtie_d xdut.xpolarity.d tie_d 100
+vtie_db tie_db 0 {(1-pol)*vdd}
+rtie_db xdut.xpolarity.db tie_db 100
 
 .csparam polarity={pol}
 .csparam span={vdd-0.4}
@@ -68,8 +76,10 @@ wrdata static_up.txt vin vout
 * report only where the latch held pol through the whole sweep
 echo "latch = $&latch_low"
 echo "latch = $&latch_high"
-if abs(latch_low - polarity) + abs(latch_high - polarity) > 0.5
-  echo "error: polarity latch holds $&latch_low to $&latch_high with pol = $&polarity"
+let tie_na = max(vecmax(abs(i(vtie_d))), vecmax(abs(i(vtie_db)))) * 1e9
+echo "tie_na = $&tie_na"
+if abs(latch_low - polarity) + abs(latch_high - polarity) + (tie_na gt 10) > 0.5
+  echo "error: polarity latch holds $&latch_low to $&latch_high with pol = $&polarity, ties $&tie_na nA"
 else
   let error_mv = max(error_up, error_down)
   echo "error_up_mv = $&error_up"

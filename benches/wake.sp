@@ -25,7 +25,9 @@ xdut vdd 0 ibias pd vin vout vout pol akerail
 .csparam polarity={pol}
 
 .control
-tran 5n 17u 0 5n
+* at most 20 ns a step: at tt on the blocks the wake time was 1.1250 us, where 5 ns steps
+* gave 1.1248 us
+tran 5n 17u 0 20n
 
 * check the polarity latch at the end
 meas tran chop avg v(xdut.chop) from=16u to=17u

@@ -328,11 +328,17 @@ Three attempts were recorded, each on the schematic or the whole buffer at tt:
    source. The sweep stalled at PD near 1.2 V at the IBIAS pin. A transient operating point
    from the nodesets (``optran 0 0 0``) ended with "timestep too small" at node A.
 
-static_error_inverted, phase_margin_n_inverted and phase_margin_p_inverted therefore have
-no figure and stand in signoff/pending. The static-error deck's later form, one sweep from
-VDD-0.2 V, does not change this, as its one operating point is also reached by gmin
-stepping. The transient rows at POL high (function, slew,
-hand-over, polarity) set the latch through PD and are measured.
+These three attempts left static_error_inverted, phase_margin_n_inverted and
+phase_margin_p_inverted without a figure. The fix holds each storage node at its level
+through a bench resistor of 100 Ohm from a source set by ``pol``, as SPICE holds a node
+with .ic through the operating point of a transient, so that gmin stepping cannot flip the
+latch. Once the latch holds, a tie carries only its node's leakage; a latch that did not
+hold would draw milliamperes through it. The static-error, stability and regions decks
+print the ties' current and give no figure above 10 nA. On the whole buffer at tt
+(``signoff sim signoff/akerail_top.toml static_error stability --corner tt --at pol=0,1``)
+the latch held at both levels with 0.021 to 0.047 nA in the ties; the static error was
+0.0435 mV and the phase margins 66.4 and 63.7 deg at POL low, 66.4 and 63.8 deg at POL
+high. The model bench drops the ties with the nodesets, as the model has no latch.
 
 Latch at CHOP high after a transient operating point
 ----------------------------------------------------

@@ -113,6 +113,9 @@ def with_model(text, card):
             kept.append(line)
     body = "\n".join(kept)
 
+    # Drop the bench's ties to inner nets of xdut, such as those that hold the polarity latch
+    body = re.sub(r"^r\S*\s+xdut\.\S+\s+\S+\s+\S+\s*$", "", body, flags=re.MULTILINE | re.IGNORECASE)
+
     # Read the detector state as a logic level
     body = re.sub(r"v\(xdut\.sel\)", "((v(ndut#sel) + 1) * $supply / 2)", body)
 
@@ -330,18 +333,18 @@ def static_difference(folder, card):
 
 
 def margins(folder, card):
+    """Phase margin and loop gain of the model; the stability bench gives the transistors' own."""
     text = (ROOT / "benches" / "stability.sp").read_text()
+    name = "stability_model"
+    (folder / name).mkdir(exist_ok=True)
+    write_spiceinit(folder / name)
+    files = ["stab_n1.txt", "stab_n2.txt", "stab_p1.txt", "stab_p2.txt"]
+    simulate(folder / name, "run", with_model(text, card), files)
     result = {}
-    for name, deck in (("stability_model", with_model(text, card)),
-                       ("stability_transistors", with_transistors(text))):
-        (folder / name).mkdir(exist_ok=True)
-        write_spiceinit(folder / name)
-        files = ["stab_n1.txt", "stab_n2.txt", "stab_p1.txt", "stab_p2.txt"]
-        simulate(folder / name, "run", deck, files)
-        for pair in ("n", "p"):
-            points = [stability.margin(folder / name / file, pair) for file in files if file[5] == pair]
-            result[(name, pair)] = min(phase for phase, _ in points)
-            result[(name, pair, "gain")] = min(gain for _, gain in points)
+    for pair in ("n", "p"):
+        points = [stability.margin(folder / name / file, pair) for file in files if file[5] == pair]
+        result[pair] = min(phase for phase, _ in points)
+        result[(pair, "gain")] = min(gain for _, gain in points)
     return result
 
 
@@ -446,12 +449,9 @@ def main():
     figure("static_error_difference_mv", difference)
     figure("static_error_transistors_mv", error_transistors)
     figure("static_error_model_mv", error_model)
-    figure("pm_n_deg", phase[("stability_model", "n")])
-    figure("pm_p_deg", phase[("stability_model", "p")])
-    figure("pm_n_transistors_deg", phase[("stability_transistors", "n")])
-    figure("pm_p_transistors_deg", phase[("stability_transistors", "p")])
-    figure("loop_gain_n_model_db", phase[("stability_model", "n", "gain")])
-    figure("loop_gain_n_transistors_db", phase[("stability_transistors", "n", "gain")])
+    figure("pm_n_deg", phase["n"])
+    figure("pm_p_deg", phase["p"])
+    figure("loop_gain_n_model_db", phase[("n", "gain")])
     for pair in ("n", "p"):
         figure(f"gbw_{pair}_mhz", parameters[f"gm_{pair}"] / (2 * math.pi * parameters["cmiller"]) / 1e6)
         figure(f"slew_{pair}_v_per_us", min(parameters[f"isource_{pair}"], parameters[f"isink_{pair}"])
