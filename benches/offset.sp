@@ -26,7 +26,7 @@ rsrc_p src_p vin_p 10k
 xdut_p vdd 0 ibias_p pd vin_p vout_p vout_p pol akerail
 
 * The error is static, so a 50 ns step is enough. On one sample at 125 C and at -20 C this
-* gave the same figures to six digits as the earlier form of this deck (an operating point
+* gave figures within 2 nV of those of the earlier form of this deck (an operating point
 * and 7 us of settling after each release) in about 30 % less time. With the truncation-error
 * tolerance loosened as well (trtol 20) one sample in eight stopped at PD's fall with
 * "timestep too small" at the IBIAS pin.

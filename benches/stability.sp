@@ -48,8 +48,8 @@ rtie_db xdut.xpolarity.db tie_db 100
 .control
 * refine the transient that ngspice falls back on for an operating point
 * With its default 100 ns step it stalled at the IBIAS pin at VIN = 0.2 V at ff_cold on the
-* extracted buffer, and with 10 ns it settles.
-optran 1 1 1 10n 20u 0
+* extracted buffer, and with 10 ns it settles. 10 us is five times the slowest wake-up.
+optran 1 1 1 10n 10u 0
 
 * one buffer, four operating points solved one after another: two for each pair,
 * outside the detector's hysteresis so that each point has a single SEL state

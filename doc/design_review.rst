@@ -413,7 +413,7 @@ polarity-inversion chopping removes all but a few tens of microvolts of it. The
 residual that is left comes from the output stage.
 
 The breakdown was taken with the offset testbench (``benches/offset.sp``) on the
-schematic view at revision 34c20f9, before the latch's skew capacitors changed from MOS
+schematic view at a working revision before 801551b, before the latch's skew capacitors changed from MOS
 gates to MIM, which moves no offset, at tt and 125 C with 50 mismatch samples and
 signoff's default seeds::
 

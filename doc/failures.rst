@@ -3,7 +3,9 @@ Design failures
 
 Each entry gives what was seen, the cause and the fix. Every figure comes from ngspice
 with the kit's models, and each entry names its run and says whether it simulated the
-schematic or the extracted layout.
+schematic or the extracted layout. The runs of the chopped buffer that name no revision
+were made on working revisions that revision 801551b took in whole; they are not in the
+history on their own.
 
 Systematic offset from the drive branch
 ---------------------------------------
@@ -298,6 +300,8 @@ the ramp gave the same stall at 0.16 us, and a 100 MOhm leak beside the bench so
 not help. The offset deck now starts at full supply in power-down, where the operating
 point converges under mismatch by gmin stepping, and releases PD at 2 us. The hand-over
 deck keeps its ramp, as it converged there, and raises PD only after the supply is up.
+Later the offset deck dropped that operating point too and starts from zero node voltages
+with PD high (see "CI over 30 minutes").
 
 Polarity latch lost in DC and AC operating points
 -------------------------------------------------
@@ -305,7 +309,7 @@ Polarity latch lost in DC and AC operating points
 The static-error and stability decks set the latch's storage nodes with .nodeset from
 ``pol``, as PD never opens the latch there. At POL high the latch came out low
 (``signoff sim signoff/akerail_top.toml static_error stability --corner tt --at pol=0,1``
-at revision 0846d98), and the decks refused the runs. ngspice's first Newton iteration
+on the first chopped revision, before 801551b), and the decks refused the runs. ngspice's first Newton iteration
 never converges on this buffer, even from a nodeset of every named net taken from a
 converged solution, because each PSP device adds internal nodes that start at 0 V. Gmin
 stepping then loads every node with up to 1 mS to ground, and source stepping starts every
@@ -344,7 +348,7 @@ Latch at CHOP high after a transient operating point
 ----------------------------------------------------
 
 In the first whole runs with the choppers (``signoff run signoff/akerail.toml`` and
-``signoff run signoff/akerail_top.toml`` at revision 0846d98), static_error and the
+``signoff run signoff/akerail_top.toml`` on the first chopped revision, before 801551b), static_error and the
 stability point at VIN = 0.2 V gave no figure at ss_cold, because their operating point
 came from ngspice's transient fallback and left the latch at CHOP high with POL low. That
 transient starts the supply as a step, and the latch then resolved by the race of its two
@@ -353,8 +357,7 @@ bench, with its 10 us ramp, always ended at CHOP low. Two MIM capacitors of abou
 now hold D to VSS and DB to VDD, so a step of the supply leaves the latch at CHOP low.
 The same scratch deck at ss_cold, with 50 fF in those places, then came out at CHOP low.
 
-The next whole run on the buffer (``signoff run signoff/akerail_top.toml`` at revision
-ebd6160) found the stability point at VIN = 1.8 V at tt with CHOP high after plain gmin
+The next whole run on the buffer (``signoff run signoff/akerail_top.toml`` at a later revision before 801551b) found the stability point at VIN = 1.8 V at tt with CHOP high after plain gmin
 stepping, and the blocks run of the same revision found one at ff_hot. Gmin stepping
 pulls every node toward 0 V and the latch then resolves by the DC strength of its two
 inverters, which were 2 to 1. The pull-up on DB and the pull-down on DF are now six times
@@ -367,19 +370,17 @@ Operating points lost at VIN = 0.2 V
 With the choppers, no method of ngspice reached the operating point of the static-error
 deck at VIN = 0.2 V at ff_cold on the blocks, nor the stability point at 0.2 V at ff_cold
 on the whole buffer (``signoff sim ... static_error stability --corner ff_cold`` at
-revision 0eaf86e). Every failure named the IBIAS pin. A scan of single operating points at
+a revision before 801551b). Every failure named the IBIAS pin. A scan of single operating points at
 ff_cold converged for VIN from 2.2 V up and for no VIN from 1.4 V down. The static-error
 deck now sweeps VIN from VDD-0.2 V down to 0.2 V and back up in one DC sweep of a bench
 source, so that its only operating point is the one at VDD-0.2 V and every other point
 continues from its neighbour. It converged without the transient fallback at all five
 corners on the blocks. The stability deck sets node A, node B and SEL near each point's
 own solution, taken from such a sweep. The point at 0.2 V then converged through the
-transient fallback at ff_cold in a scratch run, but in the next whole runs (revision
-5abb9a7) that fallback stalled at the IBIAS pin again at ff_cold on both views. The
+transient fallback at ff_cold in a scratch run, but in the next whole runs (a revision before 801551b) that fallback stalled at the IBIAS pin again at ff_cold on both views. The
 stability deck now sets the fallback's step to 10 ns over 20 us (``optran 1 1 1 10n 20u
 0``), where ngspice's default is 100 ns over 10 us, and every point then settled at all five
-corners on the whole buffer (``signoff sim signoff/akerail_top.toml stability`` at revision
-5abb9a7 with that change).
+corners on the whole buffer (``signoff sim signoff/akerail_top.toml stability`` on that revision with that change).
 
 The hand-over deck ramped its supply from zero, and with the choppers that ramp stalled at
 the IBIAS pin at ff_cold as the offset deck's did. It now starts at full supply in
@@ -401,7 +402,7 @@ Hold window reaching into the PD edge
 -------------------------------------
 
 The polarity bench on the whole buffer at tt (``signoff sim signoff/akerail_top.toml
-polarity --corner tt`` at revision 0846d98) gave a hold of 2.02 mV against 1 mV at both
+polarity --corner tt`` on the first chopped revision, before 801551b) gave a hold of 2.02 mV against 1 mV at both
 POL edges. VOUT stayed within 6 uV of its value from each POL edge to the next power-down,
 and the 2 mV came from the first 5 ns of the PD edge, where the output stage is already
 released and VOUT starts to fall toward mid-supply. The hold window ended at the PD
@@ -434,3 +435,38 @@ Records rewritten by make test
 doc/rules.log, so every test run left the tree dirty. ``make rules`` now writes
 build/rules.log only, and ``make rules-record`` writes the record under doc/ with the
 command and the revision, as the crossings and frame records are written.
+
+CI over 30 minutes
+------------------
+
+The first clean CI run with the choppers took 2849 s, against the 30 minutes aimed at. The
+run folders of a blocks run (``signoff run signoff/akerail.toml`` on revision 801551b) put
+6800 s of the 13,500 s of ngspice time of its rows in the 100 offset runs, 3700 s in the 25 hand-over
+runs, and 720 to 760 s each in slew, stability and function, whose transient decks all took
+steps of at most 5 ns; the model bench took 4.5 minutes at tt, 90 s of it in a
+stability run on the transistors that the stability bench makes as well. Three changes:
+
+- The offset deck starts from zero node voltages with PD high (``uic``) in place of an
+  operating point found by gmin stepping, and settles 3.5 us after each release instead
+  of 7 us. On one sample at 125 C and at -20 C the figures stayed within 2 nV, in
+  about 30 % less time.
+- The transient decks but the hand-over one take steps of at most 20 ns. At tt on the
+  blocks each figure stayed within 0.03 % of the 5 ns figure (slew 2.3717 against 2.3716
+  V/us, wake 1.1250 against 1.1248 us, function, quiescent and start-up the same to five
+  digits), and slew and function met their rows at all five corners.
+- The model bench no longer runs the stability deck on the transistors; the stability
+  bench of the same run gives their phase margin. The model bench at tt took 2 min 56 s.
+
+Two further cuts failed and were dropped, each on the blocks at tt (``signoff sim
+signoff/akerail.toml offset --corner tt --samples 8 --at temp=-20,125`` and ``signoff sim
+signoff/akerail.toml handover --corner tt``) on working revisions between 801551b and
+cdabe57:
+
+- The offset deck with a looser truncation-error tolerance as well (trtol 20, 7 by
+  default) stopped sample 5 at both temperatures with "timestep too small" at the IBIAS
+  pin just after PD fell. Either change alone passed that sample.
+- The hand-over deck with steps of at most 20 ns stopped 4 of its 20 mismatch samples at a
+  SEL edge with "timestep too small" at the IBIAS pin; 10 ns steps stopped 1 of 20, and so
+  did 20 ns steps with a charge tolerance of 1e-16 C (1e-14 C by default). With a 1 pF
+  capacitor on the bench's IBIAS source, 20 ns steps still stopped 4 of 20, not all of
+  them the same samples. The hand-over deck keeps its 5 ns steps.

@@ -7,6 +7,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -30,6 +31,9 @@ RAIL_MARGIN = 0.2
 
 # The detector's loop gain h only shapes the fold; k and tau are fitted around it.
 DETECTOR_FEEDBACK = 2.0
+
+# ngspice runs at once, each on one thread: the chain of block decks and two beside it
+SIDE_RUNS = 2
 
 FAILURE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|"
                      r"no such vector|singular matrix|cannot open", re.IGNORECASE | re.MULTILINE)
@@ -313,12 +317,16 @@ def sweeps(folder, name):
     return [(data["vin"], 1e3 * (data["vout"] - data["vin"])) for data in (up, down)]
 
 
+def static_run(folder, name, deck):
+    (folder / name).mkdir(exist_ok=True)
+    write_spiceinit(folder / name)
+    simulate(folder / name, "run", deck, ["static_up.txt", "static_down.txt"])
+
+
 def static_difference(folder, card):
+    """Largest difference of the static error curves; the transistors' sweep has run already."""
     text = (ROOT / "benches" / "static_error.sp").read_text()
-    for name, deck in (("static_transistors", with_transistors(text)), ("static_model", with_model(text, card))):
-        (folder / name).mkdir(exist_ok=True)
-        write_spiceinit(folder / name)
-        simulate(folder / name, "run", deck, ["static_up.txt", "static_down.txt"])
+    static_run(folder, "static_model", with_model(text, card))
     worst = 0.0
     transistors, model = sweeps(folder, "static_transistors"), sweeps(folder, "static_model")
     for direction, (vin_t, error_t), (vin_m, error_m) in zip(("up", "down"), transistors, model):
@@ -392,12 +400,15 @@ def model_benches(folder, card):
     return result
 
 
-def fit_wake(folder, corner, parameters):
-    """Bias time constant at which the model's wake bench gives the transistors' wake time."""
+def wake_transistors(folder):
     figures = bench_figures(folder, "wake", "wake.py")
     if "wake_us" not in figures:
         raise SimulationError("wake on the transistors printed no wake_us")
-    target = figures["wake_us"]
+    return figures["wake_us"]
+
+
+def fit_wake(folder, corner, parameters, target):
+    """Bias time constant at which the model's wake bench gives the transistors' wake time."""
 
     def wake_of(tau):
         card = write_card(folder, corner, dict(parameters, tau_bias=tau), f"akerail_{corner}_wake.model")
@@ -428,15 +439,24 @@ def main():
     write_spiceinit(folder)
     log(f"characterising the extracted leaves at {corner}, VDD = {vdd} V")
 
-    # Take every parameter from the blocks at this corner
-    parameters = output_stage(folder, vdd)
-    parameters.update(stages(folder, vdd, parameters["vquiet"]))
-    parameters.update(loop(folder, vdd, {"n": parameters["vcm_n"], "p": parameters["vcm_p"]}))
-    parameters.update(detector(folder, vdd))
-    parameters.update(supply(folder, vdd, parameters["vquiet"]))
+    # Take every parameter from the blocks at this corner. The output, stage and loop decks
+    # form a chain; the runs that need none of their results go beside it.
+    with ThreadPoolExecutor(max_workers=SIDE_RUNS) as side:
+        wake_job = side.submit(wake_transistors, folder)
+        static_job = side.submit(static_run, folder, "static_transistors",
+                                 with_transistors((ROOT / "benches" / "static_error.sp").read_text()))
+        detector_job = side.submit(detector, folder, vdd)
+        parameters = output_stage(folder, vdd)
+        supply_job = side.submit(supply, folder, vdd, parameters["vquiet"])
+        parameters.update(stages(folder, vdd, parameters["vquiet"]))
+        parameters.update(loop(folder, vdd, {"n": parameters["vcm_n"], "p": parameters["vcm_p"]}))
+        parameters.update(detector_job.result())
+        parameters.update(supply_job.result())
+        wake_target = wake_job.result()
+        static_job.result()
 
     # Let the bias state carry the whole wake, the detector and the output gates included
-    parameters["tau_bias"], wake_transistors = fit_wake(folder, corner, parameters)
+    parameters["tau_bias"], wake_time = fit_wake(folder, corner, parameters, wake_target)
     card = write_card(folder, corner, parameters)
 
     # Compare the model with the transistors
@@ -469,7 +489,7 @@ def main():
     figure("iq_ua", (parameters["iq"] + BIAS_CURRENT) * 1e6)
     figure("ipd_na", parameters["ipd"] * 1e9)
     figure("wake_bias_us", parameters["wake_bias"] * 1e6)
-    figure("wake_transistors_us", wake_transistors)
+    figure("wake_transistors_us", wake_time)
     figure("tau_bias_ns", parameters["tau_bias"] * 1e9)
     for name, value in views.items():
         figure(name, value)

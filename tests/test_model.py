@@ -237,6 +237,14 @@ def test_model_deck_replaces_the_buffer(monkeypatch):
     assert "v(ndut#sel)" in text
 
 
+def test_model_deck_drops_ties_to_inner_nets(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "/run/header.spice")
+    tied = DECK.replace(".control\n", "vtie_d tie_d 0 0\nrtie_d xdut.xpolarity.d tie_d 100\n.control\n")
+    text = characterise.with_model(tied, "/run/akerail_tt.model")
+    assert "vtie_d tie_d 0 0" in text
+    assert "rtie_d" not in text
+
+
 def test_model_deck_with_two_buffers_fails(monkeypatch):
     monkeypatch.setenv("SIGNOFF_HEADER", "/run/header.spice")
     twice = DECK.replace(".end\n", "xdut vdd 0 ibias pd vin vout vout akerail\n.end\n")
