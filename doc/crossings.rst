@@ -4,13 +4,15 @@ Crossings of the ranges
 The sign-off corners pair slow transistors with a low supply and fast ones with a high
 supply. The crossings run checks the other pairings that the specification's ranges
 allow, with one run of each block's shortest bench: static_error, handover, slew,
-stability and wake, which together use all five blocks. It also repeats the hand-over
+stability and wake, which together use all six blocks. It also repeats the hand-over
 with 20 mismatch samples at ss_cold. ``make crossings`` runs it outside CI, from
 records/crossings.toml, and writes everything that signoff printed to doc/crossings.log
 together with the commands and the revision.
 
 Every figure below comes from the blocks view (each block extracted from its layout,
-joined with no wiring between them), from ``make crossings`` at revision 513baaa.
+joined with no wiring between them), from ``make crossings`` at revision dfacb16, with the
+polarity choppers in and POL low. The record of the buffer before the choppers, at
+revision 513baaa, met every row as well.
 
 .. list-table::
    :header-rows: 1
@@ -37,9 +39,9 @@ joined with no wiring between them), from ``make crossings`` at revision 513baaa
      - ff_wcs_cold_high
    * - static_error
      - at most 25 mV
-     - 0.053 mV
-     - 0.155 mV
-     - 0.057 mV
+     - 0.054 mV
+     - 0.160 mV
+     - 0.061 mV
      - 0.080 mV
    * - transitions (rising, falling)
      - exactly 1 each
@@ -49,59 +51,62 @@ joined with no wiring between them), from ``make crossings`` at revision 513baaa
      - 1, 1
    * - handover_step
      - at most 25 mV
-     - 5.03 mV
-     - 7.08 mV
-     - 6.91 mV
-     - 5.40 mV
+     - 5.06 mV
+     - 7.12 mV
+     - 6.97 mV
+     - 5.41 mV
    * - kickback (no row)
      -
-     - 1.43 mV
-     - 0.98 mV
-     - 1.23 mV
-     - 1.14 mV
+     - 3.06 mV
+     - 1.95 mV
+     - 2.24 mV
+     - 2.81 mV
    * - slew_rising
      - at least 1 V/us
      - 2.16 V/us
      - 2.59 V/us
-     - 2.51 V/us
+     - 2.50 V/us
      - 2.23 V/us
    * - slew_falling
      - at least 1 V/us
      - 1.97 V/us
-     - 2.23 V/us
+     - 2.22 V/us
      - 2.20 V/us
      - 1.99 V/us
    * - phase_margin_n
      - at least 50 deg
-     - 68.9 deg
-     - 66.6 deg
-     - 67.2 deg
-     - 68.4 deg
+     - 68.1 deg
+     - 65.6 deg
+     - 66.1 deg
+     - 67.7 deg
    * - phase_margin_p
      - at least 50 deg
-     - 65.7 deg
-     - 64.0 deg
-     - 64.3 deg
-     - 65.4 deg
+     - 64.9 deg
+     - 63.1 deg
+     - 63.4 deg
+     - 64.8 deg
    * - loop gain at 100 Hz, NMOS and PMOS stage (no row)
      -
-     - 73.1 dB, 81.1 dB
-     - 72.3 dB, 76.1 dB
-     - 68.9 dB, 76.6 dB
-     - 75.7 dB, 81.6 dB
+     - 72.9 dB, 81.0 dB
+     - 72.0 dB, 75.8 dB
+     - 68.7 dB, 76.3 dB
+     - 75.6 dB, 81.5 dB
    * - wake_up
      - at most 4 us
      - 1.16 us
-     - 1.05 us
-     - 1.43 us
-     - 1.03 us
+     - 1.01 us
+     - 1.38 us
+     - 1.16 us
 
-With 20 mismatch samples at ss_cold the hand-over step is 10.39 mV as mean plus 3 sigma,
-against 25 mV, with one SEL transition each way in every sample. Every row is met at every
+With 20 mismatch samples at ss_cold the hand-over step is 10.80 mV as mean plus 3 sigma,
+against 25 mV (10.39 mV before the choppers), with one SEL transition each way in every
+sample. Every row is met at every
 crossing, so no crossing is added to the sign-off corners.
 
 An earlier run, at revision c3e7577, found no operating point for the hand-over deck at
 ff_wcs_cold_high. Newton, gmin stepping, source stepping and the transient fallback all
-failed, and the hand-over rows were left unmeasured at that crossing. The deck now ramps the
-supply and then the bias current up from zero before the input ramp starts, as the offset
-deck does, and the run above measured it.
+failed, and the hand-over rows were left unmeasured at that crossing. The deck then ramped
+the supply and the bias current up from zero before the input ramp, and the record of
+513baaa measured it. Since the choppers the deck starts at full supply in power-down, as a
+ramp from zero stalled at the IBIAS pin (design failures, "Operating points lost at VIN =
+0.2 V"), and the run above measured every crossing.

@@ -329,7 +329,9 @@ are continuous as well.
 Every parameter comes from block decks in ``model/decks/`` run on the extracted blocks at
 the corner of the run, and nothing is kept between runs. The bench then runs the
 static-error sweep of the static_error bench and the stability bench on the model and on the
-transistors.
+transistors. Since revision dfacb16 it runs the stability bench on the model alone, and the
+stability bench of the same run gives the transistors' phase margin; the table below comes
+from a run before that change.
 
 .. list-table::
    :header-rows: 1

@@ -290,9 +290,10 @@ Review of the landed buffer
 ---------------------------
 
 A review of the landed buffer, before the polarity work, raised the cases below. Each
-names the run that covers it and that run's result. Unless a row says otherwise, its result comes from ``signoff run signoff/akerail.toml``
-(blocks, extracted) and ``signoff run signoff/akerail_top.toml`` (whole buffer, extracted) at
-revision fdf5d1b.
+names the run that covers it and that run's result. Unless a row says otherwise, its
+result comes from ``signoff run signoff/akerail.toml`` (blocks, extracted) and ``signoff run
+signoff/akerail_top.toml`` (whole buffer, extracted) at revision dfacb16, both run by
+``CI=true bash .ci/run`` in a clean clone.
 
 .. list-table::
    :header-rows: 1
@@ -309,16 +310,16 @@ revision fdf5d1b.
        list a layout.
      - usability
      - ``make sim`` draws the layout first
-     - ``make sim`` in a fresh clone: at revision fdf5d1b it drew every GDS, then gave function_tt 0.038 mV at
-       tt on the extracted blocks, in 157 s, and left the tree clean
+     - ``make sim`` in a fresh clone: at revision dfacb16 it drew every GDS, then gave
+       function_tt 0.038 mV at tt on the extracted blocks, in 52 s, and left the tree clean
    * - 2
      - ``make test`` rewrote doc/rules.log with a new revision line, so every test run
        left the tree dirty.
      - usability
      - ``make rules`` writes build/rules.log only, and ``make rules-record`` writes the
        record under doc/
-     - ``git status`` after ``make test`` in a clean clone: ``CI=true bash .ci/run`` in a clean clone of
-       c732785 passed and left ``git status`` clean
+     - ``git status`` after ``make test`` in a clean clone: ``CI=true bash .ci/run`` in a
+       clean clone of dfacb16 passed and left ``git status`` clean
    * - 3
      - quiescent, static_error, slew, stability and function on the blocks, and more
        benches on the whole buffer, found their first operating point only through
@@ -332,23 +333,24 @@ revision fdf5d1b.
        values for A, B and SEL (see the design failures)
      - no transient decks and no static-error run reach the fallback at any corner in
        either view. The stability bench still reaches some points through it, with a
-       10 ns step, after three recorded attempts (design failures, "Transient fallback
-       left in the stability deck")
+       10 ns step over 10 us, after three recorded attempts (design failures, "Transient
+       fallback left in the stability deck")
    * - 4
      - The NMOS pair's loop gain at 100 Hz was 68.2 dB at ss_hot, against the 70 dB aimed
        at.
      - margin on static_error
      - none yet. The choppers were checked not to lower it
-     - stability bench, POL low: 67.7 dB at ss_hot with the NMOS pair on the whole
-       buffer, against 68.2 dB before the choppers, and 70.6 dB to 76.7 dB at the other
-       corners. The PMOS pair gives 74.8 dB to 82.9 dB. No figure at POL high (finding 2
-       below). The 70 dB aim is missed at ss_hot by 2.3 dB
+     - stability bench: 67.7 dB at ss_hot with the NMOS pair on the whole buffer,
+       against 68.2 dB before the choppers, and 70.6 dB to 76.7 dB at the other corners.
+       The PMOS pair gives 74.8 dB to 82.9 dB. POL high gives the same to 0.01 dB. The
+       70 dB aim is missed at ss_hot by 2.3 dB and stands in signoff/pending
 
 The choppers add a switch drop under every cascode of the signal path. The regions bench
 on the schematic with the choppers (``signoff sim signoff/akerail.toml regions --corner
-ss_hot,ff_hot --schematic`` at revision d418131) still finds every current source and
-cascode at least 57.8 mV beyond its saturation voltage (ff_hot) and 80.9 mV at ss_hot,
-against 57.7 mV at ff_hot before the choppers.
+ss_hot,ff_hot,tt,ss_cold,ff_cold --schematic`` at revision dfacb16) still finds every
+current source and cascode at least 57.8 mV beyond its saturation voltage (ff_hot), and
+at least 60.2 mV at the other corners (80.9 mV at ss_hot), against 57.7 mV at ff_hot
+before the choppers.
 
 Review of the polarity plan
 ---------------------------
@@ -371,13 +373,13 @@ follows and stand in signoff/pending until then.
        and the offset deck's first reading would rest on the latch's power-up state.
      - every inverted row, and the residual rows
      - transient decks hold PD high for at least 1 us with full supply and bias, DC and AC
-       decks set the latch's storage nodes with .nodeset, every deck prints the latch
-       output and refuses a figure when it disagrees with pol, and the offset deck takes
-       POL low and POL high in two power-downs of one transient
+       decks set the latch's storage nodes with .nodeset and a 100 Ohm tie, every deck
+       prints the latch output and refuses a figure when it disagrees with pol, and the
+       offset deck takes POL low and POL high in two power-downs of one transient
      - every deck prints its latch output. The offset deck gives both polarities from
        one draw (residual_n 0.107 mV and residual_p 0.076 mV, mean and 3 sigma, tt,
-       125 C, blocks). The DC and AC decks cannot hold POL high (see the design
-       failures), so they refuse the run there
+       125 C, blocks). The DC and AC decks hold POL high through their ties, which carry
+       only leakage (see the design failures)
    * - 2
      - Only static error, hand-over and wake were to be judged at POL high, although the
        signal then runs through the other cascode branch and switches.
@@ -387,8 +389,9 @@ follows and stand in signoff/pending until then.
        phase_margin_p_inverted, slew_rising_inverted, slew_falling_inverted and
        function_inverted at every corner on the whole buffer
      - whole buffer: transitions 1 at every corner, handover_step_inverted 9.97 mV,
-       slew 2.05 and 1.80 V/us, function_inverted 0.20 mV, all met. static_error_inverted
-       and both phase_margin inverted rows give no figure and stand in signoff/pending
+       slew 2.05 and 1.80 V/us, function_inverted 0.20 mV, static_error_inverted
+       0.20 mV, phase_margin_n_inverted 63.7 deg and phase_margin_p_inverted 61.1 deg,
+       all met
    * - 3
      - A model agreement row at nominal matching cannot see a model that ignores POL.
      - the model's polarity untested

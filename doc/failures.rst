@@ -425,7 +425,7 @@ make sim on a fresh clone
 ``make sim``, the first command of the README, stopped in a fresh clone with "layout of
 akerail_bias: there is no file build/gds/akerail_bias.gds", because the leaves list their
 layout in the sign-off configuration and nothing had drawn it. ``make sim`` now draws the
-layout first. In a fresh clone of revision fdf5d1b it drew every GDS, gave function_tt
+layout first. In a fresh clone of revision dfacb16 it drew every GDS, gave function_tt
 0.038 mV at tt and left the tree clean.
 
 Records rewritten by make test
@@ -456,6 +456,28 @@ stability run on the transistors that the stability bench makes as well. Three c
   digits), and slew and function met their rows at all five corners.
 - The model bench no longer runs the stability deck on the transistors; the stability
   bench of the same run gives their phase margin. The model bench at tt took 2 min 56 s.
+
+The clean CI run of that revision (cdabe57) took 2123 s, still over. Its run folders showed
+the blocks' rows busy on all cores for 1200 s, but the model bench's five runs of about
+190 s started last and ran alone at the end, and in the faults the model fault ran its five
+corners two at a time, for 450 s. Four more changes:
+
+- The benches stand longest first in both configurations, and the model fault first among
+  the faults.
+- The model bench runs the transistors' wake, static-error sweep, detector and supply decks
+  beside its chain of output, stage and loop decks, at most three ngspice runs at once,
+  each on one thread. At tt it took 1 min 40 s, with the same figures.
+- The hand-over deck, whose steps are all at most 5 ns, releases PD at 1 us and starts its
+  ramp at 4 us, and ends at 25 us in place of 30 us. At tt on the blocks it gave the same
+  step (5.747 mV) and all 20 mismatch samples passed (12.80 mV, mean and 3 sigma).
+- The stability deck's transient fallback runs 10 us in place of 20 us, five times the
+  slowest wake-up; on the whole buffer at every corner and both polarities (``signoff sim
+  signoff/akerail_top.toml stability --at pol=0,1``) every point settled, with the same
+  phase margins to 0.01 deg.
+
+The clean CI run of revision dfacb16 then took 1696 s, with the blocks' rows done in 993 s
+and their four faults in 293 s. Every figure in the two sign-off reports was the same as
+in the run of cdabe57.
 
 Two further cuts failed and were dropped, each on the blocks at tt (``signoff sim
 signoff/akerail.toml offset --corner tt --samples 8 --at temp=-20,125`` and ``signoff sim

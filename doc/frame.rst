@@ -51,23 +51,25 @@ Results
      - ngspice run time
    * - tt, 27 C
      - 3.3 V
-     - 0.059 mV (line 0, tap 0)
-     - 1.681 us (line 0, tap 8)
-     - 18 s
+     - 0.060 mV (line 0, tap 0)
+     - 1.682 us (line 0, tap 8)
+     - 23 s
    * - ss_hot, 125 C
      - 3.0 V
-     - 0.063 mV (line 0, tap 0)
-     - 2.071 us (line 0, tap 1)
-     - 18 s
+     - 0.067 mV (line 0, tap 0)
+     - 2.069 us (line 0, tap 1)
+     - 22 s
    * - ff_hot, 125 C
      - 3.6 V
-     - 0.153 mV (line 0, tap 0)
-     - 1.597 us (line 861, tap 8)
-     - 19 s
+     - 0.158 mV (line 0, tap 0)
+     - 1.617 us (line 0, tap 1)
+     - 21 s
 
 Lines are numbered from 0, and tap 0 is the tap nearest mid-supply. Every figure comes from
 the model. The model's wake follows a bias time constant that the model bench fits to the
-wake bench of the extracted blocks at the same corner (1.86 us at ss_hot on the blocks).
+wake bench of the extracted blocks at the same corner (1.845 us at ss_hot on the blocks).
+The model ties POL low and holds no polarity state, so the record shows the buffer at POL
+low; the model's polarity comes with the gamma-bank record.
 
 The run time is the wall time of each ngspice run, which ran on one thread while the other
 two corners ran beside it.
@@ -85,6 +87,7 @@ The plot shows the first four lines at tt (3.3 V) on the model.
 Command and record
 ------------------
 
-``make frame`` at revision a5993b4 wrote ``doc/frame.log``, which holds the command lines, the
+``make frame`` at revision dfacb16, with the polarity choppers in the extracted blocks,
+wrote ``doc/frame.log``, which holds the command lines, the
 model bench's figures at each corner and the frame's figures, failures included. No corner
 failed.

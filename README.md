@@ -66,8 +66,11 @@ low, the connection of a buffer with POL tied low.
 
 Every testbench sets the latch before it measures. A transient testbench holds PD high
 for at least 1 us with full supply and bias, then releases it. A DC or AC testbench sets
-the latch's storage nodes with .nodeset from its pol parameter. Every testbench checks
-the latch output and prints an error line in place of its figure when it disagrees.
+the latch's storage nodes from its pol parameter with .nodeset and with a 100 Ohm tie to a
+bench source, as a nodeset alone does not outlast ngspice's gmin stepping; it checks that
+the ties carry only leakage, under 10 nA, so the latch holds the state by itself. Every
+testbench checks the latch output and prints an error line in place of its figure when it
+disagrees.
 
 ## Layout
 
@@ -83,7 +86,7 @@ Metal4 alone. The two MIM capacitors of the latch lie above its rows, where they
 only the tracks that pass over the latch. SEL and SELB stand beyond the supply columns from
 the bias lines and the stage outputs, and so do CHOP and CHOPB in the output stage. The
 buffer measures 568.2 um by 135.8 um (akerail.area_um2 = 77,184 um2 in
-`signoff run signoff/akerail_top.toml --only drc,lvs` at revision 49ee8d9), above the
+`signoff run signoff/akerail_top.toml` at revision dfacb16), above the
 0.05 mm2 that was aimed at. The outlines of the six blocks add up to 54,900 um2, and the
 side-by-side plan leaves the space above the shorter blocks empty.
 
@@ -121,9 +124,9 @@ the schematics. The offsets, their residuals, the mismatch step and function_tt 
 on the blocks alone, the rows at POL high and the polarity rows on the whole buffer alone,
 and every other row on both.
 
-The blocks figures come from `signoff run signoff/akerail.toml` at revision fdf5d1b and the
+The blocks figures come from `signoff run signoff/akerail.toml` at revision dfacb16 and the
 whole-buffer figures from `signoff run signoff/akerail_top.toml` at the same revision, both
-with signoff 1.6c on this machine. Each cell gives the worst figure and its corner. Rows
+run by `.ci/run` in a clean clone with signoff 1.6c on this machine. Each cell gives the worst figure and its corner. Rows
 marked POL high run their bench with `.param pol=1`, where the signal passes the other
 cascode branch and the other switches of every chopper.
 
@@ -142,31 +145,33 @@ cascode branch and the other switches of every chopper.
 | slew_falling | at least 1 V/us | 1.80 V/us (ss_hot) | 1.80 V/us (ss_hot) | met |
 | phase_margin_n | at least 50 deg | 64.0 deg (ff_cold) | 63.7 deg (ff_cold) | met |
 | phase_margin_p | at least 50 deg | 61.1 deg (ff_cold) | 61.0 deg (ff_cold) | met |
-| wake_up | at most 4 us | 1.85 us (ss_hot) | 1.86 us (ss_hot) | met |
+| wake_up | at most 4 us | 1.85 us (ss_hot) | 1.85 us (ss_hot) | met |
 | function_tt | at most 25 mV | 0.038 mV (tt) | not judged | met |
 | function | at most 25 mV | 0.20 mV (ff_hot) | 0.20 mV (ff_hot) | met |
 | start_up | at most 25 mV | 0.053 mV (ff_hot) | 0.053 mV (ff_hot) | met |
 | model_agreement | at most 5 mV | 0.127 mV (ff_hot) | not judged | met |
-| static_error_inverted (POL high) | at most 25 mV | not judged | no figure | open |
+| static_error_inverted (POL high) | at most 25 mV | not judged | 0.20 mV (ff_hot) | met |
 | transitions_rising_inverted, transitions_falling_inverted (POL high) | exactly 1 | not judged | 1 (all) | met |
 | handover_step_inverted (POL high) | at most 25 mV | not judged | 9.97 mV (ff_hot) | met |
-| phase_margin_n_inverted, phase_margin_p_inverted (POL high) | at least 50 deg | not judged | no figure | open |
+| phase_margin_n_inverted (POL high) | at least 50 deg | not judged | 63.7 deg (ff_cold) | met |
+| phase_margin_p_inverted (POL high) | at least 50 deg | not judged | 61.1 deg (ff_cold) | met |
 | slew_rising_inverted (POL high) | at least 1 V/us | not judged | 2.05 V/us (ss_hot) | met |
 | slew_falling_inverted (POL high) | at least 1 V/us | not judged | 1.80 V/us (ss_hot) | met |
 | function_inverted (POL high) | at most 25 mV | not judged | 0.20 mV (ff_hot) | met |
 | wake_up_polarity | at most 4 us | not judged | 2.03 us (ss_hot) | met |
-| polarity_hold | at most 1 mV | not judged | 0.010 mV (ss_hot) | met |
+| polarity_hold | at most 1 mV | not judged | 0.009 mV (ff_cold) | met |
+| loop gain at 100 Hz, NMOS pair (aim, no row) | at least 70 dB aimed at | 67.8 dB (ss_hot) | 67.7 dB (ss_hot), POL high the same | missed |
+| loop gain at 100 Hz, PMOS pair (aim, no row) | at least 70 dB aimed at | 74.8 dB (ff_hot) | 74.8 dB (ff_hot), POL high the same | met |
 | power_down_current (stretch) | at most 200 nA | 17.9 nA (ff_hot) | 17.9 nA (ff_hot) | met |
 | phase_margin_n_stretch, phase_margin_p_stretch (stretch) | at least 60 deg | 61.1 deg (ff_cold) | 61.0 deg (ff_cold) | met |
 
 The whole buffer has zero DRC errors in the kit's deck and matches its schematic in LVS.
-The blocks run ends SIGNOFF PASS, and the whole-buffer run ends SIGNOFF OPEN, open only
-on the three rows at POL high that give no figure. Their DC and AC operating points are
-found only by gmin or source stepping, and both settle the polarity latch at CHOP low
-whatever its nodeset, so each deck refuses the run ([doc/failures.rst](doc/failures.rst),
-"Polarity latch lost in DC and AC operating points"). Every transient row at POL high is
-met, and signoff/pending lists the three rows with the parts of the specification not
-built yet. Only SIGNOFF PASS is signed off.
+Both runs end SIGNOFF PASS, every row at POL high included. The DC and AC operating points
+at POL high hold the latch through bench ties, as gmin stepping flips a latch that only a
+nodeset sets ([doc/failures.rst](doc/failures.rst), "Polarity latch lost in DC and AC
+operating points"). signoff/pending lists the aims still missed and the parts of the
+specification not built yet; none of them is a row of signoff. Only SIGNOFF PASS is
+signed off.
 
 The planted faults are caught in the same runs: the exchanged select lines (358 mV) and
 CHOP and CHOPB exchanged at the NMOS stage's output chopper (3073 mV) fail function_tt, both Miller
@@ -181,28 +186,30 @@ it comes from the output stage's devices outside the drive-branch chopper
 ([doc/design_review.rst](doc/design_review.rst), "Where the offset and the residual come
 from").
 
-The loop gain at 100 Hz, printed by the stability bench at POL low, is 67.7 dB to 76.7 dB
-with the NMOS pair and 74.8 dB to 82.9 dB with the PMOS pair on the whole buffer, so the
-70 dB aimed at is missed by the NMOS pair at ss_hot (67.7 dB, against 68.2 dB before the
-choppers) and met everywhere else. At POL high the stability bench gives no figure, as
-above.
+The loop gain at 100 Hz, printed by the stability bench, is 67.7 dB to 76.7 dB with the
+NMOS pair and 74.8 dB to 82.9 dB with the PMOS pair on the whole buffer, at POL low and at
+POL high alike to 0.01 dB, in the stability bench of the same whole-buffer run. The 70 dB aimed at is missed by the NMOS pair at ss_hot (67.7 dB,
+against 68.2 dB before the choppers) and met everywhere else.
 
 The model bench of the same blocks run puts the model's static error within 0.127 mV of the
-transistors' over the whole sweep at every corner. The model takes POL as its last port
-and does not yet model the polarity. The frame record in [doc/frame.rst](doc/frame.rst),
-made before the choppers, runs ten models on the gamma string through one 1080-line frame
-at tt, ss_hot and ff_hot.
+transistors' over the whole sweep at every corner, and the model's phase margin with the
+NMOS pair at 60.8 deg to 71.6 deg. The model takes POL as its last port
+and does not yet model the polarity. The frame record in [doc/frame.rst](doc/frame.rst)
+(`make frame` at revision dfacb16) runs ten models, with parameters from the chopped blocks
+at POL low, on the gamma string through one 1080-line frame at tt, ss_hot and ff_hot: every
+tap ends its line within 0.158 mV of its level (ff_hot) and wakes within 2.07 us (ss_hot).
 
-Every transient bench but the start-up bench now starts in power-down with full supply and
-bias, where the operating point converges, and the static-error bench sweeps down from
-VDD-0.2 V and back up from its one operating point. The stability bench still reaches some of its points
-through ngspice's transient fallback, which signoff notes, with a step of 10 ns set in the
-deck. It breaks its loop with a series source, so the loop is closed in DC and a settled
-operating point is all it needs.
+Every transient bench but the start-up bench starts in power-down with full supply and
+bias, the offset bench from zero node voltages, and the static-error bench sweeps down from
+VDD-0.2 V and back up from its one operating point. The stability bench still reaches some
+of its points through ngspice's transient fallback, which signoff notes in both runs, with
+a step of 10 ns over 10 us set in the deck. It breaks its loop with a series source, so the
+loop is closed in DC and a settled operating point is all it needs.
 
 The crossings of the ranges (ss at 3.6 V and -20 C, ff at 3.0 V and 125 C, and the passives
 against the transistors) are recorded by `make crossings` in
-[doc/crossings.rst](doc/crossings.rst).
+[doc/crossings.rst](doc/crossings.rst), at revision dfacb16 with the choppers in and POL
+low: every row is met at every crossing.
 
 ## Using it
 
@@ -224,10 +231,12 @@ no logic bench and no OpenROAD flow.
 | `make test` | builds the model, draws the layout, runs the rules, the measurement tests, `signoff run` on every configuration in `signoff/`, then prints the open items |
 
 `.ci/run` installs what the checks use and calls `make test`. On this machine (8 cores) a
-clean run of revision c732785 took 2849 s of wall time, about 47 minutes, over the 30
-minutes aimed at. Of that, the blocks configuration took 36 minutes (its rows 1279 s, its
-four faults 841 s) and the whole buffer 11 minutes. Before the choppers a clean run of
-b4392b1 took 1284 s.
+clean run of revision dfacb16 (`CI=true bash .ci/run` in a fresh clone, with an empty
+HOME) took 1696 s of wall time, about 28 minutes, within the 30 minutes aimed at. Of that,
+the blocks configuration took about 21 minutes (its rows 993 s, its four faults 293 s) and
+the whole buffer about 7 minutes. The first clean run with the choppers took 2849 s; the
+benches were then shortened as [doc/failures.rst](doc/failures.rst), "CI over 30 minutes",
+records. Before the choppers a clean run of b4392b1 took 1284 s.
 
 ## Files
 
