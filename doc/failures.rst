@@ -460,10 +460,8 @@ stability run on the transistors that the stability bench makes as well. Three c
 The clean CI run of that revision (cdabe57) took 2123 s, still over. Its run folders showed
 the blocks' rows busy on all cores for 1200 s, but the model bench's five runs of about
 190 s started last and ran alone at the end, and in the faults the model fault ran its five
-corners two at a time, for 450 s. Four more changes:
+corners two at a time, for 450 s. Three more changes:
 
-- The benches stand longest first in both configurations, and the model fault first among
-  the faults.
 - The model bench runs the transistors' wake, static-error sweep, detector and supply decks
   beside its chain of output, stage and loop decks, at most three ngspice runs at once,
   each on one thread. At tt it took 1 min 40 s, with the same figures.
@@ -477,7 +475,15 @@ corners two at a time, for 450 s. Four more changes:
 
 The clean CI run of revision dfacb16 then took 1696 s, with the blocks' rows done in 993 s
 and their four faults in 293 s. Every figure in the two sign-off reports was the same as
-in the run of cdabe57.
+in the run of cdabe57. That revision also listed the benches longest first, which changed
+nothing, as signoff starts the benches in the order of the rows and the model bench's row
+stands late among the specification's rows; that order was put back.
+
+The same check on the next revision, 9bf980b, which changed only documents, took 1820 s,
+just over 30 minutes: the model bench still started last among the rows, and the model
+fault took 300 s. The model bench now runs the loop deck of each pair on its own, side by
+side, and starts the loop decks at once, as they need no other block's result. At tt it
+took 65 s where it took 100 s, with the same figures.
 
 Two further cuts failed and were dropped, each on the blocks at tt (``signoff sim
 signoff/akerail.toml offset --corner tt --samples 8 --at temp=-20,125`` and ``signoff sim

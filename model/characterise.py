@@ -32,7 +32,8 @@ RAIL_MARGIN = 0.2
 # The detector's loop gain h only shapes the fold; k and tau are fitted around it.
 DETECTOR_FEEDBACK = 2.0
 
-# ngspice runs at once, each on one thread: the chain of block decks and two beside it
+# ngspice runs at once, each on one thread: the block decks in this thread and two beside it,
+# one of which runs the loop deck of each pair side by side
 SIDE_RUNS = 2
 
 FAILURE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|"
@@ -177,8 +178,13 @@ def output_stage(folder, vdd):
     return result
 
 
+def stage_centres(vdd):
+    """Input levels at the middle of each pair's range, where the stage decks linearise."""
+    return {"n": (vdd / 2 + 0.15 + vdd - RAIL_MARGIN) / 2, "p": (RAIL_MARGIN + vdd / 2 - 0.15) / 2}
+
+
 def stages(folder, vdd, vquiet):
-    centres = {"n": (vdd / 2 + 0.15 + vdd - RAIL_MARGIN) / 2, "p": (RAIL_MARGIN + vdd / 2 - 0.15) / 2}
+    centres = stage_centres(vdd)
     simulate(folder, "stages", block_deck("stages", {"vcm_n": centres["n"], "vcm_p": centres["p"],
                                                      "vquiet": vquiet}),
              ["stage_n_dc.txt", "stage_p_dc.txt", "stage_ac.txt"])
@@ -204,31 +210,37 @@ def stages(folder, vdd, vquiet):
     return result
 
 
-def loop_zeros(folder, names, window, step, centres):
-    values = {"window": window, "step": step}
-    values.update({f"centre_{name[5:7]}": centre for name, centre in zip(names, centres)})
-    simulate(folder, "loop", block_deck("loop", values), names)
+def loop_zeros(folder, pair, window, step, centres):
+    """Sweep the three levels of one pair about the given zeros; each pair runs on its own."""
+    names = [f"loop_{pair}{index}.txt" for index in (1, 2, 3)]
+    first = 0 if pair == "n" else 3
+    values = {"window": window, "step": step, "level_from": first, "level_to": first + 2}
+    values.update({f"centre_{other}{index}": 0.0 for other in "np" for index in (1, 2, 3)})
+    values.update({f"centre_{pair}{index}": centre for index, centre in zip((1, 2, 3), centres)})
+    simulate(folder, f"loop_{pair}", block_deck("loop", values), names)
     result = []
     for name in names:
         data = read_wrdata(folder / name, ["vd", "iout", "va", "vp"])
-        result.append((data, extract.zero_crossing(data["vd"], data["iout"], f"{name} output current")))
+        result.append((name, data, extract.zero_crossing(data["vd"], data["iout"], f"{name} output current")))
     return result
 
 
 def loop(folder, vdd, centres):
-    names = [f"loop_{pair}{index}.txt" for pair in "np" for index in (1, 2, 3)]
     levels = {"n": [vdd / 2 + 0.15, centres["n"], vdd - RAIL_MARGIN],
               "p": [RAIL_MARGIN, centres["p"], vdd / 2 - 0.15]}
 
-    # Find each zero coarsely, then sweep 40 uV either side of it
-    coarse = loop_zeros(folder, names, 5e-3, 50e-6, [0.0] * 6)
-    fine = loop_zeros(folder, names, 40e-6, 0.4e-6, [zero for _, zero in coarse])
+    # Find each zero coarsely, then sweep 40 uV either side of it, the two pairs side by side
+    def zeros(pair):
+        coarse = loop_zeros(folder, pair, 5e-3, 50e-6, [0.0] * 3)
+        return loop_zeros(folder, pair, 40e-6, 0.4e-6, [zero for _, _, zero in coarse])
+
+    with ThreadPoolExecutor(max_workers=2) as pairs:
+        jobs = {pair: pairs.submit(zeros, pair) for pair in "np"}
+        fine = {pair: job.result() for pair, job in jobs.items()}
     result = {}
     for pair in ("n", "p"):
         offsets, gains = [], []
-        for name, (data, zero) in zip(names, fine):
-            if name[5] != pair:
-                continue
+        for name, data, zero in fine[pair]:
             node = data["va"] if pair == "n" else data["vp"]
             offsets.append(-zero)
             gains.append(abs(extract.slope_at(data["vd"], node, zero, 10e-6, f"{name} node A")))
@@ -439,18 +451,19 @@ def main():
     write_spiceinit(folder)
     log(f"characterising the extracted leaves at {corner}, VDD = {vdd} V")
 
-    # Take every parameter from the blocks at this corner. The output, stage and loop decks
-    # form a chain; the runs that need none of their results go beside it.
+    # Take every parameter from the blocks at this corner. The loop deck, the longest, runs
+    # beside the output, stage and detector decks; the stage and supply decks wait for the
+    # output deck's quiescent level.
     with ThreadPoolExecutor(max_workers=SIDE_RUNS) as side:
+        loop_job = side.submit(loop, folder, vdd, stage_centres(vdd))
         wake_job = side.submit(wake_transistors, folder)
         static_job = side.submit(static_run, folder, "static_transistors",
                                  with_transistors((ROOT / "benches" / "static_error.sp").read_text()))
-        detector_job = side.submit(detector, folder, vdd)
         parameters = output_stage(folder, vdd)
         supply_job = side.submit(supply, folder, vdd, parameters["vquiet"])
         parameters.update(stages(folder, vdd, parameters["vquiet"]))
-        parameters.update(loop(folder, vdd, {"n": parameters["vcm_n"], "p": parameters["vcm_p"]}))
-        parameters.update(detector_job.result())
+        parameters.update(detector(folder, vdd))
+        parameters.update(loop_job.result())
         parameters.update(supply_job.result())
         wake_target = wake_job.result()
         static_job.result()

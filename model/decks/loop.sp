@@ -25,6 +25,9 @@ xoutput vdd 0 outn outp sel selb pd pdb nbias ncas pbias pcas vout 0 vdd akerail
 .csparam centre_p1={centre_p1}
 .csparam centre_p2={centre_p2}
 .csparam centre_p3={centre_p3}
+* the levels swept in this run, counted from 0 (NMOS levels 0 to 2, PMOS levels 3 to 5)
+.csparam level_from={level_from}
+.csparam level_to={level_to}
 
 .control
 set wr_singlescale
@@ -48,27 +51,31 @@ let centres[4] = centre_p2
 let centres[5] = centre_p3
 let k = 0
 foreach name loop_n1.txt loop_n2.txt loop_n3.txt loop_p1.txt loop_p2.txt loop_p3.txt
-  let level = const.levels[const.k]
-  set level = "$&level"
-  if const.k < 3
-    alterparam vselect = $supply
-  else
-    alterparam vselect = 0
+  if const.k ge const.level_from
+    if const.k le const.level_to
+      let level = const.levels[const.k]
+      set level = "$&level"
+      if const.k < 3
+        alterparam vselect = $supply
+      else
+        alterparam vselect = 0
+      end
+      alterparam vlevel = $level
+      reset
+      let low = const.level + const.centres[const.k] - const.window
+      let high = const.level + const.centres[const.k] + const.window
+      set low = "$&low"
+      set high = "$&high"
+      let stepnow = const.step
+      set step = "$&stepnow"
+      dc vin $low $high $step
+      let vd = v(vin) - v(vout)
+      let iout = -i(vhold)
+      let va = v(outn)
+      let vp = v(outp)
+      wrdata $name vd iout va vp
+    end
   end
-  alterparam vlevel = $level
-  reset
-  let low = const.level + const.centres[const.k] - const.window
-  let high = const.level + const.centres[const.k] + const.window
-  set low = "$&low"
-  set high = "$&high"
-  let stepnow = const.step
-  set step = "$&stepnow"
-  dc vin $low $high $step
-  let vd = v(vin) - v(vout)
-  let iout = -i(vhold)
-  let va = v(outn)
-  let vp = v(outp)
-  wrdata $name vd iout va vp
   let const.k = const.k + 1
 end
 .endc
