@@ -307,15 +307,15 @@ Polarity latch lost in DC and AC operating points
 -------------------------------------------------
 
 The static-error and stability decks set the latch's storage nodes with .nodeset from
-``pol``, as PD never opens the latch there. At POL high the latch came out low
-(``signoff sim signoff/akerail_top.toml static_error stability --corner tt --at pol=0,1``
-on the first chopped revision, before 801551b), and the decks refused the runs. ngspice's first Newton iteration
-never converges on this buffer, even from a nodeset of every named net taken from a
-converged solution, because each PSP device adds internal nodes that start at 0 V. Gmin
+``pol``, as PD never opens the latch there. At POL high the latch came out low (``signoff
+sim signoff/akerail_top.toml static_error stability --corner tt --at pol=0,1`` on the first
+chopped revision, before 801551b), and the decks refused the runs. ngspice's first Newton
+iteration never converges on this buffer, even from a nodeset of every named net taken from
+a converged solution, because each PSP device adds internal nodes that start at 0 V. Gmin
 stepping then loads every node with up to 1 mS to ground, and source stepping starts every
-source at zero. Both collapse the latch to the state that its skew gives, CHOP low (see the next
-entry), whatever its nodeset. At POL low that state is the wanted one, so every row at POL
-low is measured.
+source at zero. Both collapse the latch to the state that its skew gives, CHOP low (see the
+next entry), whatever its nodeset. At POL low that state is the wanted one, so every row at
+POL low is measured.
 
 Three attempts were recorded, each on the schematic or the whole buffer at tt:
 
@@ -348,20 +348,22 @@ Latch at CHOP high after a transient operating point
 ----------------------------------------------------
 
 In the first whole runs with the choppers (``signoff run signoff/akerail.toml`` and
-``signoff run signoff/akerail_top.toml`` on the first chopped revision, before 801551b), static_error and the
-stability point at VIN = 0.2 V gave no figure at ss_cold, because their operating point
-came from ngspice's transient fallback and left the latch at CHOP high with POL low. That
-transient starts the supply as a step, and the latch then resolved by the race of its two
-inverters, which the gate capacitance of the CHOP drivers on D could win. The start-up
-bench, with its 10 us ramp, always ended at CHOP low. Two MIM capacitors of about 55 fF
-now hold D to VSS and DB to VDD, so a step of the supply leaves the latch at CHOP low.
-The same scratch deck at ss_cold, with 50 fF in those places, then came out at CHOP low.
+``signoff run signoff/akerail_top.toml`` on the first chopped revision, before 801551b),
+static_error and the stability point at VIN = 0.2 V gave no figure at ss_cold, because
+their operating point came from ngspice's transient fallback and left the latch at CHOP
+high with POL low. That transient starts the supply as a step, and the latch then resolved
+by the race of its two inverters, which the gate capacitance of the CHOP drivers on D could
+win. The start-up bench, with its 10 us ramp, always ended at CHOP low. Two MIM capacitors
+of about 55 fF now hold D to VSS and DB to VDD, so a step of the supply leaves the latch at
+CHOP low. The same scratch deck at ss_cold, with 50 fF in those places, then came out at
+CHOP low.
 
-The next whole run on the buffer (``signoff run signoff/akerail_top.toml`` at a later revision before 801551b) found the stability point at VIN = 1.8 V at tt with CHOP high after plain gmin
-stepping, and the blocks run of the same revision found one at ff_hot. Gmin stepping
-pulls every node toward 0 V and the latch then resolves by the DC strength of its two
-inverters, which were 2 to 1. The pull-up on DB and the pull-down on DF are now six times
-the devices that oppose them, and the same deck with those widths in the extracted
+The next whole run on the buffer (``signoff run signoff/akerail_top.toml`` at a later
+revision before 801551b) found the stability point at VIN = 1.8 V at tt with CHOP high
+after plain gmin stepping, and the blocks run of the same revision found one at ff_hot.
+Gmin stepping pulls every node toward 0 V and the latch then resolves by the DC strength of
+its two inverters, which were 2 to 1. The pull-up on DB and the pull-down on DF are now six
+times the devices that oppose them, and the same deck with those widths in the extracted
 netlist settled at CHOP low at all four points.
 
 Operating points lost at VIN = 0.2 V
@@ -369,18 +371,20 @@ Operating points lost at VIN = 0.2 V
 
 With the choppers, no method of ngspice reached the operating point of the static-error
 deck at VIN = 0.2 V at ff_cold on the blocks, nor the stability point at 0.2 V at ff_cold
-on the whole buffer (``signoff sim ... static_error stability --corner ff_cold`` at
-a revision before 801551b). Every failure named the IBIAS pin. A scan of single operating points at
-ff_cold converged for VIN from 2.2 V up and for no VIN from 1.4 V down. The static-error
-deck now sweeps VIN from VDD-0.2 V down to 0.2 V and back up in one DC sweep of a bench
-source, so that its only operating point is the one at VDD-0.2 V and every other point
-continues from its neighbour. It converged without the transient fallback at all five
-corners on the blocks. The stability deck sets node A, node B and SEL near each point's
-own solution, taken from such a sweep. The point at 0.2 V then converged through the
-transient fallback at ff_cold in a scratch run, but in the next whole runs (a revision before 801551b) that fallback stalled at the IBIAS pin again at ff_cold on both views. The
+on the whole buffer (``signoff sim ... static_error stability --corner ff_cold`` at a
+revision before 801551b). Every failure named the IBIAS pin. A scan of single operating
+points at ff_cold converged for VIN from 2.2 V up and for no VIN from 1.4 V down. The
+static-error deck now sweeps VIN from VDD-0.2 V down to 0.2 V and back up in one DC sweep
+of a bench source, so that its only operating point is the one at VDD-0.2 V and every other
+point continues from its neighbour. It converged without the transient fallback at all five
+corners on the blocks. The stability deck sets node A, node B and SEL near each point's own
+solution, taken from such a sweep. The point at 0.2 V then converged through the transient
+fallback at ff_cold in a scratch run, but in the next whole runs (a revision before
+801551b) that fallback stalled at the IBIAS pin again at ff_cold on both views. The
 stability deck now sets the fallback's step to 10 ns over 20 us (``optran 1 1 1 10n 20u
-0``), where ngspice's default is 100 ns over 10 us, and every point then settled at all five
-corners on the whole buffer (``signoff sim signoff/akerail_top.toml stability`` on that revision with that change).
+0``), where ngspice's default is 100 ns over 10 us, and every point then settled at all
+five corners on the whole buffer (``signoff sim signoff/akerail_top.toml stability`` on
+that revision with that change).
 
 The hand-over deck ramped its supply from zero, and with the choppers that ramp stalled at
 the IBIAS pin at ff_cold as the offset deck's did. It now starts at full supply in
@@ -402,13 +406,13 @@ Hold window reaching into the PD edge
 -------------------------------------
 
 The polarity bench on the whole buffer at tt (``signoff sim signoff/akerail_top.toml
-polarity --corner tt`` on the first chopped revision, before 801551b) gave a hold of 2.02 mV against 1 mV at both
-POL edges. VOUT stayed within 6 uV of its value from each POL edge to the next power-down,
-and the 2 mV came from the first 5 ns of the PD edge, where the output stage is already
-released and VOUT starts to fall toward mid-supply. The hold window ended at the PD
-crossing of VDD/2. It now ends at the last sample before that crossing at which PD is
-below a tenth of VDD, and a test case whose output falls from the start of each PD edge
-holds the measurement to it (29.3 mV with the old window, 3.0 mV with the new one).
+polarity --corner tt`` on the first chopped revision, before 801551b) gave a hold of 2.02
+mV against 1 mV at both POL edges. VOUT stayed within 6 uV of its value from each POL edge
+to the next power-down, and the 2 mV came from the first 5 ns of the PD edge, where the
+output stage is already released and VOUT starts to fall toward mid-supply. The hold window
+ended at the PD crossing of VDD/2. It now ends at the last sample before that crossing at
+which PD is below a tenth of VDD, and a test case whose output falls from the start of each
+PD edge holds the measurement to it (29.3 mV with the old window, 3.0 mV with the new one).
 
 Control-language traps in the latch check
 -----------------------------------------
@@ -441,8 +445,8 @@ CI over 30 minutes
 
 The first clean CI run with the choppers took 2849 s, against the 30 minutes aimed at. The
 run folders of a blocks run (``signoff run signoff/akerail.toml`` on revision 801551b) put
-6800 s of the 13,500 s of ngspice time of its rows in the 100 offset runs, 3700 s in the 25 hand-over
-runs, and 720 to 760 s each in slew, stability and function, whose transient decks all took
+6800 s of the 13,500 s of ngspice time of its rows in the 100 offset runs, 3700 s in the
+25 hand-over runs, and 720 to 760 s each in slew, stability and function, whose transient decks all took
 steps of at most 5 ns; the model bench took 4.5 minutes at tt, 90 s of it in a
 stability run on the transistors that the stability bench makes as well. Three changes:
 
@@ -484,6 +488,14 @@ just over 30 minutes: the model bench still started last among the rows, and the
 fault took 300 s. The model bench now runs the loop deck of each pair on its own, side by
 side, and starts the loop decks at once, as they need no other block's result. At tt it
 took 65 s where it took 100 s, with the same figures.
+
+The clean CI run of that revision, bd412ca, took 2024 s, with the same figures in both
+reports. Its faults took 277 s, where those of 9bf980b took 318 s, but its blocks' rows
+took 1237 s, where those of dfacb16 took 993 s. The machine ran the same work slower in
+that run: the 100 offset runs, the same deck in all three runs, added up to 4,890 s of
+ngspice time, against 3,960 s at dfacb16 and 4,240 s at 9bf980b. The 30 minutes are met
+only when the machine is otherwise quiet, and the offset bench is still nearly half of the
+ngspice time. The CI time stands in signoff/pending with these three runs.
 
 Two further cuts failed and were dropped, each on the blocks at tt (``signoff sim
 signoff/akerail.toml offset --corner tt --samples 8 --at temp=-20,125`` and ``signoff sim

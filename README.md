@@ -230,13 +230,16 @@ no logic bench and no OpenROAD flow.
 | `make plots` | simulates the datasheet's curves on the extracted buffer and draws them into `doc/plots/` |
 | `make test` | builds the model, draws the layout, runs the rules, the measurement tests, `signoff run` on every configuration in `signoff/`, then prints the open items |
 
-`.ci/run` installs what the checks use and calls `make test`. On this machine (8 cores) a
-clean run of revision dfacb16 (`CI=true bash .ci/run` in a fresh clone, with an empty
-HOME) took 1696 s of wall time, about 28 minutes, within the 30 minutes aimed at. Of that,
-the blocks configuration took about 21 minutes (its rows 993 s, its four faults 293 s) and
-the whole buffer about 7 minutes. The first clean run with the choppers took 2849 s; the
-benches were then shortened as [doc/failures.rst](doc/failures.rst), "CI over 30 minutes",
-records. Before the choppers a clean run of b4392b1 took 1284 s.
+`.ci/run` installs what the checks use and calls `make test`. On this machine (8 cores)
+clean runs (`CI=true bash .ci/run` in a fresh clone, with an empty HOME) took 1696 s of
+wall time at revision dfacb16, 1820 s at 9bf980b, which changed only documents, and 2024 s
+at bd412ca, against the 30 minutes aimed at. The same 100 offset runs took 24 % more
+ngspice time in the last of these runs than in the first, so the aim is met only when the
+machine is otherwise quiet, and it stands in signoff/pending. In the run of bd412ca the blocks
+configuration took about 25 minutes (its rows 1237 s, its four faults 277 s) and the whole
+buffer about 8 minutes. The first clean run with the choppers took 2849 s; the benches were
+then shortened as [doc/failures.rst](doc/failures.rst), "CI over 30 minutes", records.
+Before the choppers a clean run of b4392b1 took 1284 s.
 
 ## Files
 
