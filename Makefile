@@ -50,11 +50,22 @@ test: model gds rules pytest signoff pending
 pytest:
 	$(PYTHON) -m pytest -v tests
 
+# Run the configurations side by side, each into its own log
+# The faults and the model bench leave cores idle near the end of the blocks run, which
+# the whole-buffer run fills.
 signoff:
-	@for config in $(CONFIGS); do \
-		echo "signoff run $$config"; \
-		signoff run $$config || exit 1; \
-	done
+	@mkdir -p build
+	@pids=""; for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		echo "signoff run $$config > build/signoff-$$name.log"; \
+		signoff run $$config > build/signoff-$$name.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		echo "signoff run $$config"; cat build/signoff-$$name.log; \
+	done; \
+	exit $$status
 
 pending:
 	@echo "Open items (signoff/pending):"
