@@ -5,7 +5,7 @@ PYTHON ?= python3
 KLAYOUT ?= klayout
 KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: sim model gds rules rules-record test pytest signoff pending crossings frame plots clean
+.PHONY: sim model gds netlist rules rules-record test pytest signoff pending crossings frame plots clean
 
 # Run the gray-level sequence at the typical corner
 # The leaves are simulated from their extracted layout, so the blocks are drawn first.
@@ -29,6 +29,18 @@ gds:
 	$(DRAW) layout/draw.py
 	$(DRAW) layout/picture.py
 
+# Netlist the symbol's testbench for signoff
+# xschem exits 0 when it can't find a symbol, so the netlist is checked for the buffer.
+XSCHEM_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+
+netlist: build/xschem/akerail_tb.spice
+
+build/xschem/akerail_tb.spice: xschem/akerail_tb.sch xschem/akerail.sym
+	@mkdir -p build/xschem
+	XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/xschem xschem -n -s -q -x -o build/xschem --rcfile $(XSCHEM_RC) \
+		xschem/akerail_tb.sch </dev/null
+	@grep -q '^xdut ' $@ && ! grep -q 'IS MISSING' $@ || { echo "error: $@ lacks the buffer" >&2; rm -f $@; exit 1; }
+
 # Measure LU.b and the wide-metal spacing rules on the drawn buffer
 RULES := $(PYTHON) layout/rules.py build/gds/akerail.gds
 
@@ -45,7 +57,7 @@ rules-record: rules
 	cp build/rules.log doc/rules.log
 
 # Build the model and the layout, run the measurement tests, every sign-off configuration, then list what is open
-test: model gds rules pytest signoff pending
+test: model gds netlist rules pytest signoff pending
 
 pytest:
 	$(PYTHON) -m pytest -v tests
