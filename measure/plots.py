@@ -7,6 +7,7 @@ import textwrap
 import time
 import tomllib
 from pathlib import Path
+from typing import NamedTuple
 
 import matplotlib
 
@@ -20,11 +21,13 @@ from waveform import MeasureError, crossings, log, read_wrdata, run, window_mean
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/akerail_top.toml"
+BLOCKS_CONFIG = "signoff/akerail.toml"
 DPI = 100
 MAX_BYTES = 200_000
 CAPTION_WIDTH = 150
 CAPTION_LINE = 0.024
 LAYOUT_VIEW = "extracted layout of the whole buffer"
+BLOCKS_VIEW = "each block extracted and joined with no wiring between them"
 LADDER = "load 2 kOhm to mid-supply with 100 pF"
 COLORS = {"tt": "tab:blue", "ss_hot": "tab:red", "ff_hot": "tab:orange", "ff_cold": "tab:green"}
 
@@ -35,6 +38,10 @@ SLEW_BEFORE = 0.5e-6
 SLEW_AFTER = 4e-6
 WAKE_BEFORE = 1e-6
 WAKE_AFTER = 5e-6
+RESIDUAL_SAMPLES = 50
+RESIDUAL_TEMP = 125
+RESIDUAL_BYTES = 150_000
+PAIRS = {"n": "NMOS", "p": "PMOS"}
 
 # Operating points of the stability bench, in the order of its deck
 STABILITY_POINTS = {
@@ -46,19 +53,21 @@ STABILITY_POINTS = {
 
 
 class Specification:
-    def __init__(self):
-        config = tomllib.loads((ROOT / CONFIG).read_text())
+    def __init__(self, path=CONFIG):
+        self.path = path
+        config = tomllib.loads((ROOT / path).read_text())
         limits = tomllib.loads((ROOT / config["include"]).read_text())
         self.corners = {corner["name"]: corner for corner in limits["corner"]}
-        self.rows = [row for row in limits.get("spec", []) if not row.get("stretch")]
+        rows = limits.get("spec", []) + config.get("spec", [])
+        self.rows = [row for row in rows if not row.get("stretch")]
 
-    def corner(self, name):
+    def corner(self, name, temp=None):
         if name not in self.corners:
-            raise MeasureError(f"{CONFIG} has no corner {name}")
+            raise MeasureError(f"{self.path} has no corner {name}")
         corner = self.corners[name]
         models = sorted({corner[key] for key in ("res", "cap", "hbt") if key in corner})
         process = ", ".join([corner["process"], *models])
-        return f"{name} ({process}, {corner['vdd']:.1f} V, {corner['temp']:g} C)"
+        return f"{name} ({process}, {corner['vdd']:.1f} V, {corner['temp'] if temp is None else temp:g} C)"
 
     def corner_list(self, names):
         described = [self.corner(name) for name in names]
@@ -70,10 +79,12 @@ class Specification:
         for row in self.rows:
             if row["figure"] == figure:
                 unit = f" {row['unit']}" if "unit" in row else ""
+                if "min" in row and "max" in row and row["min"] == -row["max"]:
+                    return f"within +/-{row['max']:g}{unit}"
                 if "min" in row:
                     return f"at least {row['min']:g}{unit}"
                 return f"at most {row['max']:g}{unit}"
-        raise MeasureError(f"no row of {CONFIG} judges {figure}")
+        raise MeasureError(f"no row of {self.path} judges {figure}")
 
 
 def printed(folder, name):
@@ -284,26 +295,112 @@ def wake(runs, specification):
     return figure, "Wake from power-down", caption
 
 
+def statistics(values):
+    """Mean, 3 sigma of the samples and the largest magnitude."""
+    return np.mean(values), 3 * np.std(values, ddof=1), np.max(np.abs(values))
+
+
+def residual(runs, specification):
+    figure, panels = plt.subplots(1, 2, figsize=(9, 5.5))
+    summaries = []
+    for axes, (pair, name) in zip(panels, PAIRS.items()):
+        offset = np.array([printed(folder, f"offset_{pair}_mv") for folder in runs.values()])
+        inverted = np.array([printed(folder, f"offset_{pair}_inv_mv") for folder in runs.values()])
+        remainder = np.array([printed(folder, f"residual_{pair}_mv") for folder in runs.values()])
+
+        # Check that each residual is the mean of its part's two offsets
+        # The bench prints six significant digits, so the two can differ by a few nV.
+        worst_sample = np.argmax(np.abs(remainder - (offset + inverted) / 2))
+        if abs(remainder[worst_sample] - (offset[worst_sample] + inverted[worst_sample]) / 2) > 1e-4:
+            raise MeasureError(f"{list(runs.values())[worst_sample]}: residual_{pair}_mv is not the mean of "
+                               f"offset_{pair}_mv and offset_{pair}_inv_mv")
+
+        # Draw each part at both polarities' offsets
+        offset_mean, offset_spread, offset_worst = statistics(offset)
+        inverted_mean, inverted_spread, inverted_worst = statistics(inverted)
+        residual_mean, residual_spread, residual_worst = statistics(remainder)
+        axes.scatter(offset, remainder, s=18, color="tab:blue",
+                     label=f"POL low, offset {offset_mean:+.3f} mV +/- {offset_spread:.3f} mV (3 sigma)")
+        axes.scatter(inverted, remainder, s=18, facecolors="none", edgecolors="tab:red",
+                     label=f"POL high, offset {inverted_mean:+.3f} mV +/- {inverted_spread:.3f} mV")
+        axes.axhline(residual_mean, color="black", linewidth=0.8,
+                     label=f"residual {residual_mean:+.4f} mV +/- {residual_spread:.4f} mV")
+        for bound in (residual_mean - residual_spread, residual_mean + residual_spread):
+            axes.axhline(bound, color="black", linestyle="--", linewidth=0.8)
+        axes.set_title(f"{name} pair selected, {len(remainder)} samples", fontsize=9)
+        finish(axes, "offset at one polarity (mV)", "residual, mean of both polarities (mV)", loc="upper center")
+        low, high = axes.get_ylim()
+        axes.set_ylim(low, high + 0.35 * (high - low))
+
+        log(f"{name} pair: offset at POL low mean {offset_mean:.4f} mV, 3 sigma {offset_spread:.4f} mV, "
+            f"worst |offset| {offset_worst:.4f} mV; at POL high mean {inverted_mean:.4f} mV, 3 sigma "
+            f"{inverted_spread:.4f} mV, worst |offset| {inverted_worst:.4f} mV; residual mean "
+            f"{residual_mean:.4f} mV, 3 sigma {residual_spread:.4f} mV, worst |residual| {residual_worst:.4f} mV")
+        summaries.append(f"With the {name} pair the offset at POL low has a mean of {offset_mean:.3f} mV, a 3 sigma "
+                         f"of {offset_spread:.2f} mV and a largest magnitude of {offset_worst:.2f} mV, and the "
+                         f"residual a mean of {residual_mean:.3f} mV, a 3 sigma of {residual_spread:.3f} mV and a "
+                         f"largest magnitude of {residual_worst:.3f} mV.")
+
+    caption = (f"Residual offset, the mean of one part's offsets at POL low and POL high, against the untrimmed "
+               f"offset at each polarity, for {len(runs)} mismatch samples at "
+               f"{specification.corner('tt', RESIDUAL_TEMP)}, {BLOCKS_VIEW}. VIN at VDD/2 + 0.4 V for the NMOS "
+               f"pair and VDD/2 - 0.4 V for the PMOS pair through 10 kOhm, no load. The solid line is the mean "
+               f"residual and the dashed lines its 3 sigma. {' '.join(summaries)} The limit on mean and 3 sigma is "
+               f"{specification.limit('offset.offset_n_mv')} for the offset and "
+               f"{specification.limit('offset.residual_n_mv')} for the residual.")
+    return figure, "Residual offset against untrimmed offset", caption
+
+
+class Curve(NamedTuple):
+    name: str
+    corners: list
+    draw: object
+    bench: str = ""
+    config: str = CONFIG
+    options: tuple = ()
+    samples: int = 0
+    max_bytes: int = MAX_BYTES
+
+    def runs(self, out):
+        """Run folders of the bench, one for each corner or, with mismatch, one for each sample."""
+        folder = out / "spec" / (self.bench or self.name)
+        if not self.samples:
+            return {corner: folder / corner for corner in self.corners}
+        runs = {}
+        for corner in self.corners:
+            found = sorted(folder.glob(f"{corner}_*sample_*"), key=lambda path: int(path.name.rpartition("_")[2]))
+            if len(found) != self.samples:
+                raise MeasureError(f"{folder}: {len(found)} sample folders at {corner}, expected {self.samples}")
+            runs.update((path.name, path) for path in found)
+        return runs
+
+
 CURVES = [
-    ("static_error", ["tt", "ss_hot", "ff_hot"], static_error),
-    ("handover", ["tt"], handover),
-    ("slew", ["tt", "ss_hot"], slew),
-    ("stability", ["tt", "ff_cold"], stability),
-    ("wake", ["ss_hot", "tt"], wake),
+    Curve("static_error", ["tt", "ss_hot", "ff_hot"], static_error),
+    Curve("handover", ["tt"], handover),
+    Curve("slew", ["tt", "ss_hot"], slew),
+    Curve("stability", ["tt", "ff_cold"], stability),
+    Curve("wake", ["ss_hot", "tt"], wake),
+    Curve("residual", ["tt"], residual, bench="offset", config=BLOCKS_CONFIG,
+          options=("--samples", str(RESIDUAL_SAMPLES), "--at", f"temp={RESIDUAL_TEMP}"),
+          samples=RESIDUAL_SAMPLES, max_bytes=RESIDUAL_BYTES),
 ]
 
 
-def simulate(bench, corners, out, jobs):
-    command = ["signoff", "sim", CONFIG, bench, "--corner", ",".join(corners), "--out", str(out), "-j", str(jobs)]
+def simulate(curve, out, jobs):
+    bench = curve.bench or curve.name
+    command = ["signoff", "sim", curve.config, bench, "--corner", ",".join(curve.corners), *curve.options,
+               "--out", str(out), "-j", str(jobs)]
     log(f"$ {' '.join(command)}")
     start = time.monotonic()
     result = subprocess.run(command, cwd=ROOT, stdout=sys.stderr)
-    log(f"{bench}: signoff sim took {time.monotonic() - start:.0f} s, exit status {result.returncode}")
+    log(f"{curve.name}: signoff sim took {time.monotonic() - start:.0f} s, exit status {result.returncode}")
     if result.returncode != 0:
-        raise MeasureError(f"signoff sim of {bench} at {','.join(corners)} exited with status {result.returncode}")
+        raise MeasureError(f"signoff sim of {bench} at {','.join(curve.corners)} exited with status "
+                           f"{result.returncode}")
 
 
-def save(figure, title, caption, path):
+def save(figure, title, caption, path, max_bytes):
     lines = textwrap.wrap(caption, CAPTION_WIDTH)
     figure.suptitle(title)
     figure.text(0.01, 0.01, "\n".join(lines), fontsize=8, va="bottom")
@@ -311,8 +408,8 @@ def save(figure, title, caption, path):
     figure.savefig(path, dpi=DPI)
     plt.close(figure)
     size = path.stat().st_size
-    if size >= MAX_BYTES:
-        raise MeasureError(f"{path}: {size} bytes, over the {MAX_BYTES} bytes allowed")
+    if size >= max_bytes:
+        raise MeasureError(f"{path}: {size} bytes, over the {max_bytes} bytes allowed")
     return size
 
 
@@ -324,37 +421,36 @@ def main():
     parser.add_argument("--reuse", action="store_true", help="draw from the runs already in --out, simulating nothing")
     parser.add_argument("curves", nargs="*", help="curves to draw (default all)")
     arguments = parser.parse_args()
-    known = [name for name, _, _ in CURVES]
+    known = [curve.name for curve in CURVES]
     unknown = [name for name in arguments.curves if name not in known]
     if unknown:
         parser.error(f"unknown curve {', '.join(unknown)}; choose from {', '.join(known)}")
 
     # Draw each curve from its own fresh run
-    specification = Specification()
     plots = ROOT / arguments.plots
     plots.mkdir(parents=True, exist_ok=True)
     failures = []
-    for bench, corners, draw in CURVES:
-        if arguments.curves and bench not in arguments.curves:
+    for curve in CURVES:
+        if arguments.curves and curve.name not in arguments.curves:
             continue
-        out = ROOT / arguments.out / bench
-        path = plots / f"{bench}.png"
-        log(f"{bench}: {', '.join(corners)}")
+        out = ROOT / arguments.out / curve.name
+        path = plots / f"{curve.name}.png"
+        log(f"{curve.name}: {', '.join(curve.corners)}")
         try:
             # Drop the old picture so that a failed curve leaves none behind
             path.unlink(missing_ok=True)
             if not arguments.reuse:
-                simulate(bench, corners, out, arguments.jobs)
-            runs = {corner: out / "spec" / bench / corner for corner in corners}
+                simulate(curve, out, arguments.jobs)
+            runs = curve.runs(out)
             missing = [str(folder) for folder in runs.values() if not folder.is_dir()]
             if missing:
                 raise MeasureError(f"no run folder {', '.join(missing)}")
-            figure, title, caption = draw(runs, specification)
-            size = save(figure, title, caption, path)
+            figure, title, caption = curve.draw(runs, Specification(curve.config))
+            size = save(figure, title, caption, path, curve.max_bytes)
         except MeasureError as error:
-            log(f"{bench}: error: {error}")
+            log(f"{curve.name}: error: {error}")
             plt.close("all")
-            failures.append(bench)
+            failures.append(curve.name)
             continue
         print(f"{path.relative_to(ROOT)}: {size / 1000:.1f} kB", flush=True)
         print(f"caption: {caption}", flush=True)
