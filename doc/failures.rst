@@ -510,3 +510,15 @@ cdabe57:
   did 20 ns steps with a charge tolerance of 1e-16 C (1e-14 C by default). With a 1 pF
   capacitor on the bench's IBIAS source, 20 ns steps still stopped 4 of 20, not all of
   them the same samples. The hand-over deck keeps its 5 ns steps.
+
+Missing symbol netlisted as success
+-----------------------------------
+
+The first ``make netlist`` wrote a testbench netlist with the comment ``xdut - akerail IS
+MISSING`` in place of the buffer, and xschem 3.4.7 still exited 0. xschem looks for a
+symbol named without a folder in its library path and in the folder it was started from,
+not beside the schematic, so the testbench found ``akerail.sym`` when netlisted from
+``xschem/`` and lost it from the project's root. ``make netlist`` now adds ``xschem/`` to
+the library path through ``XSCHEM_USER_LIBRARY_PATH``, which the kit's xschemrc appends,
+and deletes a netlist that has no ``xdut`` line. The port-order test rejects a netlist
+with no instance of the buffer.
