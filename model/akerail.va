@@ -6,7 +6,7 @@
 module akerail(VDD, VSS, IBIAS, PD, VIN, VFB, VOUT, POL);
     inout VDD, VSS, IBIAS, PD, VIN, VFB, VOUT, POL;
     electrical VDD, VSS, IBIAS, PD, VIN, VFB, VOUT, POL;
-    electrical c, sel, bias, lag_n, lag_p;
+    electrical c, sel, latch, chop, bias, lag_n, lag_p;
 
     // bias and power-down
     parameter real ibias_nom = 10e-6 from (0:inf);
@@ -37,6 +37,12 @@ module akerail(VDD, VSS, IBIAS, PD, VIN, VFB, VOUT, POL);
     parameter real vos_p2 = 0;
     parameter real vcm_p = 1.0;
 
+    // offsets of one part, each split into a share that changes sign with POL (given at POL low) and one that does not
+    (* type="instance" *) parameter real vos_n_chopped = 0;
+    (* type="instance" *) parameter real vos_n_fixed = 0;
+    (* type="instance" *) parameter real vos_p_chopped = 0;
+    (* type="instance" *) parameter real vos_p_fixed = 0;
+
     // level detector
     parameter real gref_ratio = 0.5 from (0:1);
     parameter real vhalf = 0.03 from (0:inf);
@@ -54,11 +60,15 @@ module akerail(VDD, VSS, IBIAS, PD, VIN, VFB, VOUT, POL);
     parameter real vroom_p = 0.3 from (0:inf);
     parameter real vroom_n = 0.3 from (0:inf);
 
-    // shape of the PD input, not fitted
+    // polarity latch, not fitted
+    parameter real tau_pol = 10e-9 from (0:inf);
+
+    // shape of the PD and POL inputs, not fitted
     parameter real vlogic = 0.05 from (0:inf);
 
     real vdd, asleep, awake, target, k, x, w, vos_n, vos_p, drive_n, drive_p, gnode;
-    real u, icore, room, iout, dvn, dvp;
+    real u, icore, room, iout, dvn, dvp, held, level, polarity;
+    integer step;
 
     analog begin
         vdd = V(VDD, VSS);
@@ -80,11 +90,32 @@ module akerail(VDD, VSS, IBIAS, PD, VIN, VFB, VOUT, POL);
         I(sel) <+ tau_sel * ddt(V(sel));
         w = 0.5 * (1 + V(sel));
 
-        // input stages, offset a quadratic in the input level
+        // polarity latch, a second bistable state that POL drives only while PD is high
+        // The loop gain of 2 puts the fold at a drive of 0.53, well inside the drive of 2 that POL
+        // gives with PD high. The state rests at +-held with PD low, so it is scaled to exactly +-1.
+        held = 1;
+        for (step = 0; step < 40; step = step + 1)
+            held = tanh(2 * held);
+        level = tanh((V(POL, VSS) - 0.5 * vdd) / vlogic);
+
+        // An operating point or DC sweep puts the state where POL would have left it, whatever PD
+        // is, because ngspice sets no nodeset on an inner node of an OSDI device. A DC testbench
+        // drives POL from the same pol parameter that sets the transistors' latch.
+        if (analysis("static") || $abstime == 0)
+            I(latch) <+ V(latch) - held * level;
+        else
+            I(latch) <+ V(latch) - tanh(2 * asleep * level + 2 * V(latch));
+        I(latch) <+ tau_pol * ddt(V(latch));
+        polarity = V(latch) / held;
+
+        // CHOP as a logic level, for the testbenches' checks
+        I(chop, VSS) <+ V(chop, VSS) - 0.5 * vdd * (1 + min(max(polarity, -1), 1));
+
+        // input stages, offset a quadratic in the input level plus the part's own offsets
         dvn = V(VIN, VSS) - vcm_n;
         dvp = V(VIN, VSS) - vcm_p;
-        vos_n = vos_n0 + vos_n1 * dvn + vos_n2 * dvn * dvn;
-        vos_p = vos_p0 + vos_p1 * dvp + vos_p2 * dvp * dvp;
+        vos_n = vos_n0 + vos_n1 * dvn + vos_n2 * dvn * dvn + vos_n_fixed - polarity * vos_n_chopped;
+        vos_p = vos_p0 + vos_p1 * dvp + vos_p2 * dvp * dvp + vos_p_fixed - polarity * vos_p_chopped;
         drive_n = gm_n * (V(VIN, VFB) + vos_n);
         drive_p = gm_p * (V(VIN, VFB) + vos_p);
         if (drive_n > 0)
@@ -129,5 +160,6 @@ module akerail(VDD, VSS, IBIAS, PD, VIN, VFB, VOUT, POL);
         I(VIN, VSS) <+ 1e-12 * V(VIN, VSS);
         I(VFB, VSS) <+ 1e-12 * V(VFB, VSS);
         I(PD, VSS) <+ 1e-12 * V(PD, VSS);
+        I(POL, VSS) <+ 1e-12 * V(POL, VSS);
     end
 endmodule

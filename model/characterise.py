@@ -124,8 +124,8 @@ def with_model(text, card):
     # Read the detector state as a logic level
     body = re.sub(r"v\(xdut\.sel\)", "((v(ndut#sel) + 1) * $supply / 2)", body)
 
-    # Read the polarity from the POL pin, because the model holds no polarity state
-    body = re.sub(r"v\(xdut\.chop\)", "v(pol)", body)
+    # Read CHOP from the model's own latch
+    body = re.sub(r"v\(xdut\.chop\)", "v(ndut#chop)", body)
     if "xdut." in body:
         raise SimulationError(f"an inner net of xdut is still named: {body[body.index('xdut.'):][:40]!r}")
     header = os.environ["SIGNOFF_HEADER"]
