@@ -7,7 +7,7 @@ import os
 import re
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import Future, ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -97,11 +97,13 @@ def with_transistors(text, parameters=None):
     return "\n".join(lines) + "\n" + body
 
 
-def with_model(text, card):
+def with_model(text, card, instance=None):
     """The same deck with the model in place of xdut and no nodesets on its inner nets."""
     title, body = text.split("\n", 1)
     body = re.sub(r"^\.include\s+circuit/akerail\.spice\s*$", f".include {card}", body, flags=re.MULTILINE)
-    body, count = re.subn(r"^xdut(\s+.*\s)akerail\s*$", r"ndut\1akerail_model", body, flags=re.MULTILINE)
+    settings = "".join(f" {name}={value:.8g}" for name, value in (instance or {}).items())
+    body, count = re.subn(r"^xdut(\s+.*\s)akerail\s*$", lambda match: f"ndut{match.group(1)}akerail_model{settings}",
+                          body, flags=re.MULTILINE)
     if count != 1:
         raise SimulationError(f"expected one xdut instance of akerail, found {count}")
 
@@ -225,7 +227,7 @@ def loop_zeros(folder, pair, window, step, centres):
     return result
 
 
-def loop(folder, vdd, centres):
+def loop(folder, vdd, centres, side_by_side=2):
     levels = {"n": [vdd / 2 + 0.15, centres["n"], vdd - RAIL_MARGIN],
               "p": [RAIL_MARGIN, centres["p"], vdd / 2 - 0.15]}
 
@@ -234,7 +236,7 @@ def loop(folder, vdd, centres):
         coarse = loop_zeros(folder, pair, 5e-3, 50e-6, [0.0] * 3)
         return loop_zeros(folder, pair, 40e-6, 0.4e-6, [zero for _, _, zero in coarse])
 
-    with ThreadPoolExecutor(max_workers=2) as pairs:
+    with ThreadPoolExecutor(max_workers=side_by_side) as pairs:
         jobs = {pair: pairs.submit(zeros, pair) for pair in "np"}
         fine = {pair: job.result() for pair, job in jobs.items()}
     result = {}
@@ -302,21 +304,25 @@ def supply(folder, vdd, vquiet):
 # ---- model against transistors ----
 
 
-MODEL_PARAMETERS = ["ibias_nom", "vibias", "tau_bias", "iq", "ipd",
-                    "gm_n", "gain_n", "isource_n", "isink_n", "fstage_n", "vos_n0", "vos_n1", "vos_n2", "vcm_n",
-                    "gm_p", "gain_p", "isource_p", "isink_p", "fstage_p", "vos_p0", "vos_p1", "vos_p2", "vcm_p",
-                    "gref_ratio", "vhalf", "loop_h", "tau_sel",
-                    "cmiller", "cnode", "vquiet", "gm_out", "gout", "isource_out", "isink_out",
-                    "vroom_p", "vroom_n"]
+SUPPLY_PARAMETERS = ["ibias_nom", "vibias", "tau_bias", "iq", "ipd"]
+MODEL_PARAMETERS = SUPPLY_PARAMETERS + [
+    "gm_n", "gain_n", "isource_n", "isink_n", "fstage_n", "vos_n0", "vos_n1", "vos_n2", "vcm_n",
+    "gm_p", "gain_p", "isource_p", "isink_p", "fstage_p", "vos_p0", "vos_p1", "vos_p2", "vcm_p",
+    "gref_ratio", "vhalf", "loop_h", "tau_sel",
+    "cmiller", "cnode", "vquiet", "gm_out", "gout", "isource_out", "isink_out",
+    "vroom_p", "vroom_n"]
 
 
-def write_card(folder, corner, parameters, name=None):
-    missing = [name for name in MODEL_PARAMETERS if name not in parameters]
+def write_card(folder, corner, parameters, name=None, left_out=()):
+    wanted = [name for name in MODEL_PARAMETERS if name not in left_out]
+    missing = [name for name in wanted if name not in parameters]
     if missing:
         raise MeasureError(f"model card: no value for {', '.join(missing)}")
-    lines = [f"* Akerail model parameters at {corner}, from the extracted leaves of this run",
-             ".model akerail_model akerail"]
-    lines += [f"+ {name}={parameters[name]:.8g}" for name in MODEL_PARAMETERS]
+    lines = [f"* Akerail model parameters at {corner}, from the extracted leaves of this run"]
+    if left_out:
+        lines.append(f"* left at the model's defaults: {', '.join(left_out)}")
+    lines.append(".model akerail_model akerail")
+    lines += [f"+ {name}={parameters[name]:.8g}" for name in wanted]
     card = folder / (name or f"akerail_{corner}.model")
     card.write_text("\n".join(lines) + "\n")
     log(f"wrote {card}")
@@ -327,6 +333,28 @@ def sweeps(folder, name):
     up = read_wrdata(folder / name / "static_up.txt", ["vin", "vout"])
     down = read_wrdata(folder / name / "static_down.txt", ["vin", "vout"], increasing=False)
     return [(data["vin"], 1e3 * (data["vout"] - data["vin"])) for data in (up, down)]
+
+
+def largest_difference(transistors, model):
+    """Largest |model - transistors| of static error curves, the model read at the transistors' inputs.
+
+    Both are lists of (VIN, error) curves in the same order; returns the difference, the index
+    of its curve and its VIN."""
+    if len(transistors) != len(model) or not transistors:
+        raise MeasureError(f"{len(transistors)} curves of the transistors against {len(model)} of the model")
+    worst = (-1.0, 0, 0.0)
+    for index, ((vin_t, error_t), (vin_m, error_m)) in enumerate(zip(transistors, model)):
+        vin_t, error_t = extract.checked(vin_t, error_t, f"curve {index} of the transistors")
+        vin_m, error_m = extract.checked(vin_m, error_m, f"curve {index} of the model")
+        order = np.argsort(vin_m)
+        if vin_t.min() < vin_m.min() - 1e-6 or vin_t.max() > vin_m.max() + 1e-6:
+            raise MeasureError(f"curve {index}: the model spans {vin_m.min():.3f} V to {vin_m.max():.3f} V, "
+                               f"short of the transistors' {vin_t.min():.3f} V to {vin_t.max():.3f} V")
+        difference = np.abs(error_t - np.interp(vin_t, vin_m[order], error_m[order]))
+        place = int(np.argmax(difference))
+        if difference[place] > worst[0]:
+            worst = (float(difference[place]), index, float(vin_t[place]))
+    return worst
 
 
 def static_run(folder, name, deck):
@@ -341,13 +369,12 @@ def static_difference(folder, card):
     static_run(folder, "static_model", with_model(text, card))
     worst = 0.0
     transistors, model = sweeps(folder, "static_transistors"), sweeps(folder, "static_model")
-    for direction, (vin_t, error_t), (vin_m, error_m) in zip(("up", "down"), transistors, model):
-        order = np.argsort(vin_m)
-        difference = np.abs(error_t - np.interp(vin_t, vin_m[order], error_m[order]))
-        worst = max(worst, float(np.max(difference)))
-        log(f"static error {direction}: transistors {np.max(np.abs(error_t)):.4f} mV, "
-            f"model {np.max(np.abs(error_m)):.4f} mV, largest difference {np.max(difference):.4f} mV "
-            f"at VIN = {vin_t[np.argmax(difference)]:.3f} V")
+    for direction, curve_t, curve_m in zip(("up", "down"), transistors, model):
+        difference, _, vin = largest_difference([curve_t], [curve_m])
+        worst = max(worst, difference)
+        log(f"static error {direction}: transistors {np.max(np.abs(curve_t[1])):.4f} mV, "
+            f"model {np.max(np.abs(curve_m[1])):.4f} mV, largest difference {difference:.4f} mV "
+            f"at VIN = {vin:.3f} V")
     return worst, max(float(np.max(np.abs(error))) for _, error in transistors), \
         max(float(np.max(np.abs(error))) for _, error in model)
 
@@ -446,27 +473,47 @@ def fit_wake(folder, corner, parameters, target):
     return tau, target
 
 
+class InOrder:
+    """An executor that runs each job as it is submitted, for one ngspice run at a time."""
+
+    def submit(self, function, *arguments):
+        future = Future()
+        try:
+            future.set_result(function(*arguments))
+        except Exception as error:
+            future.set_exception(error)
+        return future
+
+
+def characterise(folder, vdd, side, beside=(), side_by_side=2, supply_decks=True):
+    """Model parameters from the blocks at this corner, and the results of the jobs beside.
+
+    The loop deck, the longest, runs in side beside the output, stage and detector decks, and
+    the jobs of beside follow it there. The stage and supply decks wait for the output deck's
+    quiescent level. Without the supply decks the parameters of SUPPLY_PARAMETERS are left out."""
+    loop_job = side.submit(loop, folder, vdd, stage_centres(vdd), side_by_side)
+    jobs = [side.submit(function, *arguments) for function, *arguments in beside]
+    parameters = output_stage(folder, vdd)
+    if supply_decks:
+        supply_job = side.submit(supply, folder, vdd, parameters["vquiet"])
+    parameters.update(stages(folder, vdd, parameters["vquiet"]))
+    parameters.update(detector(folder, vdd))
+    parameters.update(loop_job.result())
+    if supply_decks:
+        parameters.update(supply_job.result())
+    return parameters, [job.result() for job in jobs]
+
+
 def main():
     folder, vdd, corner = environment()
     write_spiceinit(folder)
     log(f"characterising the extracted leaves at {corner}, VDD = {vdd} V")
 
-    # Take every parameter from the blocks at this corner. The loop deck, the longest, runs
-    # beside the output, stage and detector decks; the stage and supply decks wait for the
-    # output deck's quiescent level.
+    # Take every parameter from the blocks at this corner, with the transistors' wake and static error beside
+    static_deck = with_transistors((ROOT / "benches" / "static_error.sp").read_text())
     with ThreadPoolExecutor(max_workers=SIDE_RUNS) as side:
-        loop_job = side.submit(loop, folder, vdd, stage_centres(vdd))
-        wake_job = side.submit(wake_transistors, folder)
-        static_job = side.submit(static_run, folder, "static_transistors",
-                                 with_transistors((ROOT / "benches" / "static_error.sp").read_text()))
-        parameters = output_stage(folder, vdd)
-        supply_job = side.submit(supply, folder, vdd, parameters["vquiet"])
-        parameters.update(stages(folder, vdd, parameters["vquiet"]))
-        parameters.update(detector(folder, vdd))
-        parameters.update(loop_job.result())
-        parameters.update(supply_job.result())
-        wake_target = wake_job.result()
-        static_job.result()
+        parameters, (wake_target, _) = characterise(
+            folder, vdd, side, [(wake_transistors, folder), (static_run, folder, "static_transistors", static_deck)])
 
     # Let the bias state carry the whole wake, the detector and the output gates included
     parameters["tau_bias"], wake_time = fit_wake(folder, corner, parameters, wake_target)

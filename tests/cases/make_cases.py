@@ -1,4 +1,4 @@
-# Writes the synthetic wrdata case files for tests/test_measure.py into tests/cases/
+# Writes the synthetic wrdata case files for tests/test_measure.py and tests/test_agreement.py into tests/cases/
 
 import sys
 from pathlib import Path
@@ -389,6 +389,71 @@ def make_polarity(folder):
     garble(folder / "polarity_garbled.txt", 400, "Warning: timestep too small; time = 1.23e-05, timestep = 1.25e-20")
 
 
+# agreement runs: static sweeps of the transistors and the model at both polarities
+
+SWEEP = np.round(np.arange(0.2, VDD - 0.2 + 1e-9, 0.01), 2)
+WAKES = {"offset_n": 0.1, "offset_p": -0.3, "offset_n_inv": -0.1, "offset_p_inv": 0.2}
+
+
+def static_curve(polarity, direction, switch, changes=()):
+    """VIN, VOUT and SEL of one sweep, with the error of each pair in mV and changes of (VIN, mV)."""
+    vin = SWEEP if direction == "up" else SWEEP[::-1]
+    suffix = "_inv" if polarity else ""
+    selected = vin >= switch if direction == "up" else vin > switch
+    error = np.where(selected, WAKES[f"offset_n{suffix}"], WAKES[f"offset_p{suffix}"])
+    for level, change in changes:
+        error = error + np.where(np.isclose(vin, level), change, 0.0)
+    return {"vin": vin, "vout": vin + 1e-3 * error, "sel": np.where(selected, VDD, 0.0)}
+
+
+def agreement_run(folder, changes=None, switch_up=1.66, switch_down=1.63):
+    """Sweeps of one run; changes maps (polarity, direction) to its changes of the error."""
+    for polarity in (0, 1):
+        for direction, switch in (("up", switch_up), ("down", switch_down)):
+            columns = static_curve(polarity, direction, switch, (changes or {}).get((polarity, direction), ()))
+            write_wrdata(folder / f"static_{direction}_{polarity}.txt", columns)
+
+
+def wake_log(path, values):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("".join(f"wake_{name}_mv = {value}\n" for name, value in values.items()))
+    print(f"wrote {path}")
+
+
+def make_agreement(folder):
+    # Worst at POL high down, and a larger one where the model's threshold lies one point higher
+    case = folder / "agreement_known"
+    agreement_run(case / "transistors")
+    agreement_run(case / "model", {(0, "up"): [(0.5, 0.05)], (1, "down"): [(1.0, 0.25), (2.5, -0.1)]},
+                  switch_up=1.67)
+    wake_log(case / "transistors" / "run.log", WAKES)
+    wake_log(case / "model" / "run.log", WAKES)
+
+    # Unequal differences in the first and the last curve, in both orders
+    for name, first, last in (("worst_first", 0.31, 0.2), ("worst_last", 0.2, 0.31)):
+        case = folder / f"agreement_{name}"
+        agreement_run(case / "transistors")
+        agreement_run(case / "model", {(0, "up"): [(0.3, first)], (1, "down"): [(2.9, -last)]})
+
+    # The model's detector far from the transistors', a column missing, a garbled line
+    case = folder / "agreement_other_pair"
+    agreement_run(case / "transistors")
+    agreement_run(case / "model", switch_up=1.76)
+    case = folder / "agreement_missing_column"
+    agreement_run(case / "transistors")
+    agreement_run(case / "model")
+    write_wrdata(case / "model" / "static_up_1.txt", drop_column(static_curve(1, "up", 1.66), "sel"))
+    case = folder / "agreement_garbled"
+    agreement_run(case / "transistors")
+    agreement_run(case / "model")
+    garble(case / "transistors" / "static_down_0.txt", 40, " 2.80000000e+00  2.80010000e+00 ")
+
+    # Wake offsets printed as nan, or not at all
+    wake_log(folder / "agreement_wake_garbled" / "transistors" / "run.log", dict(WAKES, offset_p_inv="nan"))
+    wake_log(folder / "agreement_wake_missing" / "transistors" / "run.log",
+             {name: value for name, value in WAKES.items() if name != "offset_p_inv"})
+
+
 def main():
     folder = Path(sys.argv[1]) if len(sys.argv) > 1 else Path(__file__).resolve().parent
     make_handover(folder)
@@ -397,6 +462,7 @@ def main():
     make_function(folder)
     make_stability(folder)
     make_polarity(folder)
+    make_agreement(folder)
 
 
 if __name__ == "__main__":
