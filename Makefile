@@ -5,7 +5,7 @@ PYTHON ?= python3
 KLAYOUT ?= klayout
 KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: sim model gds rules rules-record test pytest signoff pending crossings frame plots clean
+.PHONY: sim model gds rules rules-record test pytest signoff pending crossings frame bank plots clean
 
 # Run the gray-level sequence at the typical corner
 # The leaves are simulated from their extracted layout, so the blocks are drawn first.
@@ -85,6 +85,28 @@ frame: model gds
 	   echo "$$ $(FRAME)"; $(FRAME); echo "exit status $$?"; \
 	} 2>&1 | tee build/frame.log
 	cp build/frame.log doc/frame.log
+
+# Run two frames of opposite polarity on ten models with the offsets of ten mismatch samples (outside CI)
+# The nominal offset run gives the offsets that the model has of its own, which come off each sample's.
+BANK_CARDS := signoff sim signoff/akerail.toml model --corner tt,ss_hot,ff_hot -j 1 --out build/bank/cards
+BANK_OFFSETS := signoff sim signoff/akerail.toml offset --corner tt --samples 10 --at temp=125 -j 2 \
+	--out build/bank/offset
+BANK_NOMINAL := signoff sim signoff/akerail.toml offset --corner tt --samples 0 --at temp=125 --out build/bank/nominal
+BANK := $(PYTHON) model/bank.py --cards build/bank/cards/spec/model --corners tt,ss_hot,ff_hot \
+	--nominal build/bank/nominal/spec/offset/tt_temp_125 --samples build/bank/offset/spec/offset \
+	--out build/bank/runs --plot doc/bank.png --record doc/bank.rst
+
+# The revision is read before the run, because the records written make the tree dirty.
+bank: model gds
+	@mkdir -p build/bank
+	@revision=$$(git describe --always --dirty); \
+	{ echo "make bank at revision $$revision, $$(date -u +%Y-%m-%d)"; \
+	   echo "$$ $(BANK_CARDS)"; $(BANK_CARDS); echo "exit status $$?"; \
+	   echo "$$ $(BANK_OFFSETS)"; $(BANK_OFFSETS); echo "exit status $$?"; \
+	   echo "$$ $(BANK_NOMINAL)"; $(BANK_NOMINAL); echo "exit status $$?"; \
+	   echo "$$ $(BANK) --revision $$revision"; $(BANK) --revision $$revision; echo "exit status $$?"; \
+	} 2>&1 | tee build/bank.log
+	cp build/bank.log doc/bank.log
 
 # Simulate the datasheet curves on the extracted buffer and draw them into doc/plots
 plots: gds

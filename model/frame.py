@@ -52,7 +52,9 @@ def pwl(points):
     return "pwl(" + "\n+".join(lines) + " )"
 
 
-def deck(card, vdd, lines):
+def deck(card, vdd, lines, inverted_from=None, offsets=None):
+    """The frame deck; POL goes high in the power-down of line inverted_from, and offsets
+    holds each buffer's own instance parameters."""
     positive, negative = levels(vdd)
     text = [f"Akerail frame of {lines} lines on the gamma string",
             f".include {card}",
@@ -67,6 +69,13 @@ def deck(card, vdd, lines):
         points += [(start + BLANK, vdd), (start + BLANK + EDGE, 0)]
     text += [f"vpd pdsrc 0 {pwl(points)}", "rpd pdsrc pd 1k"]
 
+    # POL low, or high from the middle of one line's power-down on
+    pol = "0"
+    if inverted_from is not None:
+        change = inverted_from * LINE + BLANK / 2
+        text.append(f"vpol pol 0 pwl(0 0 {change:.6g} 0 {change + EDGE:.6g} {vdd})")
+        pol = "pol"
+
     # Levels step at the start of every line, the positive set on even lines
     for tap in range(TAPS):
         points = []
@@ -74,10 +83,11 @@ def deck(card, vdd, lines):
             level = positive[tap] if line % 2 == 0 else negative[tap]
             start = line * LINE
             points += [(start + EDGE, level), (start + LINE, level)] if line else [(0, level), (LINE, level)]
+        own = "".join(f" {name}={value:.8g}" for name, value in (offsets[tap] if offsets else {}).items())
         text += [f"vlevel{tap} src{tap} 0 {pwl(points)}",
                  f"rsrc{tap} src{tap} in{tap} {SOURCE_RESISTANCE:g}",
                  f"ibias{tap} vdd ibias{tap} 10u",
-                 f"nbuffer{tap} vdd 0 ibias{tap} pd in{tap} tap{tap} tap{tap} 0 akerail_model",
+                 f"nbuffer{tap} vdd 0 ibias{tap} pd in{tap} tap{tap} tap{tap} {pol} akerail_model{own}",
                  f"ctap{tap} tap{tap} 0 {TAP_CAPACITANCE:g}"]
         if tap:
             text.append(f"rtap{tap} tap{tap - 1} tap{tap} {TAP_RESISTANCE:g}")

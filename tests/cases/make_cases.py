@@ -1,4 +1,4 @@
-# Writes the synthetic wrdata case files for tests/test_measure.py and tests/test_agreement.py into tests/cases/
+# Writes the synthetic wrdata case files for the measurement tests into tests/cases/
 
 import sys
 from pathlib import Path
@@ -454,6 +454,64 @@ def make_agreement(folder):
              {name: value for name, value in WAKES.items() if name != "offset_p_inv"})
 
 
+# bank: offset bench runs and a short record of two frames
+
+BANK_LINE = 15.4e-6
+BANK_EDGE = 10e-9
+
+
+def bank_levels():
+    """The frame record's gamma levels at 3.3 V, tap 0 nearest mid-supply."""
+    gray = (np.arange(10) / 9) ** (1 / 2.2)
+    positive = VDD / 2 + 0.1 + (VDD - 0.2 - VDD / 2 - 0.1) * gray
+    return positive, VDD - positive
+
+
+def bank_record(errors, lines_per_frame=4, stop=None):
+    """Tap voltages that end each line at its level plus errors[frame][set][tap] in V, and move within each line."""
+    positive, negative = bank_levels()
+    lines = 2 * lines_per_frame
+    t = np.linspace(0, lines * BANK_LINE, lines * 20 + 1)
+    t = np.union1d(t, (np.arange(lines) + 1) * BANK_LINE - BANK_EDGE)
+    t = t[t <= (stop if stop is not None else lines * BANK_LINE)]
+    columns = {"time": t, "v(pd)": np.zeros_like(t)}
+    line = np.minimum((t / BANK_LINE).astype(int), lines - 1)
+    into = t - line * BANK_LINE
+    for tap in range(10):
+        level = np.where(line % 2 == 0, positive[tap], negative[tap])
+        error = np.array([errors[index // lines_per_frame][index % 2][tap] for index in line])
+        columns[f"v(tap{tap})"] = level + error + 0.05 * np.exp(-into / 1e-6)
+    return columns
+
+
+def make_bank(folder):
+    # Offsets of ten samples and of the nominal run, then a sample missing and a garbled one
+    for number in range(1, 11):
+        values = {"offset_n": 0.1 * number, "offset_n_inv": -0.1 * number + 0.01, "offset_p": -0.2 * number,
+                  "offset_p_inv": 0.2 * number + 0.02}
+        path = folder / "bank_samples" / f"tt_temp_125_sample_{number}" / "run.log"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text("".join(f"{name}_mv = {value:.6g}\n" for name, value in values.items()))
+        if number != 3:
+            missing = folder / "bank_samples_missing" / path.parent.name / "run.log"
+            missing.parent.mkdir(parents=True, exist_ok=True)
+            missing.write_text(path.read_text())
+    nominal = folder / "bank_nominal" / "tt_temp_125" / "run.log"
+    nominal.parent.mkdir(parents=True, exist_ok=True)
+    nominal.write_text("offset_n_mv = 0.03\noffset_n_inv_mv = 0.02\noffset_p_mv = -0.01\noffset_p_inv_mv = 0.0\n")
+    garbled = folder / "bank_garbled" / "tt_temp_125" / "run.log"
+    garbled.parent.mkdir(parents=True, exist_ok=True)
+    garbled.write_text(nominal.read_text().replace("offset_p_mv = -0.01", "offset_p_mv = -0.0l"))
+
+    # Two frames of four lines with known errors, one cut short and one garbled
+    errors = [[[1e-3 * (tap + 1) for tap in range(10)], [-2e-3] * 10],
+              [[-1e-3 * (tap + 1) + 1e-4 for tap in range(10)], [2e-3 + 3e-4] * 10]]
+    write_wrdata(folder / "bank_known.txt", bank_record(errors))
+    write_wrdata(folder / "bank_short.txt", bank_record(errors, stop=7.5 * BANK_LINE))
+    write_wrdata(folder / "bank_garbled.txt", bank_record(errors))
+    garble(folder / "bank_garbled.txt", 90, "Warning: singular matrix")
+
+
 def main():
     folder = Path(sys.argv[1]) if len(sys.argv) > 1 else Path(__file__).resolve().parent
     make_handover(folder)
@@ -463,6 +521,7 @@ def main():
     make_stability(folder)
     make_polarity(folder)
     make_agreement(folder)
+    make_bank(folder)
 
 
 if __name__ == "__main__":
