@@ -510,3 +510,42 @@ cdabe57:
   did 20 ns steps with a charge tolerance of 1e-16 C (1e-14 C by default). With a 1 pF
   capacitor on the bench's IBIAS source, 20 ns steps still stopped 4 of 20, not all of
   them the same samples. The hand-over deck keeps its 5 ns steps.
+
+Model's polarity state set by no nodeset
+----------------------------------------
+
+The first model with a polarity latch, in an operating point with PD and POL low and a
+changing offset of 2 mV with a fixed one of 0.1 mV, put its output 1.90 mV below the input
+where 2.10 mV above was expected: the latch state had settled at POL high. ngspice warned
+"Nodeset on non-existent node" for the ``.nodeset`` on the model's latch state and dropped
+it, because the inner nodes of an OSDI device do not exist when the nodesets are read. With
+PD low the state has three solutions, and the operating point took whichever Newton or gmin
+stepping reached. In an operating point and in a DC sweep, and at the start
+of a transient, the model now takes the state from POL, as a DC testbench drives POL from
+the same pol parameter that sets the transistors' latch; in a transient it follows POL only
+while PD is high. The model's known-answer test checks both.
+
+Model stalled at a release of PD with no load
+---------------------------------------------
+
+The agreement bench (``signoff sim signoff/akerail.toml agreement --corner tt --samples 5
+-j 2``, extracted blocks, on a working revision of that bench) stopped on the model in two
+of five samples with "timestep too small" at VOUT, at the release of PD in the third wake,
+where the deck leaves VOUT unloaded as the offset bench does. In power-down only the Miller
+capacitance joins VOUT to node A, and the characterisation puts no capacitance of its own
+at node A (cnode = 0), so the two nodes floated together. 1 fF from VOUT to VSS in the
+model removes the stall in both samples and is far below any load the buffer drives.
+
+Model against a mismatch sample at the hand-over
+------------------------------------------------
+
+The first runs of the agreement bench (``signoff sim signoff/akerail.toml agreement
+--corner tt --samples 2``, extracted blocks, on a working revision of that bench) put the
+model 0.76 mV and 2.95 mV from the transistors, both at VIN of 1.62 V to 1.68 V. There the
+model and the transistors selected different pairs, so the difference was the step between
+the two pairs' offsets (-0.14 mV and -3.10 mV in the second sample). The model's detector
+has the thresholds of the detector deck of the characterisation, which in a mismatch run is
+another instance with its own offset, and no offset of the model's pairs can move them. The
+bench now compares only the sweep points at which both select the same pair, at most five
+a sweep, and prints how many it left out. The same two samples then gave 0.049 mV and
+0.366 mV, the larger at 1.63 V beside the hand-over.

@@ -68,8 +68,9 @@ Results
 Lines are numbered from 0, and tap 0 is the tap nearest mid-supply. Every figure comes from
 the model. The model's wake follows a bias time constant that the model bench fits to the
 wake bench of the extracted blocks at the same corner (1.845 us at ss_hot on the blocks).
-The model ties POL low and holds no polarity state, so the record shows the buffer at POL
-low; the model's polarity comes with the gamma-bank record.
+The frame deck ties POL low and gives the buffers no offsets of their own, so the record
+shows the buffer at POL low. The bank record runs both polarities with the offsets of ten
+mismatch samples.
 
 The run time is the wall time of each ngspice run, which ran on one thread while the other
 two corners ran beside it.

@@ -161,5 +161,11 @@ module akerail(VDD, VSS, IBIAS, PD, VIN, VFB, VOUT, POL);
         I(VFB, VSS) <+ 1e-12 * V(VFB, VSS);
         I(PD, VSS) <+ 1e-12 * V(PD, VSS);
         I(POL, VSS) <+ 1e-12 * V(POL, VSS);
+
+        // keep an unloaded output referred to VSS
+        // In power-down only Cc joins VOUT to node A, which has no capacitance of its own when
+        // cnode is 0, so an unloaded output stopped ngspice with "timestep too small" at a
+        // release of PD. 1 fF is far below any load the buffer drives.
+        I(VOUT, VSS) <+ 1e-15 * ddt(V(VOUT, VSS));
     end
 endmodule
