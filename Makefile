@@ -93,7 +93,7 @@ BANK_OFFSETS := signoff sim signoff/akerail.toml offset --corner tt --samples 10
 	--out build/bank/offset
 BANK_NOMINAL := signoff sim signoff/akerail.toml offset --corner tt --samples 0 --at temp=125 --out build/bank/nominal
 BANK := $(PYTHON) model/bank.py --cards build/bank/cards/spec/model --corners tt,ss_hot,ff_hot \
-	--nominal build/bank/nominal/spec/offset/tt_temp_125 --samples build/bank/offset/spec/offset \
+	--nominal build/bank/nominal/spec/offset --samples build/bank/offset/spec/offset \
 	--out build/bank/runs --plot doc/bank.png --record doc/bank.rst
 
 # The revision is read before the run, because the records written make the tree dirty.

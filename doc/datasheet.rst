@@ -272,7 +272,7 @@ samples at tt, at -20 C and 125 C. The hand-over step under mismatch is the mean
      - 61.0 deg (ff_cold)
      -
 
-The model has no mismatch and no inner nets that the hand-over and start-up benches probe,
+The model has no mismatch of its own and no inner nets that the hand-over and start-up benches probe,
 so those cells are empty. Its quiescent current is read with the input at 1.0 V, where the
 PMOS stage is selected. Its wake time is not a prediction, because the model bench fits the
 bias time constant of the model to the wake bench on the extracted blocks at each corner.
@@ -313,7 +313,7 @@ The behavioural model
 
 ``model/akerail.va`` is a Verilog-A model of the whole buffer with its pins. ``make model``
 compiles it with OpenVAF into ``build/model/akerail.osdi``. Load it with ``osdi`` in your
-``.spiceinit`` and place it as an N element, ``nbuffer VDD VSS IBIAS PD VIN VFB VOUT
+``.spiceinit`` and place it as an N element, ``nbuffer VDD VSS IBIAS PD VIN VFB VOUT POL
 akerail_model``, with a ``.model akerail_model akerail`` card. The model bench writes such a
 card for its corner, ``akerail_CORNER.model``, into its run folder.
 
@@ -325,6 +325,42 @@ stable states give the hysteresis. It blends the two stages' currents with no ev
 output stage has its transconductance, an output conductance, current limits and a clamp
 near each rail. A first-order bias state scales every current, so that power-down and wake
 are continuous as well.
+
+POL is held in a second state of the same form, driven by POL only while PD is high, so an
+edge of POL while PD is low has no effect until the next power-down. In an operating point
+or a DC sweep the state is taken from POL whatever PD is, because ngspice sets no nodeset on
+an inner net of the model; a DC testbench drives POL from the level that it wants the latch
+to hold. The state is read as CHOP, ``v(nbuffer#chop)``, a logic level of VDD.
+
+Each instance can carry a part's own offsets as instance parameters, all zero by default and
+in volts, added to the offsets of the card:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Offset of
+     - Sign at POL high
+   * - vos_n_chopped
+     - the NMOS-input stage, as it reads at POL low
+     - inverted
+   * - vos_n_fixed
+     - the NMOS-input stage
+     - kept
+   * - vos_p_chopped
+     - the PMOS-input stage, as it reads at POL low
+     - inverted
+   * - vos_p_fixed
+     - the PMOS-input stage
+     - kept
+
+A part whose offset bench gives an offset of a at POL low and b at POL high takes (a - b)/2
+as its changing offset and (a + b)/2, less the model's own offset at the same level, as its
+fixed one. The agreement bench (``signoff sim signoff/akerail.toml agreement``) does this
+for one mismatch sample of the extracted blocks at a time and compares the model's static
+error with that sample's at both polarities, over the sweep points at which both select the
+same pair; the model's detector keeps the thresholds of its characterisation, so a few
+points beside the hand-over are left out.
 
 Every parameter comes from block decks in ``model/decks/`` run on the extracted blocks at
 the corner of the run, and nothing is kept between runs. The bench then runs the

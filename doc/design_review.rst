@@ -396,7 +396,10 @@ follows and stand in signoff/pending until then.
      - A model agreement row at nominal matching cannot see a model that ignores POL.
      - the model's polarity untested
      - model_agreement_mismatch, with the model's polarity state, in the gamma-bank work
-     - not built. The model has a POL port and ignores it (signoff/pending, model_polarity)
+     - the model holds POL in a latch state and takes each part's offsets. Row
+       model_agreement_mismatch at tt, 5 samples: largest difference 0.401 mV, at most
+       1 mV, met (``signoff sim signoff/akerail.toml agreement --corner tt --samples 5`` at
+       b800f7f, model against the extracted blocks)
    * - 4
      - The current-density rule cannot be met by the output path as drawn.
      - EM margin of the output path

@@ -549,3 +549,14 @@ another instance with its own offset, and no offset of the model's pairs can mov
 bench now compares only the sweep points at which both select the same pair, at most five
 a sweep, and prints how many it left out. The same two samples then gave 0.049 mV and
 0.366 mV, the larger at 1.63 V beside the hand-over.
+
+Record sources rounded to six digits
+------------------------------------
+
+In a trial of the bank record (``model/bank.py`` on the model bench's cards of ``make bank``
+at b800f7f, model), two lines of the second frame at tt with POL held low ended about 10 mV
+from the level at nine taps, where every other line of the same set ended within a
+microvolt of the others. The frame deck wrote each PWL point with six significant digits,
+so from 10 ms on the 10 ns edges of PD and of the level sources fell on the line starts,
+and each level was rounded by up to 5 uV. Times now keep ten digits and levels nine. The
+frame record of dfacb16 ran one frame of 16.6 ms with the same rounding from line 650 on.

@@ -55,6 +55,14 @@ def first_samples(folder, count):
     return [found[number] for number in range(1, count + 1)]
 
 
+def only_run(folder):
+    """The one run folder of a bench run with no mismatch at one corner."""
+    runs = [path for path in folder.iterdir() if path.is_dir()] if folder.is_dir() else []
+    if len(runs) != 1:
+        raise MeasureError(f"{folder}: {len(runs)} run folders, expected one")
+    return runs[0]
+
+
 def buffer_offsets(samples, nominal):
     """Each buffer's own offsets: a sample's offsets less those of the nominal run, which the model has already."""
     return [agreement.instance_offsets(sample, nominal) for sample in samples]
@@ -147,8 +155,9 @@ def plot(results, png):
     for axis in axes[-1]:
         axis.set_xticks(taps)
         axis.set_xlabel("tap", fontsize=8)
-    axes[0, 0].legend(fontsize=7, loc="lower left", ncol=2)
-    figure.tight_layout()
+    handles, labels = axes[0, 0].get_legend_handles_labels()
+    figure.legend(handles, labels, fontsize=8, loc="lower center", ncol=4)
+    figure.tight_layout(rect=(0, 0.04, 1, 1))
     figure.savefig(png, dpi=72)
     plt.close(figure)
     log(f"wrote {png} ({png.stat().st_size / 1e3:.1f} kB)")
@@ -225,7 +234,8 @@ def main():
     parser.add_argument("--cards", type=Path, required=True, help="run folders of the model bench, one per corner")
     parser.add_argument("--samples", type=Path, required=True,
                         help="folder of the offset bench's mismatch runs, of which samples 1 to 10 are taken")
-    parser.add_argument("--nominal", type=Path, required=True, help="run folder of the offset bench with no mismatch")
+    parser.add_argument("--nominal", type=Path, required=True,
+                        help="folder of the offset bench's run with no mismatch, at the samples' corner")
     parser.add_argument("--corners", default="tt,ss_hot,ff_hot")
     parser.add_argument("--lines", type=int, default=1080, help="lines a frame")
     parser.add_argument("--out", type=Path, default=ROOT / "build" / "bank" / "runs")
@@ -238,7 +248,7 @@ def main():
 
     # Give each buffer one sample's offsets
     folders = first_samples(arguments.samples, BUFFERS)
-    nominal = sample_offsets(arguments.nominal)
+    nominal = sample_offsets(only_run(arguments.nominal))
     samples = [sample_offsets(folder) for folder in folders]
     offsets = buffer_offsets(samples, nominal)
     log(f"nominal offsets {', '.join(f'{name} {value:.4f} mV' for name, value in nominal.items())}")

@@ -41,7 +41,9 @@ def levels(vdd):
 
 
 def pwl(points):
-    text = " ".join(f"{t:.6g} {v:.6g}" for t, v in points)
+    # Write ten digits of each time and nine of each level, because six digits merge the 10 ns
+    # edges into the line starts from 10 ms on and move a level by up to 5 uV.
+    text = " ".join(f"{t:.10g} {v:.9g}" for t, v in points)
     words, lines, line = text.split(" "), [], ""
     for pair in zip(words[0::2], words[1::2]):
         if len(line) > 100:

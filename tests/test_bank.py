@@ -39,9 +39,23 @@ def test_first_samples_missing_one_fails():
         bank.first_samples(CASES / "bank_samples_missing", 10)
 
 
+def test_only_run_of_the_nominal_bench():
+    assert bank.only_run(CASES / "bank_nominal").name == "tt_temp_125"
+
+
+def test_only_run_among_many_fails():
+    with pytest.raises(MeasureError, match="10 run folders, expected one"):
+        bank.only_run(CASES / "bank_samples")
+
+
+def test_only_run_missing_fails(tmp_path):
+    with pytest.raises(MeasureError, match="0 run folders"):
+        bank.only_run(tmp_path / "nominal")
+
+
 def test_buffer_offsets_less_the_nominal_run():
     folders = bank.first_samples(CASES / "bank_samples", 10)
-    nominal = bank.sample_offsets(CASES / "bank_nominal" / "tt_temp_125")
+    nominal = bank.sample_offsets(bank.only_run(CASES / "bank_nominal"))
     offsets = bank.buffer_offsets([bank.sample_offsets(folder) for folder in folders], nominal)
 
     # Sample 4: NMOS 0.4 and -0.39 mV, PMOS -0.8 and 0.82 mV; nominal 0.03, 0.02, -0.01 and 0 mV

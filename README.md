@@ -193,8 +193,15 @@ against 68.2 dB before the choppers) and met everywhere else.
 
 The model bench of the same blocks run puts the model's static error within 0.127 mV of the
 transistors' over the whole sweep at every corner, and the model's phase margin with the
-NMOS pair at 60.8 deg to 71.6 deg. The model takes POL as its last port
-and does not yet model the polarity. The frame record in [doc/frame.rst](doc/frame.rst)
+NMOS pair at 60.8 deg to 71.6 deg. The model takes POL as its last port and holds it in a
+latch state of its own, which follows POL only while PD is high. Each instance can be given
+a part's own offsets of each pair, one share that changes sign with POL and one that does
+not. The agreement bench gives the model the offsets of one mismatch sample of the blocks
+and compares its static error with that sample's transistors at both polarities, over the
+sweep points at which both select the same pair. In `signoff sim signoff/akerail.toml
+agreement --corner tt --samples 5 -j 2` at revision b800f7f the largest difference of the
+five samples was 0.401 mV (model_agreement_mismatch, at most 1 mV), beside the hand-over,
+and each sample took about 100 s of CPU time. The frame record in [doc/frame.rst](doc/frame.rst)
 (`make frame` at revision dfacb16) runs ten models, with parameters from the chopped blocks
 at POL low, on the gamma string through one 1080-line frame at tt, ss_hot and ff_hot: every
 tap ends its line within 0.158 mV of its level (ff_hot) and wakes within 2.07 us (ss_hot).
@@ -227,6 +234,7 @@ no logic bench and no OpenROAD flow.
 | `make rules-record` | runs `make rules` and copies its log, with the command and the revision, to `doc/rules.log` |
 | `make crossings` | runs each block's shortest bench at the crossings of the ranges and writes `doc/crossings.log` |
 | `make frame` | characterises the model at tt, ss_hot and ff_hot and runs the frame record, writing `doc/frame.log` and `doc/frame.png` |
+| `make bank` | characterises the model at tt, ss_hot and ff_hot, runs ten mismatch samples of the offset bench and then two frames of opposite polarity on ten models with their offsets, writing `doc/bank.rst`, `doc/bank.log` and `doc/bank.png` |
 | `make plots` | simulates the datasheet's curves on the extracted buffer and draws them into `doc/plots/` |
 | `make test` | builds the model, draws the layout, runs the rules, the measurement tests, `signoff run` on every configuration in `signoff/`, then prints the open items |
 
@@ -248,7 +256,7 @@ Before the choppers a clean run of b4392b1 took 1284 s.
 | `circuit/` | one subcircuit a block, and `akerail.spice`, which wires them |
 | `benches/` | one ngspice deck a bench, named as the rows expect |
 | `measure/` | the measurements that `.meas` cannot make (transitions, hand-over step, settling, slope, phase margin, wake-up and hold at a polarity change), and the script that draws the datasheet's curves |
-| `model/` | the Verilog-A model, its characterisation bench with the block decks in `model/decks/`, and the frame record script |
+| `model/` | the Verilog-A model, its characterisation and agreement benches with their decks in `model/decks/`, and the frame and bank record scripts |
 | `tests/` | pytest tests of the measurements on synthetic waveforms in `tests/cases/`, of the layout rules on GDS files written at test time, and the planted faults in `tests/faults/` |
 | `layout/` | the drawing script, the script that pictures the layout and the script that measures LU.b and the wide-metal spacing |
 | `records/` | the configuration of the crossings run, which CI does not run |
