@@ -171,7 +171,7 @@ def table(header, rows):
     return lines + [""]
 
 
-def record(path, revision, lines, folders, samples, nominal, results, seconds):
+def record(path, revision, lines, folders, samples, nominal, results, seconds, spread):
     """The bank page of the documentation, from this run's figures."""
     text = ["Bank record", "===========", "",
             "Ten Akerail models drive the ten taps of the gamma string of the frame record, with its",
@@ -200,20 +200,22 @@ def record(path, revision, lines, folders, samples, nominal, results, seconds):
 
     text += ["Results", "-------", "",
              "The error of a tap is its voltage at the end of a line, 10 ns before the next edge, against",
-             "its level. Within one frame every line of a set ends with the same error to within a few",
-             "microvolts, so each frame's figure is the mean over the lines of the set. A 10-bit step is",
-             "VDD/1024. The aim is at most half a step for the mean of the two frames with POL inverted.", ""]
+             "its level. Each frame's figure is the mean over the lines of the set, whose errors lie within",
+             f"{1e6 * spread:.2g} uV of each other in every run. A 10-bit step is VDD/1024. The aim is at most",
+             "half a step for the mean of the two frames with POL inverted. The ngspice time is that of each",
+             "run of two frames, on one thread, with two runs at a time.", ""]
     rows = []
     for corner, result in results.items():
         step = result["vdd"] / 1024
         chopped, name, tap = worst_mean(result["errors"]["chopped"])
         held, held_name, held_tap = worst_mean(result["errors"]["held"])
-        rows.append([corner, f"{result['vdd']:g} V", f"{1e3 * step:.3f} mV",
+        rows.append([corner, f"{result['vdd']:.1f} V", f"{1e3 * step:.3f} mV",
                      f"{1e3 * chopped:.4f} mV, {abs(chopped) / step:.3f} steps (tap {tap}, {name})",
                      f"{1e3 * held:.4f} mV, {abs(held) / step:.3f} steps (tap {held_tap}, {held_name})",
-                     "met" if abs(chopped) <= step / 2 else "missed"])
+                     "met" if abs(chopped) <= step / 2 else "missed",
+                     f"{seconds[(corner, 'chopped')]:.0f} s, {seconds[(corner, 'held')]:.0f} s"])
     text += table(["Corner", "VDD", "10-bit step", "Worst mean error, POL inverted",
-                   "Worst mean error, POL held low", "Aim"], rows)
+                   "Worst mean error, POL held low", "Aim", "ngspice time, inverted and held"], rows)
 
     text += [".. image:: bank.png", "   :alt: Each tap's error in 10-bit steps at every corner, both sets", "",
              "The plot gives each tap's error in 10-bit steps: the mean of the two frames with POL",
@@ -222,9 +224,7 @@ def record(path, revision, lines, folders, samples, nominal, results, seconds):
              "Command and record", "------------------", "",
              f"``make bank`` at revision {revision} wrote this page, ``doc/bank.png`` and ``doc/bank.log``,",
              "which holds the command lines, the figures of the model bench and the offset bench, and every",
-             "tap's error in each frame at each corner, failures included. Each ngspice run of the bank took",
-             "one thread, two at a time: " + ", ".join(f"{seconds[key]:.0f} s at {key[0]} ({key[1]})"
-                                                      for key in sorted(seconds)) + ".", ""]
+             "tap's error in each frame at each corner, failures included.", ""]
     path.write_text("\n".join(text))
     log(f"wrote {path}")
 
@@ -278,7 +278,7 @@ def main():
     seconds = run_all(jobs)
 
     # Measure each run, failures included
-    results, failed = {}, False
+    results, failed, widest = {}, False, 0.0
     for (corner, scheme), folder in jobs:
         status, spent = seconds[(corner, scheme)]
         text = (folder / "bank.log").read_text(errors="replace")
@@ -296,10 +296,9 @@ def main():
             failed = True
             continue
         results.setdefault(corner, {"vdd": vdds[corner], "errors": {}})["errors"][scheme] = errors
-        log(f"{corner}, {scheme}: ngspice {spent:.0f} s, errors within a frame and set spread by "
-            f"{1e3 * spread:.4f} mV at most")
-        print(f"{corner}, {SCHEMES[scheme]}: ngspice {spent:.0f} s, largest spread of a tap's line errors "
-              f"within a frame {1e3 * spread:.4f} mV")
+        widest = max(widest, spread)
+        print(f"{corner}, {SCHEMES[scheme]}: ngspice {spent:.0f} s, the line errors of a tap within a frame "
+              f"and set lie within {1e6 * spread:.2g} uV")
 
     # Report each tap, then the worst mean a corner
     for corner, result in results.items():
@@ -326,7 +325,7 @@ def main():
         plot(complete, arguments.plot)
     if arguments.record and not failed:
         record(arguments.record, arguments.revision, arguments.lines, folders, samples, nominal, complete,
-               {key: spent for key, (_, spent) in seconds.items()})
+               {key: spent for key, (_, spent) in seconds.items()}, widest)
     sys.exit(1 if failed else 0)
 
 
