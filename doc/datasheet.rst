@@ -425,6 +425,11 @@ The frame record in ``doc/frame.rst`` runs ten models on the gamma string throug
 of a 1080-line panel at 60 Hz. The worst error of any tap at the end of a line is
 0.153 mV (ff_hot), and the worst wake time is 2.07 us (ss_hot), both on the model.
 
+The bank record in ``doc/bank.rst`` gives ten models the offsets of ten mismatch samples of
+the offset bench and runs them through two frames of opposite polarity. The worst tap's mean
+error over the two frames is at most 0.046 of a 10-bit step (ff_hot), and 1.41 steps with
+POL held low (ss_hot), both on the model.
+
 Curves
 ------
 

@@ -205,6 +205,12 @@ and each sample took about 100 s of CPU time. The frame record in [doc/frame.rst
 (`make frame` at revision dfacb16) runs ten models, with parameters from the chopped blocks
 at POL low, on the gamma string through one 1080-line frame at tt, ss_hot and ff_hot: every
 tap ends its line within 0.158 mV of its level (ff_hot) and wakes within 2.07 us (ss_hot).
+The bank record in [doc/bank.rst](doc/bank.rst) (`make bank` at revision 43c552f) gives ten
+models the offsets of the first ten mismatch samples of the offset bench at tt and 125 C and
+runs them on the same string through two frames, with POL inverted before the second. On the
+model, the worst tap's mean error over the two frames is 0.020, 0.024 and 0.046 of a 10-bit
+step at tt, ss_hot and ff_hot (0.162 mV at ff_hot), where POL held low leaves 1.19 to 1.41
+steps.
 
 Every transient bench but the start-up bench starts in power-down with full supply and
 bias, the offset bench from zero node voltages, and the static-error bench sweeps down from
