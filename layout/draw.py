@@ -4,6 +4,7 @@
 # Device sizes come from the leaf netlists in circuit/, so the drawing and the
 # schematic that LVS compares it with cannot drift apart.
 
+import math
 import os
 import re
 import sys
@@ -45,6 +46,82 @@ WELL_GAP = 1.9
 # PMOS units sit 0.7 um apart, because at 0.6 um their pSD edges fail pSD.b
 PMOS_GAP = 0.7
 SUPPLIES = ("VDD", "VSS")
+
+# Current density of the output path
+# The kit's limits (SG13G2 Process Specification, section 2.15) hold for 11 years at 105 C, and
+# the buffer runs to 125 C, so every segment is held to half of them.
+OUTPUT_CURRENT = 1.1
+DERATING = 0.5
+LINE_LIMITS = {"Metal1": 1.0, "Metal2": 2.0, "Metal3": 2.0, "Metal4": 2.0, "Metal5": 2.0, "TopMetal1": 15.0}
+CUT_LIMITS = {"Cont": 0.3, "Via1": 0.4, "Via2": 0.4, "Via3": 0.4, "Via4": 0.4, "TopVia1": 1.4}
+# Arrays keep the 0.29 um space of arrays larger than 3 x 3 (V1.b1, Vn.b1) whatever their size
+CUT_SIZE = 0.19
+CUT_PITCH = 0.48
+CUT_MARGIN = 0.05
+CURRENT_TABLE = []
+
+
+def required(layer, current):
+    """Width in um, or number of cuts, that carries current (mA) within half of the kit's limit."""
+    if layer in LINE_LIMITS:
+        return current / (LINE_LIMITS[layer] * DERATING)
+    return math.ceil(current / (CUT_LIMITS[layer] * DERATING) - 1e-9)
+
+
+def line_width(layer, current, least=0.0):
+    """Drawn width on the 0.01 um grid for a line that carries current."""
+    return max(least, math.ceil(round(required(layer, current) * 100, 6)) / 100)
+
+
+def junction_side(layer, current):
+    """Side of the square junction whose cut grid carries current."""
+    per_side = math.ceil(math.sqrt(required(layer, current)))
+    return round(CUT_SIZE + 2 * CUT_MARGIN + (per_side - 1) * CUT_PITCH, 2)
+
+
+def carry(segment, layer, current, drawn):
+    """Note one segment of the output path as drawn, for the check and the table."""
+    CURRENT_TABLE.append({"segment": segment, "layer": layer, "current": current, "drawn": drawn,
+                          "required": required(layer, current)})
+
+
+def check_current_density(cells):
+    """Write the table of the output path and stop on a segment drawn too narrow or with too few cuts."""
+    drawn = {entry["segment"].split()[0] for entry in CURRENT_TABLE}
+    for cell, owner in (("akerail_output", "MP"), ("akerail", "buffer")):
+        if cell in cells and owner not in drawn:
+            fail(f"{cell}: no segment of the output path was noted, so its current density is unchecked")
+    if not CURRENT_TABLE:
+        return
+
+    # Keep the worst of the segments that share a name
+    worst = {}
+    for entry in CURRENT_TABLE:
+        key = entry["segment"]
+        if key not in worst or entry["drawn"] - entry["required"] < worst[key]["drawn"] - worst[key]["required"]:
+            worst[key] = entry
+    OUT.mkdir(parents=True, exist_ok=True)
+    path = OUT / "current_density.txt"
+    lines = [f"Output path at {OUTPUT_CURRENT:g} mA, within {DERATING:g} of the kit's current-density limits",
+             "",
+             f"{'segment':<44} {'layer':<9} {'mA':>7} {'drawn':>8} {'required':>9} {'limit':>12}"]
+    short = []
+    for key, entry in worst.items():
+        layer = entry["layer"]
+        if layer in LINE_LIMITS:
+            unit, limit = "um", f"{LINE_LIMITS[layer] * DERATING:g} mA/um"
+            drawn_text, need_text = f"{entry['drawn']:.2f}", f"{entry['required']:.3f}"
+        else:
+            unit, limit = "cuts", f"{CUT_LIMITS[layer] * DERATING:g} mA/cut"
+            drawn_text, need_text = f"{entry['drawn']:d}", f"{entry['required']:d}"
+        lines.append(f"{key:<44} {layer:<9} {entry['current']:7.4f} {drawn_text:>8} {need_text:>9} {limit:>12}")
+        if entry["drawn"] < entry["required"] - 1e-9:
+            short.append(f"{key} ({layer}) is {drawn_text} {unit} for {entry['current']:.4f} mA, "
+                         f"{need_text} {unit} needed")
+    path.write_text("\n".join(lines) + "\n")
+    print(f"wrote {path} ({len(worst)} segments)", flush=True)
+    if short:
+        fail("current density exceeded on the output path: " + "; ".join(short))
 
 
 # Netlist
@@ -109,6 +186,8 @@ class Block:
         self.wide = {}          # track and column width of nets that carry the output current
         self.cursor = 0.0
         self.overlays = []
+        self.carriers = {}      # devices on the output path, by their name in the current table
+        self.channel_current = {}
 
     def box(self, layer, x1, y1, x2, y2, cell=None):
         index = self.layout.layer(*LAYERS[layer])
@@ -315,11 +394,21 @@ class Block:
         for (k, net), (low, high) in spans.items():
             yt = track_y[k][net]
             if net in columns:
-                low = min(low, columns[net][0])
-                high = max(high, columns[net][0])
+                xc, column_width = columns[net]
+                low = min(low, xc, xc - column_width / 2 + 0.25)
+                high = max(high, xc, xc + column_width / 2 - 0.25)
             width = self.wide.get(net, SUPPLY_WIDTH if net in SUPPLIES else TRACK_WIDTH)
             self.box("Metal2", low - 0.25, yt - width / 2, high + 0.25, yt + width / 2)
-            if net in columns:
+            current = self.channel_current.get((k, net))
+            if current:
+                if net not in columns:
+                    fail(f"{self.name}: {net} carries the output current in channel {k} but has no column")
+                place = f"{net} channel {k}"
+                carry(f"{place} track", "Metal2", current, width)
+                count = self.cut_grid("Via2", columns[net][0], yt, columns[net][1], width)
+                carry(f"{place} Via2 to the column", "Via2", current, count)
+                carry(f"{net} column", "Metal3", current, columns[net][1])
+            elif net in columns:
                 count = max(1, int(width / 0.5))
                 for i in range(count):
                     self.via2(columns[net][0], yt + (i - (count - 1) / 2) * 0.5)
@@ -382,7 +471,7 @@ class Block:
                 self.tie_column(row, x, below, touch, k)
                 continue
             name = "nmosHV" if kind == "n" else "pmosHV"
-            self.pcell(name, {"w": f"{round(unit['w'], 3)}u", "l": f"{unit['l']}u", "ng": unit["ng"]}, x, y0)
+            cell = self.pcell(name, {"w": f"{round(unit['w'], 3)}u", "l": f"{unit['l']}u", "ng": unit["ng"]}, x, y0)
             pitch, l, ng = unit["pitch"], unit["l"], unit["ng"]
 
             # Gate bar below the active area
@@ -406,9 +495,51 @@ class Block:
                 net = unit["nets"]["s" if i % 2 == 0 else "d"]
                 xs = x + 0.15 + i * pitch
                 yt = above[net]
-                self.box("Metal1", xs - 0.08, y0 + unit["finger"] - 0.3, xs + 0.08, yt)
-                self.via1(xs, yt)
                 touch(k + 1, net, xs)
+                if unit["name"] not in self.carriers:
+                    self.box("Metal1", xs - 0.08, y0 + unit["finger"] - 0.3, xs + 0.08, yt)
+                    self.via1(xs, yt)
+                    continue
+                self.carrier_strip(unit, cell, i, net, x, xs, y0, yt, k + 1)
+
+    def carrier_strip(self, unit, cell, i, net, x, xs, y0, yt, channel):
+        """A strip of MP or MN, sized for its fingers' share of the output current."""
+        device = self.devices[unit["name"]]
+        label = self.carriers[unit["name"]]
+        fingers = 1 if i in (0, unit["ng"]) else 2
+        current = OUTPUT_CURRENT * fingers / device.size("ng", 1)
+        place = "edge" if fingers == 1 else "inner"
+        role = "source" if net == unit["nets"]["s"] else "drain"
+        self.channel_current[(channel, net)] = self.channel_current.get((channel, net), 0.0) + current
+
+        # Widen the strip over the whole finger
+        width = line_width("Metal1", current, least=0.16)
+        self.box("Metal1", xs - width / 2, y0, xs + width / 2, yt)
+        carry(f"{label} {place} {role} strip", "Metal1", current, width)
+
+        # Count the kit's contacts along the strip
+        index = self.layout.layer(*LAYERS["Cont"])
+        cuts = db.Region(cell.begin_shapes_rec(index)).each()
+        contacts = sum(1 for cut in cuts if abs(cut.bbox().center().x * self.layout.dbu + x - xs) < 0.1)
+        carry(f"{label} {place} {role} contacts", "Cont", current, contacts)
+
+        # Stack the Via1 cuts along the track
+        count = required("Via1", current)
+        for j in range(count):
+            self.via1(xs, yt + (j - (count - 1) / 2) * CUT_PITCH)
+        carry(f"{label} {place} {role} Via1", "Via1", current, count)
+
+    def cut_grid(self, layer, x, y, width, height, cell=None):
+        """As many cuts as fit a junction of width by height centred on x, y, and their number."""
+        columns = max(1, int((width - 2 * CUT_MARGIN - CUT_SIZE) / CUT_PITCH + 1e-9) + 1)
+        rows = max(1, int((height - 2 * CUT_MARGIN - CUT_SIZE) / CUT_PITCH + 1e-9) + 1)
+        half = CUT_SIZE / 2
+        for column in range(columns):
+            for row in range(rows):
+                xc = x + (column - (columns - 1) / 2) * CUT_PITCH
+                yc = y + (row - (rows - 1) / 2) * CUT_PITCH
+                self.box(layer, xc - half, yc - half, xc + half, yc + half, cell)
+        return columns * rows
 
     def tie_column(self, row, x, below, touch, k):
         """A substrate or well tie between finger groups, as tall as the row."""
@@ -753,8 +884,12 @@ def draw_output(layout):
     for units in sources:
         block.row(units, "p", gap=spacing)
 
-    # Widen the wires of the output current, up to 0.8 mA into the ladder
-    block.wide = {"VOUT": 1.0, "VDD": 1.0, "VSS": 1.0}
+    # Size the tracks and columns of the output current from its figure
+    # Each is as wide as its line needs and as the Via2 grid at its junction needs, whichever is more.
+    width = max(line_width("Metal2", OUTPUT_CURRENT), line_width("Metal3", OUTPUT_CURRENT),
+                junction_side("Via2", OUTPUT_CURRENT))
+    block.wide = {"VOUT": width, "VDD": width, "VSS": width}
+    block.carriers = {"xmp": "MP", "xmn": "MN"}
 
     # Keep A and B in short columns right of the rows
     # Keep SEL, SELB and the chopper lines beyond the supply columns from the stage outputs and bias lines
@@ -767,17 +902,28 @@ def draw_output(layout):
 
 
 def draw_miller(block, output, drain, floor):
-    """xcca and xccb stacked beside MP and MN, bottom plates on A and B, top plates on VOUT.
+    """xcca and xccb stacked over the rows, bottom plates on A and B, top plates on VOUT.
 
     The MP drains reach VOUT in channel output at drain, and the capacitors stay above floor."""
+    size = block.devices["xcca"].size("w")
+    for name, nets in (("xcca", ["VOUT", "A"]), ("xccb", ["VOUT", "B"])):
+        device = block.devices[name]
+        if device.nets != nets or device.size("w") != size or device.size("l") != size:
+            fail(f"{block.name}: {name} is not a {size:g} um square MIM from {nets[0]} to {nets[1]}")
     ya = [tracks["A"] for tracks in block.track_y if "A" in tracks]
     yb = [tracks["B"] for tracks in block.track_y if "B" in tracks]
     yv = block.track_y[output]["VOUT"]
     xa, xb = block.columns["A"][0], block.columns["B"][0]
     xv = xb + 1.1
-    size = 52.0
-    plate = max(xv + 1.6, block.width - 1.0 - 0.6 - size - 0.6)
-    block.width = plate + 0.6 + size + 0.6 + 1.0
+
+    # Stand the capacitors over the rows, right edge 1.2 um short of the A column
+    # The rows below wire on Metal1 to Metal3 and the plates start at Metal5, so nothing under a
+    # MIM shares its layers. Each Via4 stays 0.6 um clear of the MIM.
+    right = xa - 1.2
+    left = right - size
+    if left < block.left + 1.0:
+        fail(f"{block.name}: the Miller capacitors are wider than the rows")
+    block.width = max(block.width, xv + 0.82 + 1.0)
 
     # Raise the block and its port columns where the rows are lower than the capacitors
     height = floor + 0.6 + 2 * size + 2.0 + 0.9
@@ -791,27 +937,34 @@ def draw_miller(block, output, drain, floor):
     middle = min(max(yv, floor + 0.6 + size + 1.0), block.height - 0.9 - size - 1.0)
     lower, upper = middle - 1.0 - size, middle + 1.0
 
-    # Run A under the B column to the lower plate and B over the A column to the upper plate
+    # Run A down to the lower plate's tab and B up to the upper plate's tab
     low = min(min(yb) - 1.0, lower + size - 1.0)
     high = max(max(ya) + 1.0, upper + 1.0)
     if low < lower + 1.0 or high > upper + size - 1.0 or min(abs(low - yv), abs(high - yv)) < 1.5:
         fail(f"{block.name}: A or B cannot reach its capacitor")
     block.box("Metal3", xa - 0.15, min(low, min(ya)) - 0.15, xa + 0.15, max(low, min(ya)))
-    block.box("Metal3", xa - 0.15, low - 0.15, plate - 0.85, low + 0.15)
     block.box("Metal3", xb - 0.15, min(high, max(yb)), xb + 0.15, max(high, max(yb)) + 0.15)
-    block.box("Metal3", xb - 0.15, high - 0.15, plate - 0.85, high + 0.15)
 
-    # Draw the capacitors with a Metal5 tab for each bottom plate
-    for y, tab in ((lower, low), (upper, high)):
-        block.pcell("cmim", {"w": f"{size}u", "l": f"{size}u"}, plate + 0.6, y)
-        block.box("Metal5", plate - 1.6, tab - 0.6, plate + 0.6, tab + 0.6)
-        via_stack(block, plate - 0.85, tab, "Metal5")
+    # Draw the capacitors, each bottom plate with a Metal5 tab out to its column
+    for y, tab, column in ((lower, low, xa), (upper, high, xb)):
+        block.pcell("cmim", {"w": f"{size:g}u", "l": f"{size:g}u"}, left, y)
+        block.box("Metal5", right, tab - 0.6, column + 0.6, tab + 0.6)
+        via_stack(block, column, tab, "Metal5")
 
     # Bring VOUT from the MP drains up to both top plates
     block.box("Metal2", drain, yv - 0.145, xv + 0.25, yv + 0.145)
     block.via2(xv, yv)
     via_stack(block, xv, yv, "TopMetal1")
-    block.box("TopMetal1", xv - 0.82, min(yv - 0.82, lower + size - 1.7), plate + 12.0, max(yv + 0.82, upper + 1.7))
+    block.box("TopMetal1", right - 12.0, min(yv - 0.82, lower + size - 1.7), xv + 0.82, max(yv + 0.82, upper + 1.7))
+
+    # Check that no Via4 or Metal5 of the block's own lies under a capacitor
+    footprint = db.Region()
+    for y in (lower, upper):
+        footprint.insert(db.DBox(left, y, right, y + size).to_itype(block.layout.dbu))
+    for layer in ("Via4", "Metal5"):
+        own = db.Region(block.cell.shapes(block.layout.layer(*LAYERS[layer])))
+        if not (own & footprint).is_empty():
+            fail(f"{block.name}: {layer} of the block lies under a Miller capacitor")
 
 
 def via_stack(block, x, y, top):
@@ -895,6 +1048,7 @@ def draw_polarity(layout):
 
 
 LEAF_GAP = 3.0
+CHANNEL_SPACE = 1.0
 TOP_TRACK_WIDTH = 0.4
 TOP_WIDE = {"VDD": 3.0, "VSS": 3.0, "VOUT": 1.5}
 TOP_SPACE = 0.6
@@ -930,15 +1084,15 @@ class Top:
         self.box("Metal3", x - 0.145, y - 0.25, x + 0.145, y + 0.25)
         self.box("Metal4", x - 0.25, y - 0.145, x + 0.25, y + 0.145)
 
-    def keepout(self, leaf, x):
-        """Bands of y where a leaf holds Metal4 or a capacitor plate, which the tracks must clear."""
+    def keepout(self, leaf, transform):
+        """Boxes where a placed leaf holds Metal4 or a capacitor plate, which the tracks must clear."""
         bands = []
         for layer in ("Metal4", "Metal5", "TopMetal1"):
             index = self.layout.layer(*LAYERS[layer])
             region = db.Region(leaf.cell.begin_shapes_rec(index))
             for polygon in region.merged().each():
-                box = polygon.bbox().to_dtype(self.layout.dbu)
-                bands.append((x + box.left, x + box.right, box.bottom - TOP_SPACE, box.top + TOP_SPACE))
+                box = transform * polygon.bbox().to_dtype(self.layout.dbu)
+                bands.append((box.left, box.right, box.bottom - TOP_SPACE, box.top + TOP_SPACE))
         return bands
 
     def write(self):
@@ -949,45 +1103,87 @@ class Top:
         print(f"wrote {path} ({box.width():.1f} um x {box.height():.1f} um)", flush=True)
 
 
+def floorplan(leaves):
+    """Placement of every leaf: the detector and the mirrored polarity latch above the bias block,
+    their port columns brought down channels either side of it, then the stages and the output."""
+    boxes = {name: leaves[name].cell.dbbox() for name in LEAVES}
+
+    def reach(name):
+        leaf = leaves[name]
+        return (min(leaf.columns[port][0] - leaf.columns[port][1] / 2 for port in leaf.ports),
+                max(leaf.columns[port][0] + leaf.columns[port][1] / 2 for port in leaf.ports))
+
+    def place(name, x, y, mirror=False):
+        return db.DTrans(db.DTrans.M90 if mirror else db.DTrans.R0, db.DVector(x, y))
+
+    # Leave the detector's channel left of the bias block
+    bias = reach("akerail_detector")[1] + CHANNEL_SPACE
+    upper = leaves["akerail_bias"].height + LEAF_GAP
+    placement = {"akerail_bias": place("akerail_bias", bias - boxes["akerail_bias"].left, 0.0),
+                 "akerail_detector": place("akerail_detector", -boxes["akerail_detector"].left, upper)}
+
+    # Mirror the polarity latch, so its port columns face right and come down beyond the shield
+    bias_right = bias + boxes["akerail_bias"].width()
+    shield = bias_right + CHANNEL_SPACE
+    latch = shield + 0.15 + CHANNEL_SPACE + reach("akerail_polarity")[1]
+    placement["akerail_polarity"] = place("akerail_polarity", latch, upper, mirror=True)
+    detector_right = boxes["akerail_detector"].width()
+    if latch - boxes["akerail_polarity"].right < detector_right + LEAF_GAP:
+        fail("akerail: the detector and the polarity latch overlap above the bias block")
+
+    # Line up the stages and the output stage right of the first column
+    x = max(latch - boxes["akerail_polarity"].left, bias_right) + LEAF_GAP
+    for name in ("akerail_stage_n", "akerail_stage_p", "akerail_output"):
+        placement[name] = place(name, x - boxes[name].left, 0.0)
+        x += boxes[name].width() + LEAF_GAP
+    return placement
+
+
 def draw_top(layout, leaves):
     top = Top(layout, leaves)
     ports, instances = read_top()
 
-    # Place the leaves side by side
-    origin, x = {}, 0.0
     for name in LEAVES:
         if name not in leaves:
             fail(f"akerail: leaf {name} is not drawn")
-        leaf = leaves[name]
-        box = leaf.cell.dbbox()
-        origin[name] = x - box.left
-        top.cell.insert(db.DCellInstArray(leaf.cell.cell_index(), db.DTrans(db.DVector(origin[name], 0.0))))
-        x += box.width() + LEAF_GAP
-    height = max(leaves[name].height for name in LEAVES)
+        if len(instances[name]) != len(leaves[name].ports):
+            fail(f"akerail: {name} has {len(leaves[name].ports)} ports, the instance {len(instances[name])}")
+    placement = floorplan(leaves)
+    for name, transform in placement.items():
+        top.cell.insert(db.DCellInstArray(leaves[name].cell.cell_index(), transform))
+    height = top.cell.dbbox().height()
 
-    # Collect the leaf port columns of every net of the buffer
+    # Collect the leaf port columns of every net of the buffer, each with the y it spans
     columns = {}
-    for name in LEAVES:
+    for name, transform in placement.items():
         leaf = leaves[name]
-        if len(instances[name]) != len(leaf.ports):
-            fail(f"akerail: {name} has {len(leaf.ports)} ports, the instance {len(instances[name])}")
+        bottom = transform.disp.y
         for port, net in zip(leaf.ports, instances[name]):
             xc, width = leaf.columns[port]
-            columns.setdefault(net, []).append((name, origin[name] + xc, width))
+            x = (transform * db.DPoint(xc, 0.0)).x
+            columns.setdefault(net, []).append((name, x, width, 0.0, bottom + leaf.height))
 
-    bands = [band for name in LEAVES for band in top.keepout(leaves[name], origin[name])]
+            # Bring the port columns of an upper leaf down its channel to the tracks
+            if bottom > 0.0:
+                top.box("Metal3", x - width / 2, 0.0, x + width / 2, bottom + 0.5)
+
+    # Shield the polarity channel from the bias block's edge with a VSS column
+    shield = placement["akerail_bias"].disp.x + leaves["akerail_bias"].cell.dbbox().right + CHANNEL_SPACE
+    top.box("Metal3", shield - 0.15, 0.0, shield + 0.15, placement["akerail_polarity"].disp.y)
+    columns["VSS"].append(("shield", shield, 0.3, 0.0, placement["akerail_polarity"].disp.y))
+
+    bands = [band for name in LEAVES for band in top.keepout(leaves[name], placement[name])]
 
     # Stack one Metal4 track a net from the bottom, clear of capacitors and leaf Metal4
     def span(net):
-        low = min(xc for _, xc, _ in columns[net]) - 0.5
-        high = max(xc for _, xc, _ in columns[net]) + 0.5
+        low = min(xc - max(0.5, width / 2) for _, xc, width, _, _ in columns[net])
+        high = max(xc + max(0.5, width / 2) for _, xc, width, _, _ in columns[net])
         return (min(low, 0.0) if net in ports else low), high
 
     # Keep a track below the top of every column it joins
-    # A leaf lower than the stack, such as the polarity latch, is crossed on Metal4 with no via.
     def reach(net):
         low, high = span(net)
-        return min(leaves[name].height for name, xc, _ in columns[net] if low <= xc <= high)
+        return min(column_top for _, xc, _, _, column_top in columns[net] if low <= xc <= high)
 
     def clear(low, high, y, width, limit=None):
         limit = height if limit is None else limit
@@ -999,11 +1195,18 @@ def draw_top(layout, leaves):
 
     def track(net, low, high, y, width, pin=True):
         top.box("Metal4", low, y, high, y + width)
-        for name, xc, _ in columns[net]:
-            if low <= xc <= high and y + width <= leaves[name].height:
-                count = 3 if width >= 1.5 else 1
-                for i in range(count):
-                    top.via3(xc, y + (i + 0.5) * width / count)
+        for name, xc, column_width, column_bottom, column_top in columns[net]:
+            if not (low <= xc <= high and column_bottom <= y and y + width <= column_top):
+                continue
+            carried = {carried_net for _, carried_net in leaves[name].channel_current} if name in leaves else set()
+            if pin and net in carried:
+                count = leaves[name].cut_grid("Via3", xc, y + width / 2, column_width, width, top.cell)
+                carry(f"buffer {net} Via3 from {name}", "Via3", OUTPUT_CURRENT, count)
+                carry(f"buffer {net} track to the pin", "Metal4", OUTPUT_CURRENT, width)
+                continue
+            count = 3 if width >= 1.5 else 1
+            for i in range(count):
+                top.via3(xc, y + (i + 0.5) * width / count)
         if pin and net in ports:
             index = layout.layer(*PIN_LAYERS["Metal4"])
             top.cell.shapes(index).insert(db.DBox(low, y, low + 1.0, y + width))
@@ -1060,6 +1263,7 @@ def main():
         leaves[name] = block
     if "akerail" in names:
         draw_top(layout, leaves).write()
+    check_current_density(names)
 
 
 # Report failures with a non-zero status, because KLayout exits 0 on sys.exit
