@@ -42,9 +42,9 @@ xcasdrivesrc casdrive PBIAS VDD VDD sg13_hv_pmos w=14u l=5u ng=2
 * W/L 0.4 sets the sink VDS about 70 mV above its VDsat under the cascode
 xcasdrive casdrive casdrive VSS VSS sg13_hv_nmos w=4u l=10u
 * 320 um2 at gm/ID about 6, VDsat 0.28 V at ff, 125 C
-xrefsink sinkb ref VSS VSS sg13_hv_nmos w=32u l=10u ng=4
+xrefsink sinkb ref VSS VSS sg13_hv_nmos w=32u l=10u ng=2
 xsinkcas B casdrive sink VSS sg13_hv_nmos w=16u l=1u ng=2
-xsink sinka ref VSS VSS sg13_hv_nmos w=32u l=10u ng=4
+xsink sinka ref VSS VSS sg13_hv_nmos w=32u l=10u ng=2
 
 * drive-branch chopper
 * Exchanges the source with its replica and the sink with its diode, so that their

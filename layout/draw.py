@@ -833,7 +833,7 @@ def draw_output(layout):
             units += [("tie",), (name, count)]
         return units
 
-    sink = ("dummy", 8.0, 10.0, 1)
+    sink = ("dummy", 16.0, 10.0, 1)
     sink_cascode = ("dummy", 8.0, 1.0, 1)
     source = ("dummy", 7.0, 5.0, 1)
     source_cascode = ("dummy", 10.0, 1.0, 1)
@@ -863,7 +863,8 @@ def draw_output(layout):
     # Find the right edge of the rows beside the capacitors
     right = max(extent(steering, 0.6), extent(floating, spacing), *(extent(units, spacing) for units in sources))
 
-    # Interdigitate the sinks in the bottom row, the only one that reaches under the capacitors
+    # Interdigitate the sinks in the bottom row, one 16 um finger a unit
+    # Single fingers keep the row close to the width of the rows above, which the capacitors cover.
     block.row([("xcasdrive", 1), sink, ("xsink", 2), ("xrefsink", 2), ("xrefsink", 2), ("xsink", 2), sink], "n")
 
     # Stack the NMOS and PMOS on A and B under MP
@@ -937,13 +938,19 @@ def draw_miller(block, output, drain, floor):
     middle = min(max(yv, floor + 0.6 + size + 1.0), block.height - 0.9 - size - 1.0)
     lower, upper = middle - 1.0 - size, middle + 1.0
 
-    # Run A down to the lower plate's tab and B up to the upper plate's tab
-    low = min(min(yb) - 1.0, lower + size - 1.0)
-    high = max(max(ya) + 1.0, upper + 1.0)
-    if low < lower + 1.0 or high > upper + size - 1.0 or min(abs(low - yv), abs(high - yv)) < 1.5:
-        fail(f"{block.name}: A or B cannot reach its capacitor")
-    block.box("Metal3", xa - 0.15, min(low, min(ya)) - 0.15, xa + 0.15, max(low, min(ya)))
-    block.box("Metal3", xb - 0.15, min(high, max(yb)), xb + 0.15, max(high, max(yb)) + 0.15)
+    # Extend the A and B columns to tabs halfway up their plates
+    # A tab keeps 1.5 um from VOUT's stack beside the B column, whose Metal5 would touch it.
+    def tab(bottom):
+        y = bottom + size / 2
+        if abs(y - yv) < 1.5:
+            y = yv + math.copysign(1.5, y - yv)
+        if not bottom + 1.0 <= y <= bottom + size - 1.0:
+            fail(f"{block.name}: A or B cannot reach its capacitor")
+        return y
+
+    low, high = tab(lower), tab(upper)
+    block.box("Metal3", xa - 0.15, min(low, min(ya)) - 0.15, xa + 0.15, max(low, max(ya)) + 0.15)
+    block.box("Metal3", xb - 0.15, min(high, min(yb)) - 0.15, xb + 0.15, max(high, max(yb)) + 0.15)
 
     # Draw the capacitors, each bottom plate with a Metal5 tab out to its column
     for y, tab, column in ((lower, low, xa), (upper, high, xb)):
@@ -1029,16 +1036,13 @@ def draw_polarity(layout):
     size = block.devices["xcapd"].size("w")
 
     # Stack the gates and the storage pair in the middle rows, the drivers outside
-    # Four short rows rather than two long ones, because the width of the block adds to the buffer
-    # and its height does not.
+    # Four short rows rather than two long ones, so the latch fits beside the detector above the bias block.
     block.row([("xchopn", 1), ("xchopbn", 1)], "n")
     block.row([("xinn", 1), ("xholdn", 1), ("xstoren", 1), ("xkeepn", 1)], "n")
     block.row([("xinp", 1), ("xholdp", 1), ("xstorep", 1), ("xkeepp", 1)], "p", gap=PMOS_GAP)
     block.row([("xchopp", 1), ("xchopbp", 1)], "p", gap=PMOS_GAP)
 
     # Lay the MIM capacitors over the spine above the rows
-    # The top cell keeps its Metal4 tracks clear of leaf plates, and the lowest tracks are this
-    # block's own. Plates above the rows lift only the tracks that pass over the block.
     block.special(size + 1.5, draw_skew_caps, channel_nets_below=["VDD"])
     block.finish(order=["PD", "PDB", "POL", "D", "DB", "DF"])
     return block
@@ -1047,7 +1051,7 @@ def draw_polarity(layout):
 # ---- end of draw_polarity ----
 
 
-LEAF_GAP = 3.0
+LEAF_GAP = 1.0
 CHANNEL_SPACE = 1.0
 TOP_TRACK_WIDTH = 0.4
 TOP_WIDE = {"VDD": 3.0, "VSS": 3.0, "VOUT": 1.5}
@@ -1244,7 +1248,6 @@ def draw_top(layout, leaves):
 # ---- end of draw_top ----
 
 
-# The polarity latch stands first, so its nets take the lowest tracks, which its short columns reach
 LEAVES = ["akerail_polarity", "akerail_bias", "akerail_stage_n", "akerail_stage_p", "akerail_detector",
           "akerail_output"]
 
