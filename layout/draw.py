@@ -1234,15 +1234,17 @@ def draw_top(layout, leaves):
     if missing:
         fail(f"akerail: ports {' '.join(missing)} reach no leaf")
 
-    # Erase the leaf labels, which name leaf nets, once the leaves are written
-    for name in LEAVES:
-        cell = leaves[name].cell
+    return top
+
+
+def erase_labels(layout, leaves):
+    """Erase the leaf labels, which name leaf nets, once the leaves are written."""
+    for leaf in leaves.values():
         for layer in PIN_LAYERS.values():
             index = layout.layer(*layer)
-            for shape in list(cell.shapes(index).each()):
+            for shape in list(leaf.cell.shapes(index).each()):
                 if shape.is_text():
-                    cell.shapes(index).erase(shape)
-    return top
+                    leaf.cell.shapes(index).erase(shape)
 
 
 # ---- end of draw_top ----
@@ -1259,14 +1261,17 @@ def main():
     names = os.environ.get("AKERAIL_CELLS", "").split() or LEAVES + ["akerail"]
     leaves = {}
     for name in names:
-        if name == "akerail":
-            continue
-        block = globals()["draw_" + name.replace("akerail_", "")](layout)
-        block.write()
-        leaves[name] = block
-    if "akerail" in names:
-        draw_top(layout, leaves).write()
+        if name != "akerail":
+            leaves[name] = globals()["draw_" + name.replace("akerail_", "")](layout)
+    top = draw_top(layout, leaves) if "akerail" in names else None
+
+    # Check the output path before any GDS is written
     check_current_density(names)
+    for block in leaves.values():
+        block.write()
+    if top is not None:
+        erase_labels(layout, leaves)
+        top.write()
 
 
 # Report failures with a non-zero status, because KLayout exits 0 on sys.exit
