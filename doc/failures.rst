@@ -510,3 +510,25 @@ cdabe57:
   did 20 ns steps with a charge tolerance of 1e-16 C (1e-14 C by default). With a 1 pF
   capacitor on the bench's IBIAS source, 20 ns steps still stopped 4 of 20, not all of
   them the same samples. The hand-over deck keeps its 5 ns steps.
+
+Miller capacitors over the rows and the quarter-area fault
+----------------------------------------------------------
+
+With the Miller capacitors moved over the rows of the output stage, the quarter-area
+Miller fault stopped ``make gds`` with "akerail_output: A or B cannot reach its
+capacitor". The tabs of the bottom plates were placed at the inner edges of the 52 um
+plates, which the 26 um plates of the fault do not reach. Each tab now stands halfway up
+its own plate and at least 1.5 um from the stack that takes VOUT up to the top plates, and
+the drawing reads the size of both capacitors from the netlist, so the fault patch changes
+the netlist alone. The patched buffer passes DRC and LVS (``signoff run
+signoff/akerail_top.toml --only drc,lvs`` on a copy with the patch applied).
+
+Substrate-tie fault without its header
+--------------------------------------
+
+The first whole run of the compact floorplan (``signoff run signoff/akerail_top.toml`` at
+revision 4279102) stopped the fault substrate_ties_removed with "must say in its first
+lines that it is a deliberate test bug". The regenerated patch had been written over the
+file that its header was read from, so the header was empty. The header is back, and the
+fault passes again (``signoff run signoff/akerail_top.toml --only faults``): ``make rules``
+reports LU.b violations beside MN.

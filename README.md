@@ -76,25 +76,30 @@ disagrees.
 
 ![Layout of the whole buffer](doc/layout.png)
 
-The six blocks stand side by side, from the left the polarity latch, the bias, the
-NMOS-input stage, the PMOS-input stage, the detector and the output stage with its two
-Miller capacitors. Every net between the blocks runs on a Metal4 track of its own along
+The stages and the output stage stand side by side at the bottom, with the bias block
+left of them. The detector and the polarity latch stand above the bias block, which is the
+lowest of the blocks. Every net between the blocks runs on a Metal4 track of its own along
 the bottom, with a VSS shield between two tracks, and each block brings its ports out on
-full-height Metal3 columns at its left edge. The nets of the polarity latch take the lowest
-tracks, because its columns are lower than the stack, and the tracks above cross it on
-Metal4 alone. The two MIM capacitors of the latch lie above its rows, where they move up
-only the tracks that pass over the latch. SEL and SELB stand beyond the supply columns from
-the bias lines and the stage outputs, and so do CHOP and CHOPB in the output stage. The
-buffer measures 568.2 um by 135.8 um (akerail.area_um2 = 77,184 um2 in
-`signoff run signoff/akerail_top.toml` at revision dfacb16), above the
-0.05 mm2 that was aimed at. The outlines of the six blocks add up to 54,900 um2, and the
-side-by-side plan leaves the space above the shorter blocks empty.
+full-height Metal3 columns at one edge. The detector's columns come down to the tracks in a
+channel left of the bias block. The polarity latch is mirrored, so its columns come down
+on the right, beyond a VSS column that shields CHOP and CHOPB from the edge of the bias
+block. SEL and SELB stand beyond the supply columns from the bias lines and the stage
+outputs, and so do CHOP and CHOPB in the output stage. The two Miller capacitors stand over
+the rows of the output stage, MP and MN among them. Their bottom plates are Metal5 and their
+top plates meet TopMetal1, while the rows below are wired on Metal1 to Metal3, and the
+drawing script stops if any Via4 or Metal5 of the block lies under a capacitor.
+
+The buffer measures 437.2 um by 147.1 um (akerail.area_um2 = 64,305 um2 in
+`signoff run signoff/akerail_top.toml` at revision 4279102), above the 0.05 mm2 that is
+aimed at. The outlines of the six blocks add up to 49,579 um2, and the space above the
+two stages and beside the detector is empty
+([doc/design_review.rst](doc/design_review.rst), "Area budget").
 
 Both input pairs and the comparator pair are common-centroid over two rows (ABBA over
 BAAB) with a dummy at each row end. Folding sources, tails, mirrors and the bias units are
 interdigitated with end dummies, and the GREF divider is four equal rhigh units in one row
 with a dummy at each end. MP and MN are each split into four finger groups with ties
-between them, and the output current runs on 1 um wide tracks in the output block.
+between them.
 The switches of each chopper stand in one orientation in the rows of their block, NMOS
 and PMOS apart, with each switch beside the one of the other phase that shares a node
 with it (1 beside 3, 2 beside 4).
@@ -105,6 +110,29 @@ places the kit's PCells and reads every device size from `circuit/`. `make rules
 area outside an NWell must lie within 20 um of a substrate tie (LU.b), where the kit's deck
 flags an N+ area only when no part of it does, and the wider spacing beside wide Metal1 to
 Metal5 and TopMetal2 lines is measured over its parallel run.
+
+The output current's path, from the source and drain strips of MP and MN to the VOUT, VDD
+and VSS pins, is sized by `layout/draw.py` from one figure, 1.1 mA (0.8 mA of load at 3.6 V,
+MN's class-AB minimum and the rest of the supply current). Each segment and each array of
+contacts and vias carries its share within half of the kit's current-density limits
+(SG13G2 Process Specification, section 2.15), because those hold for 11 years at 105 C and
+the buffer runs to 125 C. Each strip carries the share of the fingers beside it. The script
+writes every segment to `build/gds/current_density.txt` and stops with an error that names
+the segment when one is drawn narrower, or with fewer cuts, than its current needs.
+
+| Segment | Layer | Current | Drawn | Needed | Half limit |
+|---|---|---|---|---|---|
+| inner source and drain strips of MP and MN | Metal1 | 0.138 mA | 0.28 um | 0.275 um | 0.5 mA/um |
+| edge source strips of MP and MN | Metal1 | 0.069 mA | 0.16 um | 0.138 um | 0.5 mA/um |
+| contacts of an inner strip, MP and MN | Cont | 0.138 mA | 11 and 8 | 1 | 0.15 mA |
+| Via1 at the top of a strip | Via1 | 0.138 mA | 1 | 1 | 0.2 mA |
+| VOUT, VDD and VSS tracks over MP and MN | Metal2 | 1.1 mA | 1.25 um | 1.1 um | 1 mA/um |
+| Via2 from each of those tracks to its column | Via2 | 1.1 mA | 9 | 6 | 0.2 mA |
+| VOUT, VDD and VSS columns of the output stage | Metal3 | 1.1 mA | 1.25 um | 1.1 um | 1 mA/um |
+| Via3 from the VDD and VSS columns to the buffer's tracks | Via3 | 1.1 mA | 18 | 6 | 0.2 mA |
+| Via3 from the VOUT column to the buffer's track | Via3 | 1.1 mA | 9 | 6 | 0.2 mA |
+| VDD and VSS tracks to the pins | Metal4 | 1.1 mA | 3.0 um | 1.1 um | 1 mA/um |
+| VOUT track to the pin | Metal4 | 1.1 mA | 1.5 um | 1.1 um | 1 mA/um |
 
 ## Views and results
 
