@@ -497,39 +497,41 @@ between the blocks before the shrink, when the blocks stood side by side (revisi
 d27cf29), and in the present drawing. Each outline is the bounding box of the placed cell
 in ``build/gds/akerail.gds`` as ``make gds`` writes it, and the buffer's figure is
 akerail.area_um2 of ``signoff run signoff/akerail_top.toml`` (77,184 um2 at revision dfacb16,
-64,305 um2 at revision 4279102, the same layout as d27cf29 and as the present drawing).
+whose layout d27cf29 keeps, and 64,305 um2 at revision 4279102, whose layout the present
+drawing keeps).
 
-=================================  ======  ======  ============================================
-Item                               Before  After   How
-=================================  ======  ======  ============================================
-akerail_output                     21,104  15,639  Miller capacitors over the rows, sinks in
-                                                   single 16 um fingers, so the bottom row is
-                                                   78 um long instead of 120 um
-akerail_stage_p                    11,178  11,178  unchanged
-akerail_stage_n                     9,405   9,405  unchanged
-akerail_bias                        7,183   7,183  unchanged
-akerail_detector                    4,981   4,981  placed above the bias block
-akerail_polarity                    1,193   1,193  mirrored and placed above the bias block
-Outlines of the six blocks         55,044  49,579
-Gaps between outlines               2,037     580  1 um instead of 3 um
-Port channels beside the bias          0   1,153  the columns of the detector and the latch
-block                                              come down to the tracks there
-Space above the lower blocks       20,103  12,993  above the stages (7,197) and beside the
-                                                   detector and the latch above the bias
-                                                   block (5,796)
-Buffer                             77,184  64,305
-=================================  ======  ======  ============================================
+====================================  ======  ======  ============================================
+Item                                  Before   After  How
+====================================  ======  ======  ============================================
+akerail_output                        21,104  15,639  Miller capacitors over the rows, sinks in
+                                                      single 16 um fingers, so the bottom row is
+                                                      78 um long instead of 120 um
+akerail_stage_p                       11,178  11,178  unchanged
+akerail_stage_n                        9,405   9,405  unchanged
+akerail_bias                           7,183   7,183  unchanged
+akerail_detector                       4,981   4,981  placed above the bias block
+akerail_polarity                       1,193   1,193  mirrored and placed above the bias block
+Outlines of the six blocks            55,044  49,579
+Gaps between outlines                  2,037     580  1 um instead of 3 um
+Port channels beside the bias block        0   1,153  the columns of the detector and the latch
+                                                      come down to the tracks there
+Space above the lower blocks          20,103  12,993  above the stages (7,197) and beside the
+                                                      detector and the latch above the bias
+                                                      block (5,796)
+Buffer                                77,184  64,305
+====================================  ======  ======  ============================================
 
 The output path sized for its current made the output block 3.3 um taller, because its
 VOUT, VDD and VSS tracks are 1.25 um wide for their Via2 grids. Three floorplans were
-drawn, each with DRC and LVS passing:
+drawn:
 
 - The Miller capacitors over the output rows, the blocks still side by side and 3 um apart:
-  560.7 um by 139.1 um, 77,993 um2 (the buffer's outline printed by ``make gds``). The
-  bottom row of sinks stayed 120 um long and set the width of the output block.
-- The detector and the polarity latch above the bias block: 484.7 um by 139.1 um with 3 um
-  gaps (``make gds``), and 66,582 um2 with 1 um gaps (``signoff run
-  signoff/akerail_top.toml --only drc,lvs``).
+  560.7 um by 139.1 um, 77,993 um2 (the buffer's outline printed by ``make gds``, not run
+  through DRC). The bottom row of sinks stayed 120 um long and set the width of the output
+  block.
+- The detector and the polarity latch above the bias block: 67,416 um2 with 3 um gaps and
+  66,582 um2 with 1 um gaps (``signoff run signoff/akerail_top.toml --only drc,lvs``, DRC
+  and LVS passing in both).
 - The sinks in single 16 um fingers as well: 64,305 um2, in the whole run of revision
   4279102, where every row of the specification passed.
 
