@@ -87,9 +87,9 @@ def carry(segment, layer, current, drawn):
 
 def check_current_density(cells):
     """Write the table of the output path and stop on a segment drawn too narrow or with too few cuts."""
-    drawn = {entry["segment"].split()[0] for entry in CURRENT_TABLE}
+    owners = {entry["segment"].split()[0] for entry in CURRENT_TABLE}
     for cell, owner in (("akerail_output", "MP"), ("akerail", "buffer")):
-        if cell in cells and owner not in drawn:
+        if cell in cells and owner not in owners:
             fail(f"{cell}: no segment of the output path was noted, so its current density is unchecked")
     if not CURRENT_TABLE:
         return
@@ -1036,13 +1036,16 @@ def draw_polarity(layout):
     size = block.devices["xcapd"].size("w")
 
     # Stack the gates and the storage pair in the middle rows, the drivers outside
-    # Four short rows rather than two long ones, so the latch fits beside the detector above the bias block.
+    # Four short rows rather than two long ones, because the width of the block adds to the buffer
+    # and its height does not.
     block.row([("xchopn", 1), ("xchopbn", 1)], "n")
     block.row([("xinn", 1), ("xholdn", 1), ("xstoren", 1), ("xkeepn", 1)], "n")
     block.row([("xinp", 1), ("xholdp", 1), ("xstorep", 1), ("xkeepp", 1)], "p", gap=PMOS_GAP)
     block.row([("xchopp", 1), ("xchopbp", 1)], "p", gap=PMOS_GAP)
 
     # Lay the MIM capacitors over the spine above the rows
+    # The top cell keeps its Metal4 tracks clear of leaf plates, and the lowest tracks are this
+    # block's own. Plates above the rows lift only the tracks that pass over the block.
     block.special(size + 1.5, draw_skew_caps, channel_nets_below=["VDD"])
     block.finish(order=["PD", "PDB", "POL", "D", "DB", "DF"])
     return block
@@ -1108,8 +1111,8 @@ class Top:
 
 
 def floorplan(leaves):
-    """Placement of every leaf: the detector and the mirrored polarity latch above the bias block,
-    their port columns brought down channels either side of it, then the stages and the output."""
+    """Placement of every leaf, and the x and height of a VSS shield column: the polarity latch at
+    the left, the bias block beside it with the detector above, then the stages and the output."""
     boxes = {name: leaves[name].cell.dbbox() for name in LEAVES}
 
     def reach(name):
@@ -1117,30 +1120,31 @@ def floorplan(leaves):
         return (min(leaf.columns[port][0] - leaf.columns[port][1] / 2 for port in leaf.ports),
                 max(leaf.columns[port][0] + leaf.columns[port][1] / 2 for port in leaf.ports))
 
-    def place(name, x, y, mirror=False):
-        return db.DTrans(db.DTrans.M90 if mirror else db.DTrans.R0, db.DVector(x, y))
+    def place(x, y):
+        return db.DTrans(db.DVector(x, y))
 
-    # Leave the detector's channel left of the bias block
-    bias = reach("akerail_detector")[1] + CHANNEL_SPACE
+    # Put the polarity latch first, so that POL runs from its pin straight into the latch
+    # Its nets then take the lowest tracks, which its short columns reach.
+    # A POL track across the bias block coupled 1 fF into PREF, and each POL edge while PD was
+    # low then moved VOUT by 0.23 mV, where 0.01 mV is seen with the latch at the left.
+    placement = {"akerail_polarity": place(-boxes["akerail_polarity"].left, 0.0)}
+    shield = boxes["akerail_polarity"].width() + CHANNEL_SPACE
+
+    # Bring the detector's columns down beyond the shield, left of the bias block
+    detector = shield + 0.15 + CHANNEL_SPACE - reach("akerail_detector")[0]
+    bias = detector + reach("akerail_detector")[1] + CHANNEL_SPACE
     upper = leaves["akerail_bias"].height + LEAF_GAP
-    placement = {"akerail_bias": place("akerail_bias", bias - boxes["akerail_bias"].left, 0.0),
-                 "akerail_detector": place("akerail_detector", -boxes["akerail_detector"].left, upper)}
-
-    # Mirror the polarity latch, so its port columns face right and come down beyond the shield
-    bias_right = bias + boxes["akerail_bias"].width()
-    shield = bias_right + CHANNEL_SPACE
-    latch = shield + 0.15 + CHANNEL_SPACE + reach("akerail_polarity")[1]
-    placement["akerail_polarity"] = place("akerail_polarity", latch, upper, mirror=True)
-    detector_right = boxes["akerail_detector"].width()
-    if latch - boxes["akerail_polarity"].right < detector_right + LEAF_GAP:
-        fail("akerail: the detector and the polarity latch overlap above the bias block")
+    if detector + boxes["akerail_detector"].left < boxes["akerail_polarity"].width() + 0.5:
+        fail("akerail: the detector overlaps the polarity latch")
+    placement["akerail_bias"] = place(bias - boxes["akerail_bias"].left, 0.0)
+    placement["akerail_detector"] = place(detector, upper)
 
     # Line up the stages and the output stage right of the first column
-    x = max(latch - boxes["akerail_polarity"].left, bias_right) + LEAF_GAP
+    x = max(bias + boxes["akerail_bias"].width(), detector + boxes["akerail_detector"].right) + LEAF_GAP
     for name in ("akerail_stage_n", "akerail_stage_p", "akerail_output"):
-        placement[name] = place(name, x - boxes[name].left, 0.0)
+        placement[name] = place(x - boxes[name].left, 0.0)
         x += boxes[name].width() + LEAF_GAP
-    return placement
+    return placement, (shield, boxes["akerail_polarity"].height())
 
 
 def draw_top(layout, leaves):
@@ -1152,7 +1156,7 @@ def draw_top(layout, leaves):
             fail(f"akerail: leaf {name} is not drawn")
         if len(instances[name]) != len(leaves[name].ports):
             fail(f"akerail: {name} has {len(leaves[name].ports)} ports, the instance {len(instances[name])}")
-    placement = floorplan(leaves)
+    placement, (shield, shield_top) = floorplan(leaves)
     for name, transform in placement.items():
         top.cell.insert(db.DCellInstArray(leaves[name].cell.cell_index(), transform))
     height = top.cell.dbbox().height()
@@ -1171,10 +1175,9 @@ def draw_top(layout, leaves):
             if bottom > 0.0:
                 top.box("Metal3", x - width / 2, 0.0, x + width / 2, bottom + 0.5)
 
-    # Shield the polarity channel from the bias block's edge with a VSS column
-    shield = placement["akerail_bias"].disp.x + leaves["akerail_bias"].cell.dbbox().right + CHANNEL_SPACE
-    top.box("Metal3", shield - 0.15, 0.0, shield + 0.15, placement["akerail_polarity"].disp.y)
-    columns["VSS"].append(("shield", shield, 0.3, 0.0, placement["akerail_polarity"].disp.y))
+    # Shield the detector's channel from the edge of the polarity latch with a VSS column
+    top.box("Metal3", shield - 0.15, 0.0, shield + 0.15, shield_top)
+    columns["VSS"].append(("shield", shield, 0.3, 0.0, shield_top))
 
     bands = [band for name in LEAVES for band in top.keepout(leaves[name], placement[name])]
 

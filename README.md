@@ -277,7 +277,7 @@ Before the choppers a clean run of b4392b1 took 1284 s.
 | `benches/` | one ngspice deck a bench, named as the rows expect |
 | `measure/` | the measurements that `.meas` cannot make (transitions, hand-over step, settling, slope, phase margin, wake-up and hold at a polarity change), and the script that draws the datasheet's curves |
 | `model/` | the Verilog-A model, its characterisation bench with the block decks in `model/decks/`, and the frame record script |
-| `tests/` | pytest tests of the measurements on synthetic waveforms in `tests/cases/`, of the layout rules on GDS files written at test time, and the planted faults in `tests/faults/` |
+| `tests/` | pytest tests of the measurements on synthetic waveforms in `tests/cases/`, of the layout rules on GDS files written at test time and of the drawing script's current-density check, and the planted faults in `tests/faults/` |
 | `layout/` | the drawing script, the script that pictures the layout and the script that measures LU.b and the wide-metal spacing |
 | `records/` | the configuration of the crossings run, which CI does not run |
 | `signoff/` | the sign-off configurations of the blocks and of the whole buffer, the locked limits and the pending list |
