@@ -446,12 +446,12 @@ Layout
 .. image:: layout.png
    :alt: Layout of the whole buffer
 
-The buffer measures 437.2 um by 147.1 um, 64,305 um2 (akerail.area_um2 in ``signoff run
-signoff/akerail_top.toml`` at revision 4279102), more than the 0.05 mm2 that is aimed at.
-From the left, it holds the bias block with the detector and the polarity latch above it,
-the NMOS-input stage, the PMOS-input stage and the output stage, whose two Miller
-capacitors stand over its rows. Each input pair and the comparator pair are common-centroid
-with dummies.
+The buffer measures 447.7 um by 147.1 um, 65,848 um2 (akerail.area_um2 in ``signoff run
+signoff/akerail_top.toml`` at revision bcbdb1d), more than the 0.05 mm2 that is aimed at.
+From the left, it holds the polarity latch, the bias block with the detector above it, the
+NMOS-input stage, the PMOS-input stage and the output stage, whose two Miller capacitors
+stand over its rows. Each input pair and the comparator pair are common-centroid with
+dummies.
 
 Verification
 ------------
@@ -471,7 +471,7 @@ Limitations
   kit's current-density limits, and ``make gds`` writes each segment with its current, its
   drawn width or number of cuts and the limit to ``build/gds/current_density.txt``. No
   sign-off tool checks electromigration.
-- The area misses the 0.05 mm2 aim. The buffer measures 64,305 um2.
+- The area misses the 0.05 mm2 aim. The buffer measures 65,848 um2.
 - On the extracted layout, several benches find their first operating point only through
   ngspice's transient fallback, and each then settles for microseconds before it measures.
 - The loop gain at 100 Hz with the NMOS stage selected is 68 dB at ss_hot on the blocks,

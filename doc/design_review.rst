@@ -497,8 +497,7 @@ between the blocks before the shrink, when the blocks stood side by side (revisi
 d27cf29), and in the present drawing. Each outline is the bounding box of the placed cell
 in ``build/gds/akerail.gds`` as ``make gds`` writes it, and the buffer's figure is
 akerail.area_um2 of ``signoff run signoff/akerail_top.toml`` (77,184 um2 at revision dfacb16,
-whose layout d27cf29 keeps, and 64,305 um2 at revision 4279102, whose layout the present
-drawing keeps).
+whose layout d27cf29 keeps, and 65,848 um2 at revision bcbdb1d).
 
 ====================================  ======  ======  ============================================
 Item                                  Before   After  How
@@ -510,32 +509,34 @@ akerail_stage_p                       11,178  11,178  unchanged
 akerail_stage_n                        9,405   9,405  unchanged
 akerail_bias                           7,183   7,183  unchanged
 akerail_detector                       4,981   4,981  placed above the bias block
-akerail_polarity                       1,193   1,193  mirrored and placed above the bias block
+akerail_polarity                       1,193   1,193  unchanged, at the left
 Outlines of the six blocks            55,044  49,579
-Gaps between outlines                  2,037     580  1 um instead of 3 um
-Port channels beside the bias block        0   1,153  the columns of the detector and the latch
-                                                      come down to the tracks there
-Space above the lower blocks          20,103  12,993  above the stages (7,197) and beside the
-                                                      detector and the latch above the bias
-                                                      block (5,796)
-Buffer                                77,184  64,305
+Gaps between outlines                  2,037     561  1 um instead of 3 um
+Detector's channel left of the bias        0     679  the detector's columns come down to the
+block                                                 tracks there, beside a VSS shield
+Space above the lower blocks          20,103  15,029  above the stages (7,195) and above the
+                                                      bias block and the polarity latch (7,834)
+Buffer                                77,184  65,848
 ====================================  ======  ======  ============================================
 
 The output path sized for its current made the output block 3.3 um taller, because its
-VOUT, VDD and VSS tracks are 1.25 um wide for their Via2 grids. Three floorplans were
+VOUT, VDD and VSS tracks are 1.25 um wide for their Via2 grids. Four floorplans were
 drawn:
 
 - The Miller capacitors over the output rows, the blocks still side by side and 3 um apart:
   560.7 um by 139.1 um, 77,993 um2 (the buffer's outline printed by ``make gds``, not run
   through DRC). The bottom row of sinks stayed 120 um long and set the width of the output
   block.
-- The detector and the polarity latch above the bias block: 67,416 um2 with 3 um gaps and
-  66,582 um2 with 1 um gaps (``signoff run signoff/akerail_top.toml --only drc,lvs``, DRC
-  and LVS passing in both).
-- The sinks in single 16 um fingers as well: 64,305 um2, in the whole run of revision
-  4279102, where every row of the specification passed.
+- The detector and the mirrored polarity latch above the bias block, their columns brought
+  down on either side of it: 67,416 um2 with 3 um gaps and 66,582 um2 with 1 um gaps
+  (``signoff run signoff/akerail_top.toml --only drc,lvs``, DRC and LVS passing in both).
+- The sinks in single 16 um fingers as well: 64,305 um2. The whole run of revision 4279102
+  met every row, but polarity_hold rose from 0.009 mV to 0.228 mV at ff_cold
+  (doc/failures.rst, "POL across the bias block").
+- The polarity latch back at the left, with the detector alone above the bias block:
+  65,848 um2, the present drawing.
 
 The outlines alone now add up to 49,579 um2, so the 0.05 mm2 can be reached only by
 reshaping blocks. The two stages would have to stand as tall as the output block (147 um)
-and as much narrower, and the space beside the detector would have to be taken by a
+and as much narrower, and the space above the bias block would have to be taken by a
 narrower bias block.

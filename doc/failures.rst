@@ -532,3 +532,18 @@ lines that it is a deliberate test bug". The regenerated patch had been written 
 file that its header was read from, so the header was empty. The header is back, and the
 fault passes again (``signoff run signoff/akerail_top.toml --only faults``): ``make rules``
 reports LU.b violations beside MN.
+
+POL across the bias block
+-------------------------
+
+With the detector and the polarity latch both above the bias block, the latch stood in the
+middle of the buffer and its POL track ran from the pin at the left edge across the bias
+block. The whole run of that floorplan (``signoff run signoff/akerail_top.toml`` at
+revision 4279102) met every row, but polarity_hold rose from 0.009 mV to 0.228 mV at
+ff_cold. VIN moved by 0.5 mV at each POL edge while PD was low. The extracted buffer held
+1.0 fF from POL to PREF, the gate line of the bias block's PMOS reference, and 0.2 fF to
+each of GATEP and PBIAS. With the POL-to-PREF capacitor taken out of the extracted
+netlist, the same deck gave 0.103 mV. The polarity latch stands at the left again, so POL
+runs from its pin straight into the latch, and polarity_hold is 0.011 mV at ff_cold
+(``signoff sim signoff/akerail_top.toml polarity --corner ff_cold``). The buffer grew from
+64,305 um2 to 65,848 um2.

@@ -76,23 +76,27 @@ disagrees.
 
 ![Layout of the whole buffer](doc/layout.png)
 
-The stages and the output stage stand side by side at the bottom, with the bias block
-left of them. The detector and the polarity latch stand above the bias block, which is the
-lowest of the blocks. Every net between the blocks runs on a Metal4 track of its own along
-the bottom, with a VSS shield between two tracks, and each block brings its ports out on
-full-height Metal3 columns at one edge. The detector's columns come down to the tracks in a
-channel left of the bias block. The polarity latch is mirrored, so its columns come down
-on the right, beyond a VSS column that shields CHOP and CHOPB from the edge of the bias
-block. SEL and SELB stand beyond the supply columns from the bias lines and the stage
-outputs, and so do CHOP and CHOPB in the output stage. The two Miller capacitors stand over
-the rows of the output stage, MP and MN among them. Their bottom plates are Metal5 and their
-top plates meet TopMetal1, while the rows below are wired on Metal1 to Metal3, and the
-drawing script stops if any Via4 or Metal5 of the block lies under a capacitor.
+From the left, the polarity latch, the bias block, the NMOS-input stage, the PMOS-input
+stage and the output stage stand side by side, and the detector stands above the bias
+block, which is the lowest of them. Every net between the blocks runs on a Metal4 track of
+its own along the bottom, with a VSS shield between two tracks, and each block brings its
+ports out on full-height Metal3 columns at its left edge. The detector's columns come down
+to the tracks in a channel left of the bias block, beyond a VSS column that shields them
+from the edge of the polarity latch. The nets of the polarity latch take the lowest tracks,
+because its columns are lower than the stack, and the tracks above cross it on Metal4
+alone. The latch stands at the left so that POL runs from its pin straight into it, as a
+POL track across the bias block moves VOUT at each POL edge
+([doc/failures.rst](doc/failures.rst), "POL across the bias block"). SEL and SELB stand
+beyond the supply columns from the bias lines and the stage outputs, and so do CHOP and
+CHOPB in the output stage. The two Miller capacitors stand over the rows of the output
+stage, MP and MN among them. Their bottom plates are Metal5 and their top plates meet
+TopMetal1, while the rows below are wired on Metal1 to Metal3, and the drawing script stops
+if any Via4 or Metal5 of the block lies under a capacitor.
 
-The buffer measures 437.2 um by 147.1 um (akerail.area_um2 = 64,305 um2 in
-`signoff run signoff/akerail_top.toml` at revision 4279102), above the 0.05 mm2 that is
+The buffer measures 447.7 um by 147.1 um (akerail.area_um2 = 65,848 um2 in
+`signoff run signoff/akerail_top.toml` at revision bcbdb1d), above the 0.05 mm2 that is
 aimed at. The outlines of the six blocks add up to 49,579 um2, and the space above the
-two stages and beside the detector is empty
+two stages and above the bias block is empty
 ([doc/design_review.rst](doc/design_review.rst), "Area budget").
 
 Both input pairs and the comparator pair are common-centroid over two rows (ABBA over
