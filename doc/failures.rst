@@ -572,3 +572,40 @@ microvolt of the others. The frame deck wrote each PWL point with six significan
 so from 10 ms on the 10 ns edges of PD and of the level sources fell on the line starts,
 and each level was rounded by up to 5 uV. Times now keep ten digits and levels nine. The
 frame record of dfacb16 ran one frame of 16.6 ms with the same rounding from line 650 on.
+
+Miller capacitors over the rows and the quarter-area fault
+----------------------------------------------------------
+
+With the Miller capacitors moved over the rows of the output stage, the quarter-area
+Miller fault stopped ``make gds`` with "akerail_output: A or B cannot reach its
+capacitor". The tabs of the bottom plates were placed at the inner edges of the 52 um
+plates, which the 26 um plates of the fault do not reach. Each tab now stands halfway up
+its own plate and at least 1.5 um from the stack that takes VOUT up to the top plates, and
+the drawing reads the size of both capacitors from the netlist, so the fault patch changes
+the netlist alone. The patched buffer passes DRC and LVS (``signoff run
+signoff/akerail_top.toml --only drc,lvs`` on a copy with the patch applied).
+
+Substrate-tie fault without its header
+--------------------------------------
+
+The first whole run of the compact floorplan (``signoff run signoff/akerail_top.toml`` at
+revision 4279102) stopped the fault substrate_ties_removed with "must say in its first
+lines that it is a deliberate test bug". The regenerated patch had been written over the
+file that its header was read from, so the header was empty. The header is back, and the
+fault passes again (``signoff run signoff/akerail_top.toml --only faults``): ``make rules``
+reports LU.b violations beside MN.
+
+POL across the bias block
+-------------------------
+
+With the detector and the polarity latch both above the bias block, the latch stood in the
+middle of the buffer and its POL track ran from the pin at the left edge across the bias
+block. The whole run of that floorplan (``signoff run signoff/akerail_top.toml`` at
+revision 4279102) met every row, but polarity_hold rose from 0.009 mV to 0.228 mV at
+ff_cold. VIN moved by 0.5 mV at each POL edge while PD was low. The extracted buffer held
+1.0 fF from POL to PREF, the gate line of the bias block's PMOS reference, and 0.2 fF to
+each of GATEP and PBIAS. With the POL-to-PREF capacitor taken out of the extracted
+netlist, the same deck gave 0.103 mV. The polarity latch stands at the left again, so POL
+runs from its pin straight into the latch, and polarity_hold is 0.011 mV at ff_cold
+(``signoff sim signoff/akerail_top.toml polarity --corner ff_cold``). The buffer grew from
+64,305 um2 to 65,848 um2.
