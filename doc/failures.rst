@@ -609,3 +609,30 @@ netlist, the same deck gave 0.103 mV. The polarity latch stands at the left agai
 runs from its pin straight into the latch, and polarity_hold is 0.011 mV at ff_cold
 (``signoff sim signoff/akerail_top.toml polarity --corner ff_cold``). The buffer grew from
 64,305 um2 to 65,848 um2.
+
+Agreement sweep lost beside the hand-over
+-----------------------------------------
+
+In ``signoff run signoff/akerail.toml`` at revision 16c271b, the first run after the output
+sinks were drawn in single fingers, model_agreement_mismatch gave no figure: in mismatch
+sample 2 at tt the transistors' DC sweep at POL high stopped at VIN = 1.61 V, beside the
+hand-over, with "timestep too small" at IBIAS. The sweep point had not converged within
+ngspice's 50 Newton iterations, and gmin stepping, source stepping and the transient
+fallback, which start from scratch, found no operating point there. The same deck with 200
+iterations a point (``.options itl2=200``) ran the whole sweep at both polarities, and so
+did one with 5 mV steps, but one with both stopped at the same place, so neither is shown
+to hold for every sample. The agreement deck now allows 200 iterations, with which the five
+samples of the row run through (``signoff sim signoff/akerail.toml agreement --corner tt
+--samples 5 -j 3`` at 16c271b with the change: largest difference 0.409 mV, sample 3).
+
+Schematic hand-over stopped at ff_cold
+--------------------------------------
+
+On the schematic at revision 16c271b (``signoff sim signoff/akerail.toml handover --corner
+ff_cold --schematic``), the hand-over bench at POL low stops with "timestep too small" at
+9.08 us, where the rising input reaches the comparator's threshold near 1.83 V, and it gives
+no figure. The schematic has no wiring capacitance, so the comparator's edge is at its
+fastest there. At d27cf29, before the output sinks were drawn in single fingers, the same
+bench passed at every corner, and at 16c271b it passes at ff_cold with POL high (4.72 mV)
+and at every corner on both extracted views, which sign the hand-over off. The bench keeps
+its 5 ns steps; the schematic cell stays empty and stands in signoff/pending.

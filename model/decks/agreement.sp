@@ -2,6 +2,11 @@ Akerail offsets and static error of one part at both polarities
 .include circuit/akerail.spice
 .param dc=0 pol=0
 
+* 200 Newton iterations at each point of a DC sweep, where ngspice allows 50: with 50, one
+* mismatch sample at tt lost the sweep at POL high beside the hand-over, and gmin and source
+* stepping from scratch did not find the point again
+.options itl2=200
+
 * supply and bias
 vdd vdd 0 {vdd}
 ibias vdd ibias 10u
