@@ -10,9 +10,10 @@ records/crossings.toml, and writes everything that signoff printed to doc/crossi
 together with the commands and the revision.
 
 Every figure below comes from the blocks view (each block extracted from its layout,
-joined with no wiring between them), from ``make crossings`` at revision dfacb16, with the
-polarity choppers in and POL low. The record of the buffer before the choppers, at
-revision 513baaa, met every row as well.
+joined with no wiring between them), from ``make crossings`` at revision 1e87947, whose
+circuit and layout are those of 16c271b, with the polarity choppers in, the output sinks in
+single fingers and POL low. The records of dfacb16, before the output stage was redrawn,
+and of 513baaa, before the choppers, met every row as well.
 
 .. list-table::
    :header-rows: 1
@@ -39,10 +40,10 @@ revision 513baaa, met every row as well.
      - ff_wcs_cold_high
    * - static_error
      - at most 25 mV
-     - 0.054 mV
-     - 0.160 mV
-     - 0.061 mV
-     - 0.080 mV
+     - 0.055 mV
+     - 0.159 mV
+     - 0.060 mV
+     - 0.081 mV
    * - transitions (rising, falling)
      - exactly 1 each
      - 1, 1
@@ -51,10 +52,10 @@ revision 513baaa, met every row as well.
      - 1, 1
    * - handover_step
      - at most 25 mV
-     - 5.06 mV
-     - 7.12 mV
-     - 6.97 mV
-     - 5.41 mV
+     - 5.08 mV
+     - 7.15 mV
+     - 7.00 mV
+     - 5.43 mV
    * - kickback (no row)
      -
      - 3.06 mV
@@ -63,42 +64,42 @@ revision 513baaa, met every row as well.
      - 2.81 mV
    * - slew_rising
      - at least 1 V/us
-     - 2.16 V/us
-     - 2.59 V/us
+     - 2.15 V/us
+     - 2.58 V/us
      - 2.50 V/us
-     - 2.23 V/us
+     - 2.22 V/us
    * - slew_falling
      - at least 1 V/us
      - 1.97 V/us
      - 2.22 V/us
-     - 2.20 V/us
+     - 2.19 V/us
      - 1.99 V/us
    * - phase_margin_n
      - at least 50 deg
      - 68.1 deg
      - 65.6 deg
      - 66.1 deg
-     - 67.7 deg
+     - 67.6 deg
    * - phase_margin_p
      - at least 50 deg
      - 64.9 deg
      - 63.1 deg
-     - 63.4 deg
+     - 63.3 deg
      - 64.8 deg
    * - loop gain at 100 Hz, NMOS and PMOS stage (no row)
      -
-     - 72.9 dB, 81.0 dB
-     - 72.0 dB, 75.8 dB
-     - 68.7 dB, 76.3 dB
+     - 72.9 dB, 81.1 dB
+     - 72.0 dB, 75.9 dB
+     - 68.7 dB, 76.4 dB
      - 75.6 dB, 81.5 dB
    * - wake_up
      - at most 4 us
-     - 1.16 us
+     - 1.17 us
      - 1.01 us
-     - 1.38 us
+     - 1.39 us
      - 1.16 us
 
-With 20 mismatch samples at ss_cold the hand-over step is 10.80 mV as mean plus 3 sigma,
+With 20 mismatch samples at ss_cold the hand-over step is 10.84 mV as mean plus 3 sigma,
 against 25 mV (10.39 mV before the choppers), with one SEL transition each way in every
 sample. Every row is met at every
 crossing, so no crossing is added to the sign-off corners.

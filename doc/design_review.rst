@@ -356,8 +356,8 @@ Review of the polarity plan
 ---------------------------
 
 The plan's section on polarity inversion was reviewed against the specification, the
-landed circuit and signoff's help. Findings 3 to 5 are covered by the gamma-bank work that
-follows and stand in signoff/pending until then.
+landed circuit and signoff's help. Findings 3 to 5 were covered by the gamma-bank work,
+whose results are given at revision 16c271b.
 
 .. list-table::
    :header-rows: 1
@@ -396,20 +396,28 @@ follows and stand in signoff/pending until then.
      - A model agreement row at nominal matching cannot see a model that ignores POL.
      - the model's polarity untested
      - model_agreement_mismatch, with the model's polarity state, in the gamma-bank work
-     - the model holds POL in a latch state and takes each part's offsets. Row
-       model_agreement_mismatch at tt, 5 samples: largest difference 0.401 mV, at most
-       1 mV, met (``signoff sim signoff/akerail.toml agreement --corner tt --samples 5`` at
-       b800f7f, model against the extracted blocks)
+     - the model holds POL in a latch state and takes each part's offsets, and its
+       known-answer test (tests/test_model_polarity.py) checks the signs. Row
+       model_agreement_mismatch at tt, 5 samples: largest difference 0.409 mV
+       (sample 3), at most 1 mV, met (``signoff sim signoff/akerail.toml agreement --corner
+       tt --samples 5`` on 16c271b with the agreement deck of 1e87947, 200 iterations a point, model
+       against the extracted blocks)
    * - 4
      - The current-density rule cannot be met by the output path as drawn.
      - EM margin of the output path
      - checked path and via arrays sized per segment, in the gamma-bank work
-     - not built (signoff/pending, current_density)
+     - the drawing script sizes the 35 segments, contacts and via arrays of the output
+       path from 1.1 mA within half of the kit's limits and stops on one drawn narrower or
+       with fewer cuts; tests/test_current_density.py draws a narrowed MN strip and sees
+       the script stop. Met at 16c271b (``make gds``, build/gds/current_density.txt)
    * - 5
      - The 0.05 mm2 area aim cannot be reached by placement alone.
      - area aim pending by construction
      - area budget, then a shrink and a two-row placement, in the gamma-bank work
-     - not built. The buffer measures 77,184 um2 (signoff/pending, area)
+     - four floorplans drawn (see "Area budget" below). The buffer measures 65,848 um2
+       (akerail.area_um2, ``signoff run signoff/akerail_top.toml`` at 16c271b), against
+       50,000 um2 aimed at; the block outlines alone add up to 49,579 um2. The goal stays
+       open in signoff/pending with this figure
 
 Where the offset and the residual come from
 -------------------------------------------
@@ -500,7 +508,8 @@ between the blocks before the shrink, when the blocks stood side by side (revisi
 d27cf29), and in the present drawing. Each outline is the bounding box of the placed cell
 in ``build/gds/akerail.gds`` as ``make gds`` writes it, and the buffer's figure is
 akerail.area_um2 of ``signoff run signoff/akerail_top.toml`` (77,184 um2 at revision dfacb16,
-whose layout d27cf29 keeps, and 65,848 um2 at revision bcbdb1d).
+whose layout d27cf29 keeps, and 65,848 um2 at revision 16c271b, whose layout bcbdb1d
+drew).
 
 ====================================  ======  ======  ============================================
 Item                                  Before   After  How

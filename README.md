@@ -59,7 +59,7 @@ low, the connection of a buffer with POL tied low.
 
 | Event | Behaviour |
 |---|---|
-| PD high | CHOP follows POL within 50 ns, both output gates clamped |
+| PD high | CHOP follows POL within 4.9 ns of PD rising (ss_hot, polarity bench on the whole buffer at 16c271b), both output gates clamped |
 | PD falls | CHOP holds, the buffer wakes within the wake-up row's 4 us |
 | POL edge while PD is low | VOUT moves by at most 1 mV (polarity_hold) |
 | supply ramp with PD low | CHOP low |
@@ -94,7 +94,7 @@ TopMetal1, while the rows below are wired on Metal1 to Metal3, and the drawing s
 if any Via4 or Metal5 of the block lies under a capacitor.
 
 The buffer measures 447.7 um by 147.1 um (akerail.area_um2 = 65,848 um2 in
-`signoff run signoff/akerail_top.toml` at revision bcbdb1d), above the 0.05 mm2 that is
+`signoff run signoff/akerail_top.toml` at revision 16c271b), above the 0.05 mm2 that is
 aimed at. The outlines of the six blocks add up to 49,579 um2, and the space above the
 two stages and above the bias block is empty
 ([doc/design_review.rst](doc/design_review.rst), "Area budget").
@@ -156,92 +156,100 @@ the schematics. The offsets, their residuals, the mismatch step and function_tt 
 on the blocks alone, the rows at POL high and the polarity rows on the whole buffer alone,
 and every other row on both.
 
-The blocks figures come from `signoff run signoff/akerail.toml` at revision dfacb16 and the
+The blocks figures come from `signoff run signoff/akerail.toml` at revision 16c271b and the
 whole-buffer figures from `signoff run signoff/akerail_top.toml` at the same revision, both
-run by `.ci/run` in a clean clone with signoff 1.6c on this machine. Each cell gives the worst figure and its corner. Rows
-marked POL high run their bench with `.param pol=1`, where the signal passes the other
-cascode branch and the other switches of every chopper.
+run side by side by `make signoff` with signoff 1.6c on this machine; later revisions keep
+the circuit and the layout. Each cell gives the worst figure and its corner. Rows marked
+POL high run their bench with `.param pol=1`, where the signal passes the other cascode
+branch and the other switches of every chopper.
 
 | Row | Limit | Blocks, extracted | Whole buffer, extracted | Status |
 |---|---|---|---|---|
 | quiescent_current | at most 600 uA | 436.9 uA (tt) | 436.9 uA (tt) | met |
 | static_error | at most 25 mV | 0.20 mV (ff_hot) | 0.20 mV (ff_hot) | met |
-| offset_n | within 10 mV, mean and 3 sigma | 4.34 mV (tt, -20 C) | not judged | met |
-| offset_p | within 10 mV, mean and 3 sigma | 4.46 mV (tt, 125 C) | not judged | met |
-| residual_n | within 1 mV, mean and 3 sigma | 0.107 mV (tt, 125 C) | not judged | met |
-| residual_p | within 1 mV, mean and 3 sigma | 0.076 mV (tt, 125 C) | not judged | met |
+| offset_n | within 10 mV, mean and 3 sigma | 4.46 mV (tt, -20 C) | not judged | met |
+| offset_p | within 10 mV, mean and 3 sigma | -4.12 mV (tt, 125 C) | not judged | met |
+| residual_n | within 1 mV, mean and 3 sigma | 0.102 mV (tt, 125 C) | not judged | met |
+| residual_p | within 1 mV, mean and 3 sigma | 0.059 mV (tt, 125 C) | not judged | met |
 | transitions_rising, transitions_falling | exactly 1 | 1 (all) | 1 (all) | met |
-| handover_step | at most 25 mV | 9.88 mV (ff_hot) | 9.87 mV (ff_hot) | met |
-| handover_step_mismatch | at most 25 mV, mean and 3 sigma | 12.80 mV (tt, 20 samples) | not judged | met |
-| slew_rising | at least 1 V/us | 2.06 V/us (ss_hot) | 2.05 V/us (ss_hot) | met |
+| handover_step | at most 25 mV | 9.92 mV (ff_hot) | 9.91 mV (ff_hot) | met |
+| handover_step_mismatch | at most 25 mV, mean and 3 sigma | 12.92 mV (tt, 20 samples) | not judged | met |
+| slew_rising | at least 1 V/us | 2.05 V/us (ss_hot) | 2.05 V/us (ss_hot) | met |
 | slew_falling | at least 1 V/us | 1.80 V/us (ss_hot) | 1.80 V/us (ss_hot) | met |
-| phase_margin_n | at least 50 deg | 64.0 deg (ff_cold) | 63.7 deg (ff_cold) | met |
+| phase_margin_n | at least 50 deg | 64.0 deg (ff_cold) | 63.8 deg (ff_cold) | met |
 | phase_margin_p | at least 50 deg | 61.1 deg (ff_cold) | 61.0 deg (ff_cold) | met |
 | wake_up | at most 4 us | 1.85 us (ss_hot) | 1.85 us (ss_hot) | met |
-| function_tt | at most 25 mV | 0.038 mV (tt) | not judged | met |
+| function_tt | at most 25 mV | 0.039 mV (tt) | not judged | met |
 | function | at most 25 mV | 0.20 mV (ff_hot) | 0.20 mV (ff_hot) | met |
-| start_up | at most 25 mV | 0.053 mV (ff_hot) | 0.053 mV (ff_hot) | met |
-| model_agreement | at most 5 mV | 0.127 mV (ff_hot) | not judged | met |
+| start_up | at most 25 mV | 0.054 mV (ff_hot) | 0.054 mV (ff_hot) | met |
+| model_agreement | at most 5 mV | 0.126 mV (ff_hot) | not judged | met |
+| model_agreement_mismatch (own row) | at most 1 mV | 0.409 mV (tt, 5 samples), see below | not judged | met |
 | static_error_inverted (POL high) | at most 25 mV | not judged | 0.20 mV (ff_hot) | met |
 | transitions_rising_inverted, transitions_falling_inverted (POL high) | exactly 1 | not judged | 1 (all) | met |
-| handover_step_inverted (POL high) | at most 25 mV | not judged | 9.97 mV (ff_hot) | met |
-| phase_margin_n_inverted (POL high) | at least 50 deg | not judged | 63.7 deg (ff_cold) | met |
+| handover_step_inverted (POL high) | at most 25 mV | not judged | 10.01 mV (ff_hot) | met |
+| phase_margin_n_inverted (POL high) | at least 50 deg | not judged | 63.8 deg (ff_cold) | met |
 | phase_margin_p_inverted (POL high) | at least 50 deg | not judged | 61.1 deg (ff_cold) | met |
 | slew_rising_inverted (POL high) | at least 1 V/us | not judged | 2.05 V/us (ss_hot) | met |
 | slew_falling_inverted (POL high) | at least 1 V/us | not judged | 1.80 V/us (ss_hot) | met |
 | function_inverted (POL high) | at most 25 mV | not judged | 0.20 mV (ff_hot) | met |
 | wake_up_polarity | at most 4 us | not judged | 2.03 us (ss_hot) | met |
-| polarity_hold | at most 1 mV | not judged | 0.009 mV (ff_cold) | met |
+| polarity_hold | at most 1 mV | not judged | 0.014 mV (ff_hot) | met |
 | loop gain at 100 Hz, NMOS pair (aim, no row) | at least 70 dB aimed at | 67.8 dB (ss_hot) | 67.7 dB (ss_hot), POL high the same | missed |
-| loop gain at 100 Hz, PMOS pair (aim, no row) | at least 70 dB aimed at | 74.8 dB (ff_hot) | 74.8 dB (ff_hot), POL high the same | met |
+| loop gain at 100 Hz, PMOS pair (aim, no row) | at least 70 dB aimed at | 74.9 dB (ff_hot) | 74.9 dB (ff_hot), POL high the same | met |
 | power_down_current (stretch) | at most 200 nA | 17.9 nA (ff_hot) | 17.9 nA (ff_hot) | met |
 | phase_margin_n_stretch, phase_margin_p_stretch (stretch) | at least 60 deg | 61.1 deg (ff_cold) | 61.0 deg (ff_cold) | met |
+| akerail.area_um2 (goal) | at most 50,000 um2 aimed at | | 65,848 um2 | missed |
 
 The whole buffer has zero DRC errors in the kit's deck and matches its schematic in LVS.
-Both runs end SIGNOFF PASS, every row at POL high included. The DC and AC operating points
-at POL high hold the latch through bench ties, as gmin stepping flips a latch that only a
-nodeset sets ([doc/failures.rst](doc/failures.rst), "Polarity latch lost in DC and AC
-operating points"). signoff/pending lists the aims still missed and the parts of the
-specification not built yet; none of them is a row of signoff. Only SIGNOFF PASS is
-signed off.
+Its run met every row, POL high included, and ended SIGNOFF OPEN, because the area goal
+is missed and stands in signoff/pending. In the blocks run of 16c271b every row was met but
+model_agreement_mismatch, which gave no figure: one mismatch sample lost the transistors'
+DC sweep beside the hand-over. The agreement deck of revision 1e87947 allows more Newton
+iterations a sweep point, and the row's five samples then gave 0.409 mV (`signoff sim
+signoff/akerail.toml agreement --corner tt --samples 5 -j 3` on 16c271b with that deck;
+[doc/failures.rst](doc/failures.rst), "Agreement sweep lost beside the hand-over"). The DC
+and AC operating points at POL high hold the latch through bench ties, as gmin stepping
+flips a latch that only a nodeset sets ([doc/failures.rst](doc/failures.rst), "Polarity
+latch lost in DC and AC operating points"). signoff/pending lists the aims still missed and
+the parts of the specification not built yet; only the area goal among them is judged by
+signoff. Only SIGNOFF PASS is signed off.
 
 The planted faults are caught in the same runs: the exchanged select lines (358 mV) and
-CHOP and CHOPB exchanged at the NMOS stage's output chopper (3073 mV) fail function_tt, both Miller
-capacitors at a quarter of their area fail phase_margin_n on the transistors and
-model_phase_margin_n on the model, and the substrate ties left out beside MN make
-`make rules` report LU.b violations.
+CHOP and CHOPB exchanged at the NMOS stage's output chopper (3073 mV) fail function_tt, both
+Miller capacitors at a quarter of their area fail phase_margin_n on the transistors
+(27.7 deg) and model_phase_margin_n on the model (29.9 deg), and the substrate ties left out
+beside MN make `make rules` report LU.b violations.
 
 The residual offset is the mean of one part's offsets at POL low and POL high, which is
-what a panel shows when POL inverts once a frame. At 0.11 mV (mean and 3 sigma) it is a
+what a panel shows when POL inverts once a frame. At 0.10 mV (mean and 3 sigma) it is a
 fortieth of the untrimmed offset and under a twentieth of a 10-bit step at 3.0 V. Most of
 it comes from the output stage's devices outside the drive-branch chopper
 ([doc/design_review.rst](doc/design_review.rst), "Where the offset and the residual come
 from").
 
 The loop gain at 100 Hz, printed by the stability bench, is 67.7 dB to 76.7 dB with the
-NMOS pair and 74.8 dB to 82.9 dB with the PMOS pair on the whole buffer, at POL low and at
-POL high alike to 0.01 dB, in the stability bench of the same whole-buffer run. The 70 dB aimed at is missed by the NMOS pair at ss_hot (67.7 dB,
-against 68.2 dB before the choppers) and met everywhere else.
+NMOS pair and 74.9 dB to 82.9 dB with the PMOS pair on the whole buffer, at POL low and at
+POL high alike to 0.01 dB, in the same whole-buffer run. The 70 dB aimed at is missed by
+the NMOS pair at ss_hot (67.7 dB, against 68.2 dB before the choppers) and met everywhere
+else.
 
-The model bench of the same blocks run puts the model's static error within 0.127 mV of the
+The model bench of the same blocks run puts the model's static error within 0.126 mV of the
 transistors' over the whole sweep at every corner, and the model's phase margin with the
 NMOS pair at 60.8 deg to 71.6 deg. The model takes POL as its last port and holds it in a
 latch state of its own, which follows POL only while PD is high. Each instance can be given
 a part's own offsets of each pair, one share that changes sign with POL and one that does
 not. The agreement bench gives the model the offsets of one mismatch sample of the blocks
 and compares its static error with that sample's transistors at both polarities, over the
-sweep points at which both select the same pair. In `signoff sim signoff/akerail.toml
-agreement --corner tt --samples 5 -j 2` at revision b800f7f the largest difference of the
-five samples was 0.401 mV (model_agreement_mismatch, at most 1 mV), beside the hand-over,
-and each sample took about 100 s of CPU time. The frame record in [doc/frame.rst](doc/frame.rst)
-(`make frame` at revision dfacb16) runs ten models, with parameters from the chopped blocks
-at POL low, on the gamma string through one 1080-line frame at tt, ss_hot and ff_hot: every
+sweep points at which both select the same pair. The frame record in
+[doc/frame.rst](doc/frame.rst) (`make frame` at revision dfacb16, before the output sinks
+were drawn in single fingers) runs ten models, with parameters from the chopped blocks at
+POL low, on the gamma string through one 1080-line frame at tt, ss_hot and ff_hot: every
 tap ends its line within 0.158 mV of its level (ff_hot) and wakes within 2.07 us (ss_hot).
-The bank record in [doc/bank.rst](doc/bank.rst) (`make bank` at revision 43c552f) gives ten
+The bank record in [doc/bank.rst](doc/bank.rst) (`make bank` at revision 16c271b) gives ten
 models the offsets of the first ten mismatch samples of the offset bench at tt and 125 C and
 runs them on the same string through two frames, with POL inverted before the second. On the
-model, the worst tap's mean error over the two frames is 0.020, 0.024 and 0.046 of a 10-bit
-step at tt, ss_hot and ff_hot (0.162 mV at ff_hot), where POL held low leaves 1.19 to 1.41
+model, the worst tap's mean error over the two frames is 0.015, 0.019 and 0.042 of a 10-bit
+step at tt, ss_hot and ff_hot (0.147 mV at ff_hot), where POL held low leaves 1.10 to 1.31
 steps.
 
 Every transient bench but the start-up bench starts in power-down with full supply and
@@ -253,8 +261,9 @@ loop is closed in DC and a settled operating point is all it needs.
 
 The crossings of the ranges (ss at 3.6 V and -20 C, ff at 3.0 V and 125 C, and the passives
 against the transistors) are recorded by `make crossings` in
-[doc/crossings.rst](doc/crossings.rst), at revision dfacb16 with the choppers in and POL
-low: every row is met at every crossing.
+[doc/crossings.rst](doc/crossings.rst), at revision 1e87947 (the circuit and layout of
+16c271b) with the choppers in and POL low: every row is met at every crossing, and the
+hand-over step over 20 mismatch samples at ss_cold is 10.84 mV.
 
 ## Using it
 
@@ -266,6 +275,7 @@ no logic bench and no OpenROAD flow.
 | Command | What it does |
 |---|---|
 | `make sim` | draws the layout, then runs the gray-level function bench at tt and prints its figures |
+| `make netlist` | netlists the symbol's testbench `xschem/akerail_tb.sch` with xschem into `build/xschem/akerail_tb.spice` |
 | `make model` | compiles `model/akerail.va` with OpenVAF into `build/model/akerail.osdi` |
 | `make gds` | draws the blocks and the buffer into `build/gds/` and pictures the buffer in `doc/layout.png` |
 | `make rules` | measures LU.b and the wide-metal spacing on the drawn buffer and writes `build/rules.log` |
@@ -273,7 +283,7 @@ no logic bench and no OpenROAD flow.
 | `make crossings` | runs each block's shortest bench at the crossings of the ranges and writes `doc/crossings.log` |
 | `make frame` | characterises the model at tt, ss_hot and ff_hot and runs the frame record, writing `doc/frame.log` and `doc/frame.png` |
 | `make bank` | characterises the model at tt, ss_hot and ff_hot, runs ten mismatch samples of the offset bench and then two frames of opposite polarity on ten models with their offsets, writing `doc/bank.rst`, `doc/bank.log` and `doc/bank.png` |
-| `make plots` | simulates the datasheet's curves on the extracted buffer and draws them into `doc/plots/` |
+| `make plots` | simulates the datasheet's curves on the extracted buffer, and the residual against the offset on the extracted blocks, and draws them into `doc/plots/` (about 12 minutes on 8 cores) |
 | `make test` | builds the model, draws the layout, runs the rules, the measurement tests, `signoff run` on every configuration in `signoff/`, then prints the open items |
 
 `.ci/run` installs what the checks use and calls `make test`. On this machine (8 cores)
@@ -287,6 +297,20 @@ buffer about 8 minutes. The first clean run with the choppers took 2849 s; the b
 then shortened as [doc/failures.rst](doc/failures.rst), "CI over 30 minutes", records.
 Before the choppers a clean run of b4392b1 took 1284 s.
 
+## Using the symbol
+
+`xschem/akerail.sym` places the buffer in an xschem schematic. Its pins follow the
+`.subckt` line of `circuit/akerail.spice` (VDD, VSS, IBIAS, PD, VIN, VFB, VOUT, POL), and
+it includes that file, which includes the blocks, into the netlist. Start xschem with the
+kit's `xschemrc` and with `XSCHEM_USER_LIBRARY_PATH` set to `xschem/`, so that the
+testbench finds the symbol. `xschem/akerail_tb.sch` feeds VIN through 10 kOhm, loads VOUT
+with 2 kOhm and 100 pF, holds PD high for 2 us, and steps the source from 1.0 V across
+GREF to VDD - 1.0 V at 5 us. `make netlist` writes its netlist, and `signoff sim
+signoff/akerail_top.toml symbol --corner tt` runs it on the flat extraction. The bench has
+no rows of its own; it prints the larger of the output's two errors, each averaged over
+the last 0.5 us of a level. `tests/test_symbol.py` checks that the netlist's instance has
+the subcircuit's ports in order.
+
 ## Files
 
 | Path | Contents |
@@ -296,6 +320,7 @@ Before the choppers a clean run of b4392b1 took 1284 s.
 | `measure/` | the measurements that `.meas` cannot make (transitions, hand-over step, settling, slope, phase margin, wake-up and hold at a polarity change), and the script that draws the datasheet's curves |
 | `model/` | the Verilog-A model, its characterisation and agreement benches with their decks in `model/decks/`, and the frame and bank record scripts |
 | `tests/` | pytest tests of the measurements on synthetic waveforms in `tests/cases/`, of the layout rules on GDS files written at test time and of the drawing script's current-density check, and the planted faults in `tests/faults/` |
+| `xschem/` | the buffer's symbol `akerail.sym` and the testbench schematic `akerail_tb.sch` that places it |
 | `layout/` | the drawing script, the script that pictures the layout and the script that measures LU.b and the wide-metal spacing |
 | `records/` | the configuration of the crossings run, which CI does not run |
 | `signoff/` | the sign-off configurations of the blocks and of the whole buffer, the locked limits and the pending list |
