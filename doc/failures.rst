@@ -636,3 +636,19 @@ fastest there. At d27cf29, before the output sinks were drawn in single fingers,
 bench passed at every corner, and at 16c271b it passes at ff_cold with POL high (4.72 mV)
 and at every corner on both extracted views, which sign the hand-over off. The bench keeps
 its 5 ns steps; the schematic cell stays empty and stands in signoff/pending.
+
+CI over 30 minutes with the agreement bench
+-------------------------------------------
+
+The clean CI run of revision 36d0351 (``CI=true bash .ci/run`` in a fresh clone, empty
+HOME, nothing else running) took 1941 s and passed: the blocks run ended SIGNOFF PASS after
+1643 s of rows and 251 s of faults, the whole buffer SIGNOFF OPEN for the area goal. The
+agreement bench, new in that revision, runs last, because signoff starts the benches in the
+order of the rows and its row follows the locked ones. Its five samples started at
+22:15:44 and ended at 22:20:17 on that run's clock, while the last other bench ended at
+22:17:38, so the bench alone added about 160 s, each sample running every deck one after
+another on one thread. The agreement bench now runs the transistors' run and the loop deck
+each in a thread of its own beside the other block decks. With ``signoff sim
+signoff/akerail.toml agreement --corner tt --samples 5 -j 5`` at 16c271b with the change,
+each sample took 124 s to 142 s, where the same command without it took 180 s to 252 s,
+and every figure was the same (0.409326 mV, sample 3).

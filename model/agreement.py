@@ -2,6 +2,7 @@
 # Akerail model against one mismatch sample
 
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -109,14 +110,17 @@ def main():
     log(f"model against the extracted leaves of this sample at {corner}, VDD = {vdd} V")
     text = DECK.read_text()
 
-    # Take the model's parameters from the blocks, one ngspice run at a time
-    # No DC sweep depends on the supply decks' parameters, so they are left out to save their runs.
-    parameters, _ = characterise.characterise(folder, vdd, characterise.InOrder(), side_by_side=1,
-                                              supply_decks=False)
+    # Take the model's parameters from the blocks, with the part's offsets and static error
+    # measured on the transistors in one run beside them
+    # The loop deck and the transistors' run, the two longest, each take a thread of their own
+    # beside the output, stage and detector decks; this bench runs last in a sign-off run, so
+    # its samples' length sets the end of the run. No DC sweep depends on the supply decks'
+    # parameters, so they are left out to save their runs.
+    transistors_deck = characterise.with_transistors(text)
+    with ThreadPoolExecutor(max_workers=2) as side:
+        parameters, _ = characterise.characterise(folder, vdd, side, [(run, folder, "transistors", transistors_deck)],
+                                                  side_by_side=1, supply_decks=False)
     card = characterise.write_card(folder, corner, parameters, left_out=characterise.SUPPLY_PARAMETERS)
-
-    # Measure the part's offsets and static error on the transistors, all in one run
-    run(folder, "transistors", characterise.with_transistors(text))
     transistors = wake_offsets(folder, "transistors")
 
     # Give the model this part's offsets, less those that it has of its own

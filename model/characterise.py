@@ -7,7 +7,7 @@ import os
 import re
 import subprocess
 import sys
-from concurrent.futures import Future, ThreadPoolExecutor
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -473,24 +473,12 @@ def fit_wake(folder, corner, parameters, target):
     return tau, target
 
 
-class InOrder:
-    """An executor that runs each job as it is submitted, for one ngspice run at a time."""
-
-    def submit(self, function, *arguments):
-        future = Future()
-        try:
-            future.set_result(function(*arguments))
-        except Exception as error:
-            future.set_exception(error)
-        return future
-
-
 def characterise(folder, vdd, side, beside=(), side_by_side=2, supply_decks=True):
     """Model parameters from the blocks at this corner, and the results of the jobs beside.
 
     The loop deck, the longest, runs in side beside the output, stage and detector decks, and
-    the jobs of beside follow it there. The stage and supply decks wait for the output deck's
-    quiescent level. Without the supply decks the parameters of SUPPLY_PARAMETERS are left out."""
+    the jobs of beside run in side as well, after it or beside it as its threads allow. The
+    stage and supply decks wait for the output deck's quiescent level. Without the supply decks the parameters of SUPPLY_PARAMETERS are left out."""
     loop_job = side.submit(loop, folder, vdd, stage_centres(vdd), side_by_side)
     jobs = [side.submit(function, *arguments) for function, *arguments in beside]
     parameters = output_stage(folder, vdd)
