@@ -652,3 +652,12 @@ each in a thread of its own beside the other block decks. With ``signoff sim
 signoff/akerail.toml agreement --corner tt --samples 5 -j 5`` at 16c271b with the change,
 each sample took 124 s to 142 s, where the same command without it took 180 s to 252 s,
 and every figure was the same (0.409326 mV, sample 3).
+
+The clean CI run of that revision, 064861f, took 2000 s and passed with the same verdicts.
+The agreement bench now ended 48 s after the model bench, but the two started together
+(22:57:01 and 22:57:51 on that run's clock) and kept all eight cores busy to the end of the
+rows, so the threads bought nothing there: the end of a sign-off run is bound by its ngspice
+time, not by the order of the runs. The 100 offset runs took 17 minutes, a minute more than
+in the run of 36d0351. The agreement bench's five samples hold about 1000 s of ngspice
+time, an estimate from their run folders, so even without them the run would end near
+1870 s by the same estimate. The CI time stays in signoff/pending.

@@ -288,12 +288,11 @@ no logic bench and no OpenROAD flow.
 
 `.ci/run` installs what the checks use and calls `make test`. On this machine (8 cores)
 clean runs (`CI=true bash .ci/run` in a fresh clone, with an empty HOME) took 1696 s of
-wall time at revision dfacb16, 1820 s at 9bf980b, which changed only documents, and 2024 s
-at bd412ca, against the 30 minutes aimed at. The same 100 offset runs took 24 % more
-ngspice time in the last of these runs than in the first, so the aim is met only when the
-machine is otherwise quiet, and it stands in signoff/pending. In the run of bd412ca the blocks
-configuration took about 25 minutes (its rows 1237 s, its four faults 277 s) and the whole
-buffer about 8 minutes. The first clean run with the choppers took 2849 s; the benches were
+wall time at revision dfacb16, 1820 s at 9bf980b, which changed only documents, 2024 s at
+bd412ca, 1941 s at 36d0351, which added the agreement bench, and 2000 s at 064861f, against
+the 30 minutes aimed at, which stand in signoff/pending. In the run of 064861f the blocks
+configuration took about 33 minutes (its rows 1690 s, its four faults 263 s), and the whole
+buffer about 15 minutes beside it (its rows 837 s); both ended as the results above say. The first clean run with the choppers took 2849 s; the benches were
 then shortened as [doc/failures.rst](doc/failures.rst), "CI over 30 minutes", records.
 Before the choppers a clean run of b4392b1 took 1284 s.
 
