@@ -201,18 +201,20 @@ branch and the other switches of every chopper.
 | akerail.area_um2 (goal) | at most 50,000 um2 aimed at | | 65,848 um2 | missed |
 
 The whole buffer has zero DRC errors in the kit's deck and matches its schematic in LVS.
-Its run met every row, POL high included, and ended SIGNOFF OPEN, because the area goal
-is missed and stands in signoff/pending. In the blocks run of 16c271b every row was met but
+Its run met every row, POL high included, and ended SIGNOFF OPEN, because the area goal is
+missed and stands in signoff/pending. In the blocks run of 16c271b every row was met but
 model_agreement_mismatch, which gave no figure: one mismatch sample lost the transistors'
-DC sweep beside the hand-over. The agreement deck of revision 1e87947 allows more Newton
+DC sweep beside the hand-over ([doc/failures.rst](doc/failures.rst), "Agreement sweep lost
+beside the hand-over"). The agreement deck of revision 1e87947 allows more Newton
 iterations a sweep point, and the row's five samples then gave 0.409 mV (`signoff sim
-signoff/akerail.toml agreement --corner tt --samples 5 -j 3` on 16c271b with that deck;
-[doc/failures.rst](doc/failures.rst), "Agreement sweep lost beside the hand-over"). The DC
-and AC operating points at POL high hold the latch through bench ties, as gmin stepping
-flips a latch that only a nodeset sets ([doc/failures.rst](doc/failures.rst), "Polarity
-latch lost in DC and AC operating points"). signoff/pending lists the aims still missed and
-the parts of the specification not built yet; only the area goal among them is judged by
-signoff. Only SIGNOFF PASS is signed off.
+signoff/akerail.toml agreement --corner tt --samples 5 -j 3` on 16c271b with that deck).
+The clean CI run of 064861f gave the same figure, and the blocks runs of the clean CI runs
+of 36d0351 and 064861f ended SIGNOFF PASS. The DC and AC operating points at POL high hold
+the latch through bench ties, as gmin stepping flips a latch that only a nodeset sets
+([doc/failures.rst](doc/failures.rst), "Polarity latch lost in DC and AC operating
+points"). signoff/pending lists the aims still missed and the parts of the specification
+not built yet; only the area goal among them is judged by signoff. Only SIGNOFF PASS is
+signed off.
 
 The planted faults are caught in the same runs: the exchanged select lines (358 mV) and
 CHOP and CHOPB exchanged at the NMOS stage's output chopper (3073 mV) fail function_tt, both
@@ -292,7 +294,9 @@ wall time at revision dfacb16, 1820 s at 9bf980b, which changed only documents, 
 bd412ca, 1941 s at 36d0351, which added the agreement bench, and 2000 s at 064861f, against
 the 30 minutes aimed at, which stand in signoff/pending. In the run of 064861f the blocks
 configuration took about 33 minutes (its rows 1690 s, its four faults 263 s), and the whole
-buffer about 15 minutes beside it (its rows 837 s); both ended as the results above say. The first clean run with the choppers took 2849 s; the benches were
+buffer about 15 minutes beside it (its rows 837 s). The blocks run ended SIGNOFF PASS, with
+model_agreement_mismatch at 0.409 mV, and the whole buffer SIGNOFF OPEN, for the area goal
+alone. The first clean run with the choppers took 2849 s; the benches were
 then shortened as [doc/failures.rst](doc/failures.rst), "CI over 30 minutes", records.
 Before the choppers a clean run of b4392b1 took 1284 s.
 
