@@ -347,10 +347,13 @@ signoff/akerail_top.toml`` (whole buffer, extracted) at revision dfacb16, both r
 
 The choppers add a switch drop under every cascode of the signal path. The regions bench
 on the schematic with the choppers (``signoff sim signoff/akerail.toml regions --corner
-ss_hot,ff_hot,tt,ss_cold,ff_cold --schematic`` at revision dfacb16) still finds every
+ss_hot,ff_hot,tt,ss_cold,ff_cold --schematic`` at revision dfacb16) still found every
 current source and cascode at least 57.8 mV beyond its saturation voltage (ff_hot), and
 at least 60.2 mV at the other corners (80.9 mV at ss_hot), against 57.7 mV at ff_hot
-before the choppers.
+before the choppers. The same command at revision d6d0624, with the output sinks in single
+fingers, gives 57.8 mV at ff_hot, 60.2 mV at ff_cold, 69.7 mV at tt and 82.5 mV at ss_hot,
+and no figure at ss_cold, where the bench's operating point is not found (doc/failures.rst,
+"Regions bench without an operating point at ss_cold").
 
 Review of the polarity plan
 ---------------------------

@@ -661,3 +661,16 @@ time, not by the order of the runs. The 100 offset runs took 17 minutes, a minut
 in the run of 36d0351. The agreement bench's five samples hold about 1000 s of ngspice
 time, an estimate from their run folders, so even without them the run would end near
 1870 s by the same estimate. The CI time stays in signoff/pending.
+
+Regions bench without an operating point at ss_cold
+---------------------------------------------------
+
+The regions bench on the schematic (``signoff sim signoff/akerail.toml regions --corner
+ss_hot,ff_hot,tt,ss_cold,ff_cold --schematic`` at revision d6d0624) found no operating
+point at ss_cold: Newton, gmin stepping, source stepping and the transient fallback all
+stopped, although the deck sets the stage outputs and the polarity latch with nodesets and
+ties the latch. At dfacb16, before the output sinks were drawn in single fingers, the same
+command gave a figure at every corner. The bench has no row, so no sign-off run takes it,
+and the other four corners meet its 50 mV margin (57.8 mV at ff_hot). The fix belongs with
+an operating point that the circuit finds with no help, which is not built yet and stands
+in signoff/pending.
