@@ -113,13 +113,14 @@ def main():
     # Take the model's parameters from the blocks, with the part's offsets and static error
     # measured on the transistors in one run beside them
     # The loop deck and the transistors' run, the two longest, each take a thread of their own
-    # beside the output, stage and detector decks; this bench runs last in a sign-off run, so
-    # its samples' length sets the end of the run. No DC sweep depends on the supply decks'
+    # beside the output, stage and detector decks, so a sample on free cores takes about 130 s
+    # where one thread took about 210 s; in a whole sign-off run the cores are busy to the end,
+    # and the threads shorten nothing there. No DC sweep depends on the supply decks'
     # parameters, so they are left out to save their runs.
-    transistors_deck = characterise.with_transistors(text)
+    transistors_job = (run, folder, "transistors", characterise.with_transistors(text))
     with ThreadPoolExecutor(max_workers=2) as side:
-        parameters, _ = characterise.characterise(folder, vdd, side, [(run, folder, "transistors", transistors_deck)],
-                                                  side_by_side=1, supply_decks=False)
+        parameters, _ = characterise.characterise(folder, vdd, side, [transistors_job], side_by_side=1,
+                                                  supply_decks=False)
     card = characterise.write_card(folder, corner, parameters, left_out=characterise.SUPPLY_PARAMETERS)
     transistors = wake_offsets(folder, "transistors")
 

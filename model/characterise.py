@@ -478,7 +478,8 @@ def characterise(folder, vdd, side, beside=(), side_by_side=2, supply_decks=True
 
     The loop deck, the longest, runs in side beside the output, stage and detector decks, and
     the jobs of beside run in side as well, after it or beside it as its threads allow. The
-    stage and supply decks wait for the output deck's quiescent level. Without the supply decks the parameters of SUPPLY_PARAMETERS are left out."""
+    stage and supply decks wait for the output deck's quiescent level. Without the supply
+    decks the parameters of SUPPLY_PARAMETERS are left out."""
     loop_job = side.submit(loop, folder, vdd, stage_centres(vdd), side_by_side)
     jobs = [side.submit(function, *arguments) for function, *arguments in beside]
     parameters = output_stage(folder, vdd)

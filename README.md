@@ -122,7 +122,9 @@ contacts and vias carries its share within half of the kit's current-density lim
 (SG13G2 Process Specification, section 2.15), because those hold for 11 years at 105 C and
 the buffer runs to 125 C. Each strip carries the share of the fingers beside it. The script
 writes every segment to `build/gds/current_density.txt` and stops with an error that names
-the segment when one is drawn narrower, or with fewer cuts, than its current needs.
+the segment when one is drawn narrower, or with fewer cuts, than its current needs. The table
+below is `build/gds/current_density.txt` as `make gds` wrote it at revision 16c271b, from the
+drawing alone.
 
 | Segment | Layer | Current | Drawn | Needed | Half limit |
 |---|---|---|---|---|---|
