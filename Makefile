@@ -5,7 +5,7 @@ PYTHON ?= python3
 KLAYOUT ?= klayout
 KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: sim model gds netlist rules rules-record test pytest signoff pending crossings frame bank plots clean
+.PHONY: sim model gds netlist rules rules-record test pytest signoff pending crossings frame bank plots small-signal clean
 
 # Run the gray-level sequence at the typical corner
 # The leaves are simulated from their extracted layout, so the blocks are drawn first.
@@ -134,6 +134,30 @@ bank: model gds
 # Simulate the datasheet curves on the extracted buffer and draw them into doc/plots
 plots: gds
 	$(PYTHON) measure/plots.py
+
+# Run the small-signal bench on both views at every corner, then tabulate it in doc/small_signal.rst (outside CI)
+# The two views run side by side with one ngspice run each, and the revision is read before
+# the runs, because the records written make the tree dirty.
+SMALL_SIGNAL_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
+SMALL_SIGNAL_BLOCKS := signoff sim signoff/akerail.toml small_signal --corner $(SMALL_SIGNAL_CORNERS) -j 1 \
+	--out build/small_signal/blocks
+SMALL_SIGNAL_TOP := signoff sim signoff/akerail_top.toml small_signal --corner $(SMALL_SIGNAL_CORNERS) -j 1 \
+	--out build/small_signal/top
+SMALL_SIGNAL_TABLE := $(PYTHON) measure/small_signal_table.py --blocks build/small_signal/blocks \
+	--top build/small_signal/top --table doc/small_signal.rst --plot doc/small_signal.png
+
+small-signal: gds
+	@mkdir -p build/small_signal
+	@revision=$$(git describe --always --dirty); \
+	echo "make small-signal at revision $$revision"; \
+	echo "$$ $(SMALL_SIGNAL_BLOCKS) > build/small_signal/blocks.log"; \
+	$(SMALL_SIGNAL_BLOCKS) > build/small_signal/blocks.log 2>&1 & blocks=$$!; \
+	echo "$$ $(SMALL_SIGNAL_TOP) > build/small_signal/top.log"; \
+	$(SMALL_SIGNAL_TOP) > build/small_signal/top.log 2>&1 & top=$$!; \
+	wait $$blocks; echo "blocks: exit status $$?"; wait $$top; echo "top: exit status $$?"; \
+	cat build/small_signal/blocks.log build/small_signal/top.log; \
+	echo "$$ $(SMALL_SIGNAL_TABLE) --revision $$revision"; \
+	$(SMALL_SIGNAL_TABLE) --revision $$revision
 
 clean:
 	rm -rf build

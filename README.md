@@ -288,6 +288,7 @@ no logic bench and no OpenROAD flow.
 | `make frame` | characterises the model at tt, ss_hot and ff_hot and runs the frame record, writing `doc/frame.log` and `doc/frame.png` |
 | `make bank` | characterises the model at tt, ss_hot and ff_hot, runs ten mismatch samples of the offset bench and then two frames of opposite polarity on ten models with their offsets, writing `doc/bank.rst`, `doc/bank.log` and `doc/bank.png` |
 | `make plots` | simulates the datasheet's curves on the extracted buffer, and the residual against the offset on the extracted blocks, and draws them into `doc/plots/` (about 12 minutes on 8 cores) |
+| `make small-signal` | runs the small-signal bench (supply rejection, output impedance and noise) on both views at every corner and tabulates it in `doc/small_signal.rst` with `doc/small_signal.png` |
 | `make test` | builds the model, draws the layout, runs the rules, the measurement tests, `signoff run` on every configuration in `signoff/`, then prints the open items |
 
 `.ci/run` installs what the checks use and calls `make test`. On this machine (8 cores)
