@@ -47,8 +47,8 @@ rtie_db xdut.xpolarity.db tie_db 100
 .csparam supply={vdd}
 
 .control
-* refine the transient that ngspice falls back on for an operating point
-optran 1 1 1 10n 10u 0
+* turn off ngspice's transient fallback, so that a point it would have rescued stops instead
+optran 1 1 1 0 0 0
 
 set supply = "$&supply"
 set wr_singlescale

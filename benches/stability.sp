@@ -11,8 +11,7 @@ ibias vdd ibias 10u
 
 * loop broken at VFB by a series test source
 * VFB is a gate, far higher in impedance than VOUT, so the loop gain is -v(vout)/v(vfb).
-* The loop stays closed in DC, so a transient fallback of the operating point still
-* settles the loop.
+* The loop stays closed in DC, so the operating point is that of the closed loop.
 .param vpoint={vdd/2}
 vsrc vin 0 {vpoint}
 xdut vdd 0 ibias pd vin vfb vout pol akerail
@@ -46,10 +45,8 @@ rtie_db xdut.xpolarity.db tie_db 100
 .csparam polarity={pol}
 
 .control
-* refine the transient that ngspice falls back on for an operating point
-* With its default 100 ns step it stalled at the IBIAS pin at VIN = 0.2 V at ff_cold on the
-* extracted buffer, and with 10 ns it settles. 10 us is five times the slowest wake-up.
-optran 1 1 1 10n 10u 0
+* turn off ngspice's transient fallback, so that a point it would have rescued stops instead
+optran 1 1 1 0 0 0
 
 * one buffer, four operating points solved one after another: two for each pair,
 * outside the detector's hysteresis so that each point has a single SEL state

@@ -2,9 +2,11 @@
 .subckt akerail_bias VDD VSS IBIAS PD PDB NBIAS NCAS PBIAS PCAS NTAIL PTAIL
 
 * Invert PD
-* sized to drive the switch gates of every block
-xmpinv PDB PD VDD VDD sg13_hv_pmos w=4u l=0.5u
-xmninv PDB PD VSS VSS sg13_hv_nmos w=2u l=0.5u
+* Four times the size the switch gates need for speed. Every MOS gate loads PDB with the
+* gmin of its own internal gate node during gmin stepping, and a weaker inverter let PDB sag
+* to 1.1 V there, turning the power-down clamps half on.
+xmpinv PDB PD VDD VDD sg13_hv_pmos w=16u l=0.5u ng=4
+xmninv PDB PD VSS VSS sg13_hv_nmos w=8u l=0.5u ng=4
 
 * Take in the reference current
 * PMOS because the pin sits above 2 V, where an NMOS switch fails at 3.0 V

@@ -17,14 +17,25 @@ xcref GREF VSS cap_cmim w=14u l=14u
 xmtail_a TAIL NTAIL VSS VSS sg13_hv_nmos w=5u l=1u
 xmtail_b TAIL NTAIL VSS VSS sg13_hv_nmos w=5u l=1u
 * 40 um2 per side keeps the offset sigma near 1 mV
-xmin VINT VIN TAIL VSS sg13_hv_nmos w=20u l=2u ng=2
+xmin VINT VIND TAIL VSS sg13_hv_nmos w=20u l=2u ng=2
 xmref REFT GREF TAIL VSS sg13_hv_nmos w=20u l=2u ng=2
+* VIN through two divider units, about 330 kOhm and 25 ns with the gate
+* In gmin stepping VIN, fed from its source, came up long before GREF, and the comparator
+* latched on the wrong side of GREF. Behind this resistor VIN lags as GREF does.
+xrvin1 VIN VINM VSS rhigh w=0.5u l=51u
+xrvin2 VINM VIND VSS rhigh w=0.5u l=51u
 * five 1 um fingers, short and small so the released load node slews fast
 xmdiodein VINT VINT VDD VDD sg13_hv_pmos w=5u l=0.5u ng=5
 xmdioderef REFT REFT VDD VDD sg13_hv_pmos w=5u l=0.5u ng=5
-* seven fingers against the diode's five, 1.4 times, for 37 mV to 48 mV of static hysteresis
-xmcrossin VINT REFT VDD VDD sg13_hv_pmos w=7u l=0.5u ng=7
-xmcrossref REFT VINT VDD VDD sg13_hv_pmos w=7u l=0.5u ng=7
+* eighteen fingers against the diode's five, degenerated below, for 40 mV to 70 mV of hysteresis
+xmcrossin VINT REFT SIN VDD sg13_hv_pmos w=18u l=0.5u ng=18
+xmcrossref REFT VINT SREF VDD sg13_hv_pmos w=18u l=0.5u ng=18
+* about 9 kOhm each, rppd for its low temperature coefficient
+* The degeneration caps the feedback devices' gain at high current, so the loads have a single
+* state while the node loads of gmin stepping exceed the tail current. Undegenerated, the pair
+* latched at random there, and no operating point was found at VIN 0.2 V to 1.0 V at ff_cold.
+xrdegin VDD SIN VSS rppd w=0.5u l=17.4u
+xrdegref VDD SREF VSS rppd w=0.5u l=17.4u
 
 * Convert to a single-ended output
 * two fingers, 0.4 of the diode current, to keep the block near 20 uA

@@ -28,9 +28,12 @@ xcapdb DB VDD cap_cmim w=6u l=6u
 
 * switch gate drivers
 * about 0.3 pF of chopper gates on each line; both lines one inverter from the storage pair
-xchopp CHOP DB VDD VDD sg13_hv_pmos w=4u l=0.4u
-xchopn CHOP DB VSS VSS sg13_hv_nmos w=2u l=0.45u
-xchopbp CHOPB D VDD VDD sg13_hv_pmos w=4u l=0.4u
-xchopbn CHOPB D VSS VSS sg13_hv_nmos w=2u l=0.45u
+* Sized, like the PD inverter, to hold the lines at the rails against the gmin that gmin
+* stepping puts on every switch gate. At a quarter of this, CHOPB sagged to 0.9 V, the
+* crossed input switches shorted VIN to VOUT, and the operating point was lost.
+xchopp CHOP DB VDD VDD sg13_hv_pmos w=16u l=0.4u ng=4
+xchopn CHOP DB VSS VSS sg13_hv_nmos w=8u l=0.45u ng=4
+xchopbp CHOPB D VDD VDD sg13_hv_pmos w=16u l=0.4u ng=4
+xchopbn CHOPB D VSS VSS sg13_hv_nmos w=8u l=0.45u ng=4
 
 .ends akerail_polarity

@@ -700,10 +700,11 @@ def draw_stage_p(layout):
 def draw_divider(block, left, y, below, above, touch, k):
     pitch = 0.9
     start = left + 3.0
-    ends = [("VSS", "VSS"), ("TOP", "R1"), ("GREF", "R1"), ("GREF", "R3"), ("VSS", "R3"), ("VSS", "VSS")]
+    ends = [("VSS", "VSS"), ("TOP", "R1"), ("GREF", "R1"), ("GREF", "R3"), ("VSS", "R3"), ("VSS", "VSS"),
+            ("VIN", "VINM"), ("VIND", "VINM")]
     centres = [y + 0.45 + i * pitch for i in range(len(ends))]
 
-    # Place equal units, a dummy at each end
+    # Place equal units, a dummy at each end of the divider, and the detector's input resistor above
     for centre in centres:
         block.pcell("rhigh", {"w": "0.5u", "l": "51u"}, start, centre + 0.25, angle=270.0)
 
@@ -722,22 +723,65 @@ def draw_divider(block, left, y, below, above, touch, k):
             if ends[i][side] == ends[i + 1][side] != "VSS":
                 block.box("Metal1", head - 0.13, centres[i], head + 0.13, centres[i + 1])
 
-    # Bring TOP and GREF down to their tracks
-    columns = {"GREF": start - 1.0, "TOP": start - 1.7}
-    for net, unit in (("TOP", 1), ("GREF", 2)):
+    # Bring TOP, GREF and the input resistor's ends down to their tracks
+    columns = {"GREF": start - 1.0, "TOP": start - 1.7, "VIN": start - 3.1, "VIND": start - 3.8}
+    for net, unit in (("TOP", 1), ("GREF", 2), ("VIN", 6), ("VIND", 7)):
         x = columns[net]
         block.box("Metal1", x, centres[unit] - 0.15, left_head, centres[unit] + 0.15)
         block.drop(x, centres[unit], below[net])
         touch(k, net, x)
 
-    # Tie the dummies and the divider foot to VSS
+    # Tie the dummies and the divider foot to VSS, below the input resistor
+    top = centres[5]
     for x, head, units in ((start - 2.4, left_head, (0, 4, 5)), (start + 52.3, right_head, (0, 5))):
         for unit in units:
             block.box("Metal1", x, centres[unit] - 0.15, head, centres[unit] + 0.15)
-        block.box("Metal1", x - 0.15, low, x + 0.15, high)
+        block.box("Metal1", x - 0.15, low, x + 0.15, top)
         block.drop(x, low, below["VSS"])
         touch(k, "VSS", x)
     block.rows[k]["width"] = start + 52.6 - left
+
+
+def draw_degeneration(block, left, y, below, above, touch, k):
+    device = block.devices["xrdegin"]
+    length = device.size("l")
+    pitch = 0.9
+    start = left + 3.0
+    ends = [("VDD", "VDD"), ("VDD", "SIN"), ("VDD", "SREF"), ("VDD", "VDD")]
+    centres = [y + 0.45 + i * pitch for i in range(len(ends))]
+
+    # Place the matched pair between dummies
+    for centre in centres:
+        block.pcell("rppd", {"w": "0.5u", "l": f"{length}u"}, start, centre + 0.25, angle=270.0)
+
+    # Cover the gaps between units
+    low, high = centres[0], centres[-1]
+    block.box("pSD", start - 0.61, low - 0.43, start + length + 0.61, high + 0.43)
+    block.box("EXTBlock", start - 0.61, low - 0.45, start + length + 0.61, high + 0.45)
+    block.box("SalBlock", start, low - 0.45, start + length, high + 0.45)
+
+    # Tie every left head and the dummies to VDD
+    left_head, right_head = start - 0.28, start + length + 0.28
+    x = start - 1.2
+    for unit in range(len(ends)):
+        block.box("Metal1", x, centres[unit] - 0.15, left_head, centres[unit] + 0.15)
+    block.box("Metal1", x - 0.15, low, x + 0.15, high)
+    block.drop(x, low, below["VDD"])
+    touch(k, "VDD", x)
+    x = start + length + 1.2
+    for unit in (0, 3):
+        block.box("Metal1", right_head, centres[unit] - 0.15, x, centres[unit] + 0.15)
+    block.box("Metal1", x - 0.15, low, x + 0.15, high)
+    block.drop(x, low, below["VDD"])
+    touch(k, "VDD", x)
+
+    # Bring SIN and SREF down beside the right heads
+    for net, unit, offset in (("SIN", 1, 0.6), ("SREF", 2, 1.4)):
+        xs = right_head - offset
+        block.box("Metal1", xs - 0.15, centres[unit] - 0.15, right_head, centres[unit] + 0.15)
+        block.drop(xs, centres[unit], below[net])
+        touch(k, net, xs)
+    block.rows[k]["width"] = start + length + 1.5 - left
 
 
 def draw_reference_cap(block, touch):
@@ -792,8 +836,9 @@ def draw_detector(layout):
     units += [("xmtop", 2)] * 2
     block.row(units, "p", gap=PMOS_GAP)
 
-    # Lay the GREF divider flat above the loads, and its capacitor beside the pair
-    block.special(5.4, draw_divider, channel_nets_below=["TOP", "GREF", "VSS"])
+    # Lay the degeneration pair and the GREF divider flat above the loads, the capacitor beside the pair
+    block.special(3.6, draw_degeneration, channel_nets_below=["VDD", "SIN", "SREF"])
+    block.special(7.2, draw_divider, channel_nets_below=["TOP", "GREF", "VSS", "VIN", "VIND"])
     block.overlay(draw_reference_cap)
 
     # Keep SEL and SELB beyond the supply columns from NTAIL and VIN
