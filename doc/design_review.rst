@@ -555,3 +555,84 @@ The outlines alone now add up to 49,579 um2, so the 0.05 mm2 can be reached only
 reshaping blocks. The two stages would have to stand as tall as the output block (147 um)
 and as much narrower, and the space above the bias block would have to be taken by a
 narrower bias block.
+
+Review of the landed chopped buffer
+-----------------------------------
+
+The landed buffer with polarity inversion was run from a clean clone and tried with plain
+decks on the flat extraction, and the plan's section on robustness, margins and small-signal
+characteristics was then read by a reviewer with no part in it. The table gives each
+finding with what covers it. Unless a row says otherwise, its result comes from ``signoff
+run signoff/akerail.toml`` (blocks) and ``signoff run signoff/akerail_top.toml`` (whole
+buffer), both extracted, at revision 45b1816.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and result
+   * - 1
+     - A plain deck (PD and POL tied low, no nodeset, no shunt) finds no operating point at
+       ff_cold with VIN at 0.2 V, 0.3 V or 1.0 V and no DC load, at tt with 10 kOhm and
+       250 pF in series as the only load, and with two buffers on adjacent ladder taps.
+     - an integrator cannot simulate the IP
+     - the comparator's feedback pair degenerated, VIN delayed to the comparator as GREF
+       is, the PD and CHOP drivers widened (doc/failures.rst, "No operating point in a
+       plain deck")
+     - rows op_plain, op_plain_inverted, op_ladder and op_ladder_inverted at every corner
+       on both views. The listed cases converge as plain decks at every corner on the
+       schematic and the extraction of 45b1816 (scratch decks, ``optran 1 1 1 0 0 0``)
+   * - 2
+     - Wake-up at ss_hot spends 0.2 us before VOUT moves, 0.65 us slewing and 0.65 us
+       settling, 1.85 us in all and 2.03 us after a polarity change.
+     - margin where the IP differs from its anchors
+     - aims of 1 us, 3 V/us, 65 deg and 400 uA as goals of signoff
+     - not built yet: the margins stand in signoff/pending
+   * - 3
+     - The datasheet gives no supply rejection, output impedance or noise.
+     - first characteristics of a reference buffer unshown
+     - a small-signal bench at every corner on both views, the output_noise row, PSRR and
+       output impedance reported
+     - row output_noise (at most 0.29 mV) met at every corner on both views; the figures
+       are tabulated in doc/small_signal.rst and the datasheet
+   * - 4
+     - A row of at least 37 dB PSRR at 130 kHz cannot be met, because above the dominant
+       pole the Miller capacitor ties MP's gate to VOUT while MP's source follows VDD.
+     - a row pending by construction
+     - PSRR reported at five frequencies, with no row
+     - 24.9 dB to 29.8 dB at 130 kHz over the corners, pairs and polarities (doc/small_signal.rst)
+   * - 5
+     - The slew aims cannot come from an adaptive tail alone: one edge is capped at the
+       folding current over Cc, the other at the drive branch's sink over Cc at B.
+     - aims missed after attempts spent on the wrong knob
+     - both caps stated in the plan; a boost must reach the folding devices and the drive
+       branch, or Cc must fall
+     - not built yet: the margins stand in signoff/pending
+   * - 6
+     - op_plain as first drafted ran with the configurations' ``rshunt=1e12``, which an
+       integrator's deck does not have.
+     - the row could pass while an integrator's deck fails
+     - ``.option rshunt=1e30`` in the op decks; rshunt to leave the configurations once
+       every bench converges without it
+     - a 1 pA source into a lone 1 fF capacitor reads 1.0 V with rshunt=1e12 and 1e18 V
+       with the deck's line (tt). Without rshunt the power-down operating point of the
+       handover and slew benches failed at ff_cold, so the configurations keep it, with
+       the reason beside the option, and the power-down point stands in signoff/pending
+   * - 7
+     - A single DC solution contradicts the latch and the hysteresis, the ninth of nine
+       even levels sits at GREF, and the error alone would not show a half-on CHOP or SEL.
+     - a requirement no circuit can meet, and a blind figure
+     - convergence required, either bistable state accepted, SEL and CHOP printed and
+       held within a tenth of VDD of a rail, no level within 60 mV of GREF
+     - op_plain prints SEL and CHOP at each level and gives no figure for one off the
+       rails; its levels come no nearer GREF than 0.2 V
+   * - 8
+     - ``.noise`` was called exact, but the buffer is powered down every line, inside the
+       band.
+     - a datasheet figure stated as exact
+     - every noise figure labelled an estimate for the awake, settled buffer
+     - the small-signal bench and the datasheet say so
