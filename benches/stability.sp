@@ -19,16 +19,6 @@ vdrive vfb vout dc 0 ac 1
 rload vout mid 2k
 cload vout 0 100p
 
-* start the output at the input and the stage outputs near node A
-* Each point restarts from these values, because the previous point's solution left the
-* operating point at VIN = 0.2 V without convergence on the extracted buffer.
-.nodeset v(vout)={vpoint} v(vfb)={vpoint} v(xdut.outn)={vdd-0.8} v(xdut.outp)={vdd-0.8}
-
-* start node A, node B and the comparator near each point's own solution
-* Without them no method reached the point at VIN = 0.2 V at ff_cold on the extracted buffer.
-.nodeset v(xdut.xoutput.a)={vpoint > vdd-0.6 ? vdd-1.4 : vdd-0.8} v(xdut.xoutput.b)={0.7 + 0.3*max(0, 1-vpoint)}
-.nodeset v(xdut.sel)={vpoint > vdd/2 ? vdd : 0} v(xdut.selb)={vpoint > vdd/2 ? 0 : vdd}
-
 * set the polarity latch from pol, as PD never opens it here
 * A nodeset alone does not outlast ngspice's gmin stepping, which loads every node with up
 * to 1 mS to ground and leaves the latch at CHOP low, so each storage node is also tied to

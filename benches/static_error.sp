@@ -9,8 +9,8 @@ vpd pd 0 0
 vpol pol 0 {pol*vdd}
 
 * input from VDD-0.2 V down to 0.2 V and back up, in one sweep of vsweep
-* A second sweep would need its own operating point at 0.2 V, which converges at no
-* corner once the choppers are in, while the one at VDD-0.2 V converges at every corner.
+* One sweep needs one operating point. Before the comparator's mend (doc/failures.rst, "No
+* operating point in a plain deck") the one at 0.2 V converged at no corner.
 vsweep sweep 0 0
 bsrc src 0 v = 0.2 + abs(v(sweep))
 rsrc src vin 10k

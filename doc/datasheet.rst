@@ -92,6 +92,16 @@ Tie VFB to VOUT at the tap itself, so that the drop along the wire to the tap is
 the loop. Feed IBIAS from a current source of 10 uA at VDD. Every bias current of the
 buffer is mirrored from it.
 
+In simulation the awake buffer needs no nodeset, initial condition or option of its own.
+With PD low and POL tied to a rail, ngspice reaches its operating point by Newton's method
+or gmin stepping at every corner, with or without a DC load at VOUT, and with two buffers
+driving adjacent ladder taps (rows op_plain and op_ladder, which also turn off ngspice's
+transient fallback). A deck that starts with PD high is different: the folding, tail and
+cascode nodes of the stages then have no DC path, and at ff_cold ngspice needs a node shunt
+there (``.option rshunt=1e12``, 1 TOhm from every node to ground) or its transient
+fallback. The sign-off runs use ``method=gear reltol=1e-4 rshunt=1e12``, and the two op
+benches take the shunt out again.
+
 The output is stable into the full load with either stage selected, with at least 61 deg
 of phase margin at every corner on the extracted layout, at either level of POL. It slews at 1.8 V/us or more into
 the full load, and after gray-level steps across GREF and out to 0.2 V and VDD - 0.2 V it
@@ -383,6 +393,64 @@ power-downs.
      - at least 70 dB aimed at
      - 67.7 dB (ss_hot)
      - 68.0 dB (ss_hot)
+
+Small-signal characteristics
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The small-signal testbench closes the loop, drives VIN through 10 kOhm and loads VOUT with
+2 kOhm to mid-supply and 100 pF. Each pair is selected by its own level, VDD/2 + 0.4 V for
+the NMOS pair and VDD/2 - 0.4 V for the PMOS pair, and each cell gives the worse of POL low
+and POL high. The supply rejection is taken with 1 V of ripple on VDD, and the output
+impedance includes the load. The input noise is referred to the source and includes its
+10 kOhm (12.9 nV/rtHz at 27 C). The figures come from the small_signal bench of ``signoff
+run signoff/akerail_top.toml`` (whole buffer, extracted) at revision e1b0487. The blocks
+view gives the same figures within 0.1 dB and 2 %, and ``doc/small_signal.rst`` lists
+every point of both views.
+
+Note that ``.noise`` sees the awake, settled buffer and not its power-down at every line, so
+every noise figure is an estimate for the awake buffer. The output noise is held to at most
+0.29 mV rms from 1 Hz to 10 MHz, a tenth of a 10-bit step at 3.0 V, by the row
+output_noise on both views, and it is at most 0.098 mV (ff_hot, PMOS pair).
+
+=====================================  ====  ======  =======  ======  =======  ======
+Figure                                 Pair  tt      ss_cold  ss_hot  ff_cold  ff_hot
+=====================================  ====  ======  =======  ======  =======  ======
+PSRR at 100 Hz (dB)                    NMOS  86.4    86.9     84.9    75.8     76.0
+PSRR at 100 Hz (dB)                    PMOS  88.9    89.8     87.2    79.4     77.8
+PSRR at 10 kHz (dB)                    NMOS  49.9    49.4     47.3    51.8     49.7
+PSRR at 10 kHz (dB)                    PMOS  50.0    49.9     47.2    52.0     49.3
+PSRR at 130 kHz (dB)                   NMOS  27.7    27.1     25.1    29.5     27.4
+PSRR at 130 kHz (dB)                   PMOS  27.7    27.6     25.0    29.7     27.1
+PSRR at 259 kHz (dB)                   NMOS  21.7    21.1     19.2    23.5     21.5
+PSRR at 259 kHz (dB)                   PMOS  21.7    21.6     19.0    23.7     21.1
+PSRR at 1 MHz (dB)                     NMOS  10.4    10.0     8.7     11.9     10.2
+PSRR at 1 MHz (dB)                     PMOS  10.0    10.0     7.9     11.8     9.3
+Output impedance at 1 kHz (Ohm)        NMOS  0.202   0.208    0.337   0.158    0.254
+Output impedance at 1 kHz (Ohm)        PMOS  0.154   0.138    0.268   0.115    0.213
+Output impedance at 1 MHz (Ohm)        NMOS  191     194      290     139      223
+Output impedance at 1 MHz (Ohm)        PMOS  154     138      256     108      209
+Input noise at 1 kHz (nV/rtHz)         NMOS  168     160      209     145      190
+Input noise at 1 kHz (nV/rtHz)         PMOS  168     154      212     144      198
+Input noise at 100 kHz (nV/rtHz)       NMOS  44.6    41.6     57.5    38.4     53.4
+Input noise at 100 kHz (nV/rtHz)       PMOS  46.4    41.0     60.6    39.5     58.4
+Output noise, 1 Hz to 10 MHz (uV rms)  NMOS  72.2    64.9     79.1    70.3     85.5
+Output noise, 1 Hz to 10 MHz (uV rms)  PMOS  82.0    72.5     89.5    79.7     98.1
+=====================================  ====  ======  =======  ======  =======  ======
+
+Above the dominant pole, near 1 kHz, the Miller capacitor ties the gate of the output PMOS
+to VOUT while its source follows VDD, so the supply rejection falls by 20 dB a decade
+towards the loop's unity-gain frequency. A ripple at the line rate repeats every line and
+does not change sign with POL, so it adds to the residual offset of every tap.
+
+.. image:: small_signal.png
+   :width: 100%
+
+Supply rejection and output noise density of each pair against frequency at tt (tt,
+3.3 V, 27 C), POL low, load 2 kOhm to mid-supply with 100 pF, extracted layout of the
+whole buffer (``make small-signal``, see ``doc/small_signal.rst`` for its revision).
+
+With POL inverted once a frame, each buffer's untrimmed offset alternates at half the frame
+rate, 30 Hz in a 60 Hz panel, and its amplitude is that offset: FLICKER_TEXT
 
 Offsets and residuals
 ~~~~~~~~~~~~~~~~~~~~~

@@ -604,7 +604,7 @@ buffer), both extracted, at revision 45b1816.
        pole the Miller capacitor ties MP's gate to VOUT while MP's source follows VDD.
      - a row pending by construction
      - PSRR reported at five frequencies, with no row
-     - 24.9 dB to 29.8 dB at 130 kHz over the corners, pairs and polarities (doc/small_signal.rst)
+     - 25.0 dB to 29.7 dB at 130 kHz over the corners and pairs, worse polarity (datasheet, "Small-signal characteristics")
    * - 5
      - The slew aims cannot come from an adaptive tail alone: one edge is capped at the
        folding current over Cc, the other at the drive branch's sink over Cc at B.

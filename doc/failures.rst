@@ -714,3 +714,32 @@ pair of buffers on adjacent ladder taps and the 10 kOhm with 250 pF load converg
 corner. op_plain and op_ladder are the rows that hold it. Either change alone left cases
 that failed: the degeneration by itself failed 3 of 80 on the extraction, and with the
 input resistor but the old drivers 3 of 180 failed on the schematic.
+
+Power-down operating point without the shunt
+--------------------------------------------
+
+Once the awake buffer converged with no help, ``rshunt=1e12`` was taken out of both
+configurations and ``make signoff`` was started at revision 45b1816. The transient benches
+take their operating point with PD high, and there the handover and slew benches found none
+at ff_cold ("Transient op failed, timestep too small") and needed ngspice's transient
+fallback at ss_cold and tt, as did the quiescent bench at tt. A scratch deck with PD high,
+no shunt and the fallback turned off failed at ff_cold and ss_cold on both the schematic
+and the extraction. In power-down the tails, bias lines and cascode gates are clamped off,
+so the folding, tail, branch and mirror nodes of both stages lie between devices that are
+all off and have no DC path but leakage, which at -20 C is too small for the solver. The run
+was stopped, and both configurations keep rshunt with this reason beside the option. A
+clamp on each such node would mend it; until then the power-down operating point stands in
+signoff/pending.
+
+Stability bench lost by its own nodesets
+----------------------------------------
+
+With ngspice's transient fallback turned off in the stability bench, its operating point at
+VIN = 0.2 V failed at ff_cold on the blocks (``signoff run signoff/akerail.toml`` at revision
+e1b0487), and the rows phase_margin_n and phase_margin_p gave no figure there. The deck
+still carried nodesets of VOUT, the stage outputs, node A, node B and SEL, written for the
+circuit before the mend of the plain-deck operating point. The whole-buffer run was not
+affected, because the flat extraction has no node named xoutput.a or xoutput.b. Without
+those nodesets, and with the latch's nodesets and ties kept, the bench gave every figure at
+every corner on both views (``signoff sim`` of the stability bench at every corner on both
+configurations): 64.0 deg and 61.1 deg at ff_cold on the blocks.
