@@ -27,7 +27,7 @@ xrvin2 VINM VIND VSS rhigh w=0.5u l=51u
 * five 1 um fingers, short and small so the released load node slews fast
 xmdiodein VINT VINT VDD VDD sg13_hv_pmos w=5u l=0.5u ng=5
 xmdioderef REFT REFT VDD VDD sg13_hv_pmos w=5u l=0.5u ng=5
-* eighteen fingers against the diode's five, degenerated below, for 40 mV to 70 mV of hysteresis
+* eighteen fingers against the diode's five, degenerated below, for 19 mV to 61 mV of static hysteresis
 xmcrossin VINT REFT SIN VDD sg13_hv_pmos w=18u l=0.5u ng=18
 xmcrossref REFT VINT SREF VDD sg13_hv_pmos w=18u l=0.5u ng=18
 * about 9 kOhm each, rppd for its low temperature coefficient

@@ -83,10 +83,10 @@ Using the buffer
 ----------------
 
 The figures in this section come from the whole buffer's extracted layout in the run named
-under electrical characteristics, at revision 16c271b and at POL low. The comparator
+under electrical characteristics, at revision e1b0487 and at POL low. The comparator
 thresholds come from the detector block of the model bench in the blocks run of the same
-revision, and the IBIAS pin voltage from the quiescent deck of the whole-buffer run, with a
-measurement of v(ibias) added to a copy of it.
+revision, and the IBIAS pin voltage from the quiescent deck of the whole-buffer run of
+revision 16c271b, with a measurement of v(ibias) added to a copy of it.
 
 Tie VFB to VOUT at the tap itself, so that the drop along the wire to the tap is inside
 the loop. Feed IBIAS from a current source of 10 uA at VDD. Every bias current of the
@@ -109,13 +109,13 @@ settles to within 0.2 mV in 5 us.
 
 As the input crosses GREF, the comparator hands the output over to the other stage. The
 output then steps by up to 10 mV on the extracted layout, and the comparator kicks VIN by
-up to 2.9 mV through a 10 kOhm source, some 50 ns before SEL switches. The hysteresis is
-about 40 mV wide (1.628 V to 1.670 V at tt), so a level that rests near GREF selects one
-stage and keeps it.
+up to 2.7 mV through a 10 kOhm source just before SEL switches. The hysteresis is 34 mV
+wide at tt (1.632 V to 1.666 V), from 19 mV at ss_cold to 61 mV at ff_hot, so a level that
+rests near GREF selects one stage and keeps it.
 
 Assert PD to switch the buffer off. Every bias line is then clamped, the divider and the
 comparator are cut off, and both output devices are off, so VOUT is left at high impedance
-and the supply current falls to leakage, at most 17.9 nA at ff_hot with the bias current
+and the supply current falls to leakage, at most 22.5 nA at ff_hot with the bias current
 off. Between line periods a string driven by several buffers therefore settles toward its
 mean level. After PD is released with the input at 2.8 V, the output is within 5 mV of its
 final value in under 1.9 us at every corner. After a supply ramp from 0 V in 10 us with PD
@@ -134,7 +134,7 @@ POL is taken by a latch that is transparent while PD is high and holds while PD 
 Change POL during a power-down (PD high), and the buffer wakes with the new polarity when
 PD is released. An edge of POL while the buffer is awake (PD low) has no effect until the
 next power-down. The figures below come from the polarity bench on the whole buffer,
-extracted, in ``signoff run signoff/akerail_top.toml`` at revision 16c271b, at every
+extracted, in ``signoff run signoff/akerail_top.toml`` at revision e1b0487, at every
 corner; the latch delay was read from that bench's waveform file, the other figures are
 the bench's own. In that bench PD is high for 1 us at a time, POL changes while PD is low
 and the input is 2.8 V, then 0.4 V.
@@ -148,29 +148,33 @@ and the input is 2.8 V, then 0.4 V.
      - Worst figure
    * - PD rises with POL at a new level
      - CHOP takes POL, measured from PD crossing VDD/2 to CHOP crossing VDD/2
-     - 4.9 ns (ss_hot)
+     - 3.2 ns (ss_hot)
    * - PD falls after a change of POL
      - CHOP holds; VOUT is within 5 mV of its final level (wake_up_polarity, at most 4 us)
-     - 2.03 us (ss_hot)
+     - 2.04 us (ss_hot)
    * - POL edge while PD is low
      - CHOP does not move; VOUT moves by at most 1 mV until the next power-down
        (polarity_hold)
-     - 0.014 mV (ff_hot)
+     - 0.015 mV (ff_hot)
    * - supply ramp with PD low
      - CHOP powers up low, the state of a buffer with POL tied low (start_up bench, which
        checks CHOP)
      - met at every corner
 
 Hold PD high for at least 1 us with full supply and bias before each release, as every
-transient bench does; the 4.9 ns is the latch alone, and the buffer's wake time is counted
+transient bench does; the 3.2 ns is the latch alone, and the buffer's wake time is counted
 from the release of PD.
 
 Electrical characteristics
 --------------------------
 
-Each cell gives the worst figure over the corners, and the corner where it occurs. Every
-figure comes from revision 16c271b, whose circuit and layout later revisions keep. The
-views are these, and each names its run.
+Each cell gives the worst figure over the corners, and the corner where it occurs. The
+blocks, whole-buffer and model figures come from revision e1b0487, except the blocks' phase
+margins, which come from ``signoff sim signoff/akerail.toml stability`` at every corner with
+the deck of revision ccf0335 (the blocks run lost that bench's operating point at ff_cold,
+see doc/failures.rst, "Stability bench lost by its own nodesets"). The schematic figures
+come from the commands below at revision ccf0335. The views are these, and each names its
+run.
 
 .. list-table::
    :header-rows: 1
@@ -225,16 +229,16 @@ With POL low
      - 1 (every corner)
      - 1 (every corner)
      -
-     - 1 at four corners; no figure at ff_cold
+     - 1 (every corner)
    * - handover_step
      - at most 25 mV
-     - 9.92 mV (ff_hot)
-     - 9.91 mV (ff_hot)
+     - 9.67 mV (ff_hot)
+     - 9.66 mV (ff_hot)
      -
-     - 10.22 mV (ff_hot); no figure at ff_cold
+     - 10.08 mV (ff_hot)
    * - handover_step_mismatch
      - at most 25 mV
-     - 12.92 mV (tt, 20 samples)
+     - 11.71 mV (tt, 20 samples)
      - not judged
      -
      - 12.08 mV (tt, 20 samples)
@@ -264,10 +268,10 @@ With POL low
      - 62.0 deg (ff_cold)
    * - wake_up
      - at most 4 us
-     - 1.85 us (ss_hot)
-     - 1.85 us (ss_hot)
-     - 1.85 us (ss_hot), fitted
-     - 1.82 us (ss_hot)
+     - 1.87 us (ss_hot)
+     - 1.87 us (ss_hot)
+     - 1.87 us (ss_hot), fitted
+     - 1.83 us (ss_hot)
    * - function_tt
      - at most 25 mV
      - 0.039 mV (tt)
@@ -294,10 +298,10 @@ With POL low
      - not judged
    * - power_down_current (stretch)
      - at most 200 nA
-     - 17.9 nA (ff_hot)
-     - 17.9 nA (ff_hot)
-     - 16.9 nA (ff_hot)
-     - 17.1 nA (ff_hot)
+     - 22.5 nA (ff_hot)
+     - 22.5 nA (ff_hot)
+     - 21.5 nA (ff_hot)
+     - 21.5 nA (ff_hot)
    * - phase_margin_n_stretch, phase_margin_p_stretch (stretch)
      - at least 60 deg
      - 61.1 deg (ff_cold)
@@ -323,10 +327,7 @@ With POL low
      -
      - 75.0 dB (ff_hot)
 
-The schematic's hand-over bench at ff_cold with POL low stops with "timestep too small" at
-the comparator's rising edge (VIN near 1.83 V), so that cell has no figure there; the same
-bench gives 4.72 mV at ff_cold with POL high, and both extracted views give a figure at
-every corner (doc/failures.rst, "Schematic hand-over stopped at ff_cold"). The model has
+The model has
 no mismatch of its own and no inner nets that the hand-over and start-up benches probe, so
 those cells are empty. Its quiescent current is read with the input at 1.0 V, where the
 PMOS stage is selected. Its wake time is not a prediction, because the model bench fits
@@ -359,8 +360,8 @@ power-downs.
      - 1 (every corner)
    * - handover_step_inverted
      - at most 25 mV
-     - 10.01 mV (ff_hot)
-     - 10.22 mV (ff_hot)
+     - 9.76 mV (ff_hot)
+     - 10.08 mV (ff_hot)
    * - slew_rising_inverted
      - at least 1 V/us
      - 2.05 V/us (ss_hot)
@@ -383,11 +384,11 @@ power-downs.
      - 0.196 mV (ff_hot)
    * - wake_up_polarity
      - at most 4 us
-     - 2.03 us (ss_hot)
+     - 2.04 us (ss_hot)
      - 1.95 us (ss_hot)
    * - polarity_hold
      - at most 1 mV
-     - 0.014 mV (ff_hot)
+     - 0.015 mV (ff_hot)
      - 0.005 mV (ss_hot)
    * - loop gain at 100 Hz, NMOS pair (aim, no row)
      - at least 70 dB aimed at
@@ -450,7 +451,11 @@ Supply rejection and output noise density of each pair against frequency at tt (
 whole buffer (``make small-signal``, see ``doc/small_signal.rst`` for its revision).
 
 With POL inverted once a frame, each buffer's untrimmed offset alternates at half the frame
-rate, 30 Hz in a 60 Hz panel, and its amplitude is that offset: FLICKER_TEXT
+rate, 30 Hz in a 60 Hz panel, and its amplitude is that offset. The offset bench gives
+4.96 mV for the NMOS pair (tt, -20 C) and 4.06 mV for the PMOS pair (tt, 125 C), the worse
+end of mean and 3 sigma over 50 mismatch samples on the blocks (``signoff run
+signoff/akerail.toml`` at revision e1b0487). The eye sees the residual, the mean of the two
+frames, which is at most 0.104 mV in the same run.
 
 Offsets and residuals
 ~~~~~~~~~~~~~~~~~~~~~
@@ -473,30 +478,30 @@ same way.
      - Model
    * - offset_n
      - within 10 mV
-     - 4.46 mV (tt, -20 C)
+     - 4.96 mV (tt, -20 C)
      - 4.04 mV (tt, -20 C)
      - takes a part's offsets as instance parameters
    * - offset_p
      - within 10 mV
-     - -4.12 mV (tt, 125 C)
+     - 4.06 mV (tt, 125 C)
      - 4.16 mV (tt, 125 C)
      - takes a part's offsets as instance parameters
    * - residual_n
      - within 1 mV
-     - 0.102 mV (tt, 125 C)
+     - 0.104 mV (tt, 125 C)
      - 0.101 mV (tt, 125 C)
      - the mean of the part's two offsets, by construction
    * - residual_p
      - within 1 mV
-     - 0.059 mV (tt, 125 C)
+     - 0.058 mV (tt, 125 C)
      - 0.061 mV (tt, 125 C)
      - the mean of the part's two offsets, by construction
    * - model_agreement_mismatch (own row)
      - at most 1 mV
      - 
      - 
-     - 0.409 mV (tt, sample 3 of 5), in ``signoff sim signoff/akerail.toml agreement
-       --corner tt --samples 5`` on 16c271b with the agreement deck of 1e87947
+     - 0.279 mV (tt, sample 4 of 5), in ``signoff run signoff/akerail.toml`` at
+       revision e1b0487
 
 The whole buffer is not run under mismatch, as signoff notes in its run. The model has no
 mismatch of its own: each instance takes a part's offsets of each pair, one share that
@@ -623,9 +628,10 @@ points beside the hand-over are left out.
 Every parameter comes from block decks in ``model/decks/`` run on the extracted blocks at
 the corner of the run, and nothing is kept between runs. The bench then runs the
 static-error sweep of the static_error bench on the model and on the transistors, and the
-stability bench on the model alone; the stability bench of the same run gives the
-transistors' phase margin. The table comes from the model bench of ``signoff
-run signoff/akerail.toml`` at revision 16c271b.
+stability bench on the model alone; the stability bench gives the transistors' phase
+margin. The table comes from the model bench of ``signoff run signoff/akerail.toml`` at
+revision e1b0487, and the transistors' phase margins from the stability runs of ccf0335
+named under electrical characteristics.
 
 .. list-table::
    :header-rows: 1
@@ -653,7 +659,7 @@ run signoff/akerail.toml`` at revision 16c271b.
      - 8.97
      - 69.3 / 65.0
      - 68.2 / 64.6
-     - 0.016
+     - 0.023
    * - ss_hot
      - 71.6 / 66.6
      - 1.27 / 1.18
@@ -743,9 +749,10 @@ Layout
 .. image:: layout.png
    :alt: Layout of the whole buffer
 
-The buffer measures 447.7 um by 147.1 um, 65,848 um2 (akerail.area_um2 in ``signoff run
-signoff/akerail_top.toml`` at revision 16c271b), more than the 50,000 um2 that is aimed at;
-the outlines of the six blocks alone add up to 49,579 um2 (design review, "Area budget").
+The buffer measures 451.8 um by 147.1 um, 66,445 um2 (akerail.area_um2 in ``signoff run
+signoff/akerail_top.toml`` at revision e1b0487), more than the 50,000 um2 that is aimed at;
+the outlines of the six blocks alone add up to about 50,150 um2 (design review, "Area
+budget", which counts 49,579 um2 before the comparator's mend of 45b1816).
 From the left, it holds the polarity latch, the bias block with the detector above it, the
 NMOS-input stage, the PMOS-input stage and the output stage, whose two Miller capacitors
 stand over its rows. Each input pair and the comparator pair are common-centroid with

@@ -59,7 +59,7 @@ low, the connection of a buffer with POL tied low.
 
 | Event | Behaviour |
 |---|---|
-| PD high | CHOP follows POL within 4.9 ns of PD rising (ss_hot, polarity bench on the whole buffer at 16c271b), both output gates clamped |
+| PD high | CHOP follows POL within 3.2 ns of PD rising (ss_hot, polarity bench on the whole buffer at e1b0487), both output gates clamped |
 | PD falls | CHOP holds, the buffer wakes within the wake-up row's 4 us |
 | POL edge while PD is low | VOUT moves by at most 1 mV (polarity_hold) |
 | supply ramp with PD low | CHOP low |
@@ -93,16 +93,17 @@ stage, MP and MN among them. Their bottom plates are Metal5 and their top plates
 TopMetal1, while the rows below are wired on Metal1 to Metal3, and the drawing script stops
 if any Via4 or Metal5 of the block lies under a capacitor.
 
-The buffer measures 447.7 um by 147.1 um (akerail.area_um2 = 65,848 um2 in
-`signoff run signoff/akerail_top.toml` at revision 16c271b), above the 0.05 mm2 that is
-aimed at. The outlines of the six blocks add up to 49,579 um2, and the space above the
-two stages and above the bias block is empty
+The buffer measures 451.8 um by 147.1 um (akerail.area_um2 = 66,445 um2 in
+`signoff run signoff/akerail_top.toml` at revision e1b0487), above the 0.05 mm2 that is
+aimed at. The outlines of the six blocks add up to about 50,150 um2, and the space above
+the two stages and above the bias block is empty
 ([doc/design_review.rst](doc/design_review.rst), "Area budget").
 
 Both input pairs and the comparator pair are common-centroid over two rows (ABBA over
 BAAB) with a dummy at each row end. Folding sources, tails, mirrors and the bias units are
 interdigitated with end dummies, and the GREF divider is four equal rhigh units in one row
-with a dummy at each end. MP and MN are each split into four finger groups with ties
+with a dummy at each end, under the comparator's two input units. The degeneration
+resistors of the comparator's feedback pair are two rppd units between dummies. MP and MN are each split into four finger groups with ties
 between them.
 The switches of each chopper stand in one orientation in the rows of their block, NMOS
 and PMOS apart, with each switch beside the one of the other phase that shares a node
@@ -158,10 +159,13 @@ the schematics. The offsets, their residuals, the mismatch step and function_tt 
 on the blocks alone, the rows at POL high and the polarity rows on the whole buffer alone,
 and every other row on both.
 
-The blocks figures come from `signoff run signoff/akerail.toml` at revision 16c271b and the
-whole-buffer figures from `signoff run signoff/akerail_top.toml` at the same revision, both
-run side by side by `make signoff` with signoff 1.6c on this machine; later revisions keep
-the circuit and the layout. Each cell gives the worst figure and its corner. Rows marked
+The figures come from `signoff run signoff/akerail.toml` (blocks) and `signoff run
+signoff/akerail_top.toml` (whole buffer) at revision e1b0487, run side by side by `make
+signoff` with signoff 1.6c on this machine. In that blocks run the stability bench lost its
+operating point at ff_cold, so the blocks' phase margins come from `signoff sim
+signoff/akerail.toml stability` at every corner with the deck of revision ccf0335, which
+dropped the nodesets that caused it ([doc/failures.rst](doc/failures.rst), "Stability bench
+lost by its own nodesets"). Each cell gives the worst figure and its corner. Rows marked
 POL high run their bench with `.param pol=1`, where the signal passes the other cascode
 branch and the other switches of every chopper.
 
@@ -169,59 +173,61 @@ branch and the other switches of every chopper.
 |---|---|---|---|---|
 | quiescent_current | at most 600 uA | 436.9 uA (tt) | 436.9 uA (tt) | met |
 | static_error | at most 25 mV | 0.20 mV (ff_hot) | 0.20 mV (ff_hot) | met |
-| offset_n | within 10 mV, mean and 3 sigma | 4.46 mV (tt, -20 C) | not judged | met |
-| offset_p | within 10 mV, mean and 3 sigma | -4.12 mV (tt, 125 C) | not judged | met |
-| residual_n | within 1 mV, mean and 3 sigma | 0.102 mV (tt, 125 C) | not judged | met |
-| residual_p | within 1 mV, mean and 3 sigma | 0.059 mV (tt, 125 C) | not judged | met |
+| offset_n | within 10 mV, mean and 3 sigma | 4.96 mV (tt, -20 C) | not judged | met |
+| offset_p | within 10 mV, mean and 3 sigma | 4.06 mV (tt, 125 C) | not judged | met |
+| residual_n | within 1 mV, mean and 3 sigma | 0.104 mV (tt, 125 C) | not judged | met |
+| residual_p | within 1 mV, mean and 3 sigma | 0.058 mV (tt, 125 C) | not judged | met |
 | transitions_rising, transitions_falling | exactly 1 | 1 (all) | 1 (all) | met |
-| handover_step | at most 25 mV | 9.92 mV (ff_hot) | 9.91 mV (ff_hot) | met |
-| handover_step_mismatch | at most 25 mV, mean and 3 sigma | 12.92 mV (tt, 20 samples) | not judged | met |
+| handover_step | at most 25 mV | 9.67 mV (ff_hot) | 9.66 mV (ff_hot) | met |
+| handover_step_mismatch | at most 25 mV, mean and 3 sigma | 11.71 mV (tt, 20 samples) | not judged | met |
 | slew_rising | at least 1 V/us | 2.05 V/us (ss_hot) | 2.05 V/us (ss_hot) | met |
 | slew_falling | at least 1 V/us | 1.80 V/us (ss_hot) | 1.80 V/us (ss_hot) | met |
 | phase_margin_n | at least 50 deg | 64.0 deg (ff_cold) | 63.8 deg (ff_cold) | met |
 | phase_margin_p | at least 50 deg | 61.1 deg (ff_cold) | 61.0 deg (ff_cold) | met |
-| wake_up | at most 4 us | 1.85 us (ss_hot) | 1.85 us (ss_hot) | met |
+| wake_up | at most 4 us | 1.87 us (ss_hot) | 1.87 us (ss_hot) | met |
 | function_tt | at most 25 mV | 0.039 mV (tt) | not judged | met |
 | function | at most 25 mV | 0.20 mV (ff_hot) | 0.20 mV (ff_hot) | met |
 | start_up | at most 25 mV | 0.054 mV (ff_hot) | 0.054 mV (ff_hot) | met |
 | model_agreement | at most 5 mV | 0.126 mV (ff_hot) | not judged | met |
-| model_agreement_mismatch (own row) | at most 1 mV | 0.409 mV (tt, 5 samples), see below | not judged | met |
+| model_agreement_mismatch (own row) | at most 1 mV | 0.279 mV (tt, 5 samples) | not judged | met |
+| op_plain, op_plain_inverted (own rows) | at most 25 mV | 0.195 mV (ff_hot) | 0.195 mV (ff_hot) | met |
+| op_ladder, op_ladder_inverted (own rows) | at most 25 mV | 0.062 mV (ff_hot) | 0.062 mV (ff_hot) | met |
+| output_noise (own row, estimate for the awake buffer) | at most 0.29 mV rms | 0.098 mV (ff_hot) | 0.098 mV (ff_hot) | met |
 | static_error_inverted (POL high) | at most 25 mV | not judged | 0.20 mV (ff_hot) | met |
 | transitions_rising_inverted, transitions_falling_inverted (POL high) | exactly 1 | not judged | 1 (all) | met |
-| handover_step_inverted (POL high) | at most 25 mV | not judged | 10.01 mV (ff_hot) | met |
+| handover_step_inverted (POL high) | at most 25 mV | not judged | 9.76 mV (ff_hot) | met |
 | phase_margin_n_inverted (POL high) | at least 50 deg | not judged | 63.8 deg (ff_cold) | met |
 | phase_margin_p_inverted (POL high) | at least 50 deg | not judged | 61.1 deg (ff_cold) | met |
 | slew_rising_inverted (POL high) | at least 1 V/us | not judged | 2.05 V/us (ss_hot) | met |
 | slew_falling_inverted (POL high) | at least 1 V/us | not judged | 1.80 V/us (ss_hot) | met |
 | function_inverted (POL high) | at most 25 mV | not judged | 0.20 mV (ff_hot) | met |
-| wake_up_polarity | at most 4 us | not judged | 2.03 us (ss_hot) | met |
-| polarity_hold | at most 1 mV | not judged | 0.014 mV (ff_hot) | met |
+| wake_up_polarity | at most 4 us | not judged | 2.04 us (ss_hot) | met |
+| polarity_hold | at most 1 mV | not judged | 0.015 mV (ff_hot) | met |
 | loop gain at 100 Hz, NMOS pair (aim, no row) | at least 70 dB aimed at | 67.8 dB (ss_hot) | 67.7 dB (ss_hot), POL high the same | missed |
 | loop gain at 100 Hz, PMOS pair (aim, no row) | at least 70 dB aimed at | 74.9 dB (ff_hot) | 74.9 dB (ff_hot), POL high the same | met |
-| power_down_current (stretch) | at most 200 nA | 17.9 nA (ff_hot) | 17.9 nA (ff_hot) | met |
+| power_down_current (stretch) | at most 200 nA | 22.5 nA (ff_hot) | 22.5 nA (ff_hot) | met |
 | phase_margin_n_stretch, phase_margin_p_stretch (stretch) | at least 60 deg | 61.1 deg (ff_cold) | 61.0 deg (ff_cold) | met |
-| akerail.area_um2 (goal) | at most 50,000 um2 aimed at | | 65,848 um2 | missed |
+| akerail.area_um2 (goal) | at most 50,000 um2 aimed at | | 66,445 um2 | missed |
 
 The whole buffer has zero DRC errors in the kit's deck and matches its schematic in LVS.
 Its run met every row, POL high included, and ended SIGNOFF OPEN, because the area goal is
-missed and stands in signoff/pending. In the blocks run of 16c271b every row was met but
-model_agreement_mismatch, which gave no figure: one mismatch sample lost the transistors'
-DC sweep beside the hand-over ([doc/failures.rst](doc/failures.rst), "Agreement sweep lost
-beside the hand-over"). The agreement deck of revision 1e87947 allows more Newton
-iterations a sweep point, and the row's five samples then gave 0.409 mV (`signoff sim
-signoff/akerail.toml agreement --corner tt --samples 5 -j 3` on 16c271b with that deck).
-The clean CI run of 064861f gave the same figure, and the blocks runs of the clean CI runs
-of 36d0351 and 064861f ended SIGNOFF PASS. The DC and AC operating points at POL high hold
-the latch through bench ties, as gmin stepping flips a latch that only a nodeset sets
-([doc/failures.rst](doc/failures.rst), "Polarity latch lost in DC and AC operating
-points"). signoff/pending lists the aims still missed and the parts of the specification
+missed and stands in signoff/pending. The blocks run met every other row. The DC and AC
+operating points at POL high hold the latch through bench ties, as gmin stepping flips a
+latch that only a nodeset sets ([doc/failures.rst](doc/failures.rst), "Polarity latch lost
+in DC and AC operating points"). An integrator's deck needs no such help with the buffer
+awake: op_plain and op_ladder solve fresh operating points with PD low, no nodeset, no tie,
+the configuration's node shunts taken out and ngspice's transient fallback turned off.
+With PD high from the start the stages' inner nodes have no DC path, so both configurations
+keep `rshunt=1e12`, and that case stands in signoff/pending. signoff/pending lists the aims still missed and the parts of the specification
 not built yet; only the area goal among them is judged by signoff. Only SIGNOFF PASS is
 signed off.
 
 The planted faults are caught in the same runs: the exchanged select lines (358 mV) and
 CHOP and CHOPB exchanged at the NMOS stage's output chopper (3073 mV) fail function_tt, both
-Miller capacitors at a quarter of their area fail phase_margin_n on the transistors
-(27.7 deg) and model_phase_margin_n on the model (29.9 deg), and the substrate ties left out
+Miller capacitors at a quarter of their area fail model_phase_margin_n on the model (29.9 deg)
+and phase_margin_n on the transistors (27.7 deg in the run of 16c271b; the blocks run of
+e1b0487 could not judge it, because phase_margin_n gave no figure at ff_cold there), and the
+substrate ties left out
 beside MN make `make rules` report LU.b violations.
 
 The residual offset is the mean of one part's offsets at POL low and POL high, which is
