@@ -241,7 +241,7 @@ With POL low
      - 11.71 mV (tt, 20 samples)
      - not judged
      -
-     - 12.08 mV (tt, 20 samples)
+     - 11.88 mV (tt, 20 samples)
    * - slew_rising
      - at least 1 V/us
      - 2.05 V/us (ss_hot)
@@ -479,22 +479,22 @@ same way.
    * - offset_n
      - within 10 mV
      - 4.96 mV (tt, -20 C)
-     - 4.04 mV (tt, -20 C)
+     - 4.43 mV (tt, 125 C)
      - takes a part's offsets as instance parameters
    * - offset_p
      - within 10 mV
      - 4.06 mV (tt, 125 C)
-     - 4.16 mV (tt, 125 C)
+     - -5.65 mV (tt, 125 C)
      - takes a part's offsets as instance parameters
    * - residual_n
      - within 1 mV
      - 0.104 mV (tt, 125 C)
-     - 0.101 mV (tt, 125 C)
+     - 0.107 mV (tt, 125 C)
      - the mean of the part's two offsets, by construction
    * - residual_p
      - within 1 mV
      - 0.058 mV (tt, 125 C)
-     - 0.061 mV (tt, 125 C)
+     - 0.048 mV (tt, 125 C)
      - the mean of the part's two offsets, by construction
    * - model_agreement_mismatch (own row)
      - at most 1 mV
@@ -513,17 +513,17 @@ polarities.
    :alt: Residual against untrimmed offset over 50 mismatch samples
 
 Residual offset, the mean of one part's offsets at POL low and POL high, against the
-untrimmed offset at each polarity, for 50 mismatch samples at tt (tt, 3.3 V, 125 C) of the
-offset bench, each block extracted and joined with no wiring between them. VIN at VDD/2 +
-0.4 V for the NMOS pair and VDD/2 - 0.4 V for the PMOS pair through 10 kOhm, no load. The
-solid line is the mean residual and the dashed lines its 3 sigma. With the NMOS pair the
-offset at POL low has a mean of 0.199 mV, a 3 sigma of 4.25 mV and a largest magnitude of
-3.84 mV, and the residual a mean of 0.056 mV, a 3 sigma of 0.046 mV and a largest
-magnitude of 0.093 mV. With the PMOS pair the offset at POL low has a mean of -0.073 mV, a
-3 sigma of 4.04 mV and a largest magnitude of 3.92 mV, and the residual a mean of 0.008
-mV, a 3 sigma of 0.051 mV and a largest magnitude of 0.051 mV. The limit on mean and 3
-sigma is within +/-10 mV for the offset and within +/-1 mV for the residual. Blocks,
-``make plots`` with the circuit and layout of revision 16c271b.
+untrimmed offset at each polarity, for 50 mismatch samples at tt (tt, 3.3 V, 125 C), each
+block extracted and joined with no wiring between them. VIN at VDD/2 + 0.4 V for the NMOS
+pair and VDD/2 - 0.4 V for the PMOS pair through 10 kOhm, no load. The solid line is the
+mean residual and the dashed lines its 3 sigma. With the NMOS pair the offset at POL low
+has a mean of 0.215 mV, a 3 sigma of 4.63 mV and a largest magnitude of 4.55 mV, and the
+residual a mean of 0.057 mV, a 3 sigma of 0.047 mV and a largest magnitude of 0.084 mV.
+With the PMOS pair the offset at POL low has a mean of 0.055 mV, a 3 sigma of 4.01 mV and
+a largest magnitude of 3.77 mV, and the residual a mean of 0.006 mV, a 3 sigma of 0.052 mV
+and a largest magnitude of 0.040 mV. The limit on mean and 3 sigma is within +/-10 mV for
+the offset and within +/-1 mV for the residual. Blocks, ``make plots`` with the circuit
+and layout of revision fed38e7.
 
 The bank record in ``doc/bank.rst`` (``make bank`` at revision 16c271b, model, with each
 buffer's offsets from one mismatch sample of the extracted blocks at tt and 125 C) runs ten
@@ -695,7 +695,7 @@ Curves
 
 Every curve is drawn by ``make plots`` (``python3 measure/plots.py -j 2``) from fresh
 ``signoff sim`` runs of the extracted whole buffer, with the circuit and layout of revision
-16c271b, at POL low. Each caption gives the conditions of its curve. The residual plot
+fed38e7, at POL low. Each caption gives the conditions of its curve. The residual plot
 stands under "Offsets and residuals" above.
 
 .. image:: plots/static_error.png
@@ -713,9 +713,9 @@ mV.
 Hand-over between the input pairs at tt (tt, 3.3 V, 27 C). SRC ramps from 0 V to VDD in 10
 us and back through a 10 kOhm source, load 2 kOhm to mid-supply with 100 pF, extracted
 layout of the whole buffer. The lower plots show the comparator's kick on VIN (VIN - SRC)
-around each SEL edge. It peaks 2.59 mV from the level 0.4 us to 0.2 us before the edge, 49
-ns before SEL crosses VDD/2, as the hand-over bench prints (2.59 mV). The output step at
-the hand-over is 5.75 mV.
+around each SEL edge. It peaks 2.15 mV from the level 0.4 us to 0.2 us before the edge, 2
+ns after SEL crosses VDD/2, as the hand-over bench prints (2.15 mV). The output step at
+the hand-over is 5.58 mV.
 
 .. image:: plots/slew.png
    :alt: Slew step
@@ -741,7 +741,7 @@ ff_cold), the limit at least 50 deg.
 Wake from power-down at ss_hot (ss, wcs, 3.0 V, 125 C) and tt (tt, 3.3 V, 27 C). PD is
 released through 1 kOhm with VIN at 2.8 V from a 10 kOhm source, load 2 kOhm to mid-supply
 with 100 pF, extracted layout of the whole buffer. VOUT is within 5 mV of its final level
-1.85 us at ss_hot and 1.13 us at tt after the release, the limit at most 4 us.
+1.87 us at ss_hot and 1.24 us at tt after the release, the limit at most 4 us.
 
 Layout
 ------
