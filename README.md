@@ -225,8 +225,8 @@ signed off.
 The planted faults are caught in the same runs: the exchanged select lines (358 mV) and
 CHOP and CHOPB exchanged at the NMOS stage's output chopper (3073 mV) fail function_tt, both
 Miller capacitors at a quarter of their area fail model_phase_margin_n on the model (29.9 deg)
-and phase_margin_n on the transistors (27.7 deg in the run of 16c271b; the blocks run of
-e1b0487 could not judge it, because phase_margin_n gave no figure at ff_cold there), and the
+and phase_margin_n on the transistors (27.7 deg, in the clean CI run of 8de5e61, whose
+blocks run ended SIGNOFF PASS with the blocks' phase margins of the table above), and the
 substrate ties left out
 beside MN make `make rules` report LU.b violations.
 
