@@ -19,7 +19,7 @@ xmtail_b TAIL NTAIL VSS VSS sg13_hv_nmos w=5u l=1u
 * 40 um2 per side keeps the offset sigma near 1 mV
 xmin VINT VIND TAIL VSS sg13_hv_nmos w=20u l=2u ng=2
 xmref REFT GREF TAIL VSS sg13_hv_nmos w=20u l=2u ng=2
-* VIN through two divider units, about 330 kOhm and 25 ns with the gate
+* VIN through two divider units, about 330 kOhm
 * In gmin stepping VIN, fed from its source, came up long before GREF, and the comparator
 * latched on the wrong side of GREF. Behind this resistor VIN lags as GREF does.
 xrvin1 VIN VINM VSS rhigh w=0.5u l=51u

@@ -97,9 +97,10 @@ With PD low and POL tied to a rail, ngspice reaches its operating point by Newto
 or gmin stepping at every corner, with or without a DC load at VOUT, and with two buffers
 driving adjacent ladder taps (rows op_plain and op_ladder, which also turn off ngspice's
 transient fallback). A deck that starts with PD high is different: the folding, tail and
-cascode nodes of the stages then have no DC path, and at ff_cold ngspice needs a node shunt
-there (``.option rshunt=1e12``, 1 TOhm from every node to ground) or its transient
-fallback. The sign-off runs use ``method=gear reltol=1e-4 rshunt=1e12``, and the two op
+cascode nodes of the stages then have no DC path. Without a node shunt (``.option
+rshunt=1e12``, 1 TOhm from every node to ground) ngspice found no such operating point at
+ff_cold and needed its transient fallback at ss_cold and tt (the handover, slew and
+quiescent benches on the extracted buffer at revision 45b1816, run without the shunt). The sign-off runs use ``method=gear reltol=1e-4 rshunt=1e12``, and the two op
 benches take the shunt out again.
 
 The output is stable into the full load with either stage selected, with at least 61 deg
