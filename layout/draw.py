@@ -577,35 +577,82 @@ def draw_bias(layout):
 
     # Interleave the NBIAS units
     block.row([sink, ("xmref_a", 1), ("xmnbias_a", 1), ("xmsinkp", 1), ("xmsinkpc", 1),
-               ("xmsinkpt", 1), ("xmnbias_b", 1), ("xmref_b", 1), sink], "n")
+               ("xmnbias_b", 1), ("xmref_b", 1), sink], "n")
 
     # Interleave the NBIAS follower with its replica
     replica = ("xmrepn", 4)
     follower = ("xmfoln", 4)
     units = [replica, follower, follower, replica] * 2
-    units += [("xmntail", 1), ("xmncas", 1), ("xmninv", 1)]
+    units += [("xmntail_a", 1), ("xmntail_b", 1), ("xmncas", 1), ("xmninv", 1)]
     units += [(name, 1) for name in ["xmoffg", "xmoffnr", "xmoffnb", "xmoffnc", "xmoffnt"]]
     block.row(units, "n")
 
-    # Place the PBIAS follower and replica apart
+    # Place the PMOS followers and replicas apart, each in the well of its source
     # The 3.7 um gaps keep their own wells 1.8 um from the next well (NW.b1).
-    units = [("xmrepp", 1), 3.7, ("xmfolp", 1), 3.7]
-    units += [("xmptail", 1), ("xmpcas", 1), ("xmpinv", 1), ("xmpass", 1), ("xmpinup", 1)]
-    units += [(name, 1) for name in ["xmoffgp", "xmoffpr", "xmoffpb", "xmoffpc", "xmoffpt"]]
+    wells = [("xmrepp", "PREF"), ("xmfolp", "PBIAS"), ("xmrepc", "PCR"), ("xmfolc", "PCAS")]
+    units = []
+    for name, _ in wells:
+        units += [(name, 1), 3.7]
+    units += [("xmptail_a", 1), ("xmptail_b", 1), ("xmpcas", 1), ("xmpcasr", 1), ("xmpinv", 1), ("xmpass", 1),
+              ("xmpinup", 1)]
+    units += [(name, 1) for name in ["xmoffgp", "xmoffpr", "xmoffpb", "xmoffpc", "xmoffpt", "xmoffgc", "xmoffcr"]]
 
     # Interleave the PBIAS units in halves
-    halves = ["xmpref", "xmsrcnc", "xmpbias", "xmsrcnt"]
+    halves = ["xmpref", "xmsrcnc", "xmpbias_a", "xmpbias_b"]
     units += [source] + [(name, 2) for name in halves + halves[::-1]] + [source]
 
     # Tie each well to its own net
     # PMOS units sit 0.7 um apart, because their pSD edges must keep 0.31 um (pSD.b).
     row = block.row(units, "p", gap=PMOS_GAP)
-    row["wells"] = [("PREF", *block.span(row, ["xmrepp"])), ("PBIAS", *block.span(row, ["xmfolp"])),
-                    ("VDD", block.span(row, ["xmptail"])[0], row["width"])]
+    row["wells"] = [(net, *block.span(row, [name])) for name, net in wells]
+    row["wells"].append(("VDD", block.span(row, ["xmptail_a"])[0], row["width"]))
     row["ties"] = row["wells"]
 
+    # Lay the kick capacitors over the PMOS row
+    block.overlay(draw_kick_caps)
     block.finish(order=["PD", "PDB", "GATE", "NREF", "NBIAS", "GATEP", "PREF", "PBIAS"])
     return block
+
+
+def draw_kick_caps(block, touch):
+    """xckp and xckr side by side over the PMOS row, bottom plates on PD, top plates on GATEP and PREF."""
+    size = block.devices["xckp"].size("w")
+    for name, nets in (("xckp", ["GATEP", "PD"]), ("xckr", ["PREF", "PD"])):
+        device = block.devices[name]
+        if device.nets != nets or device.size("w") != size or device.size("l") != size:
+            fail(f"{block.name}: {name} is not a {size:g} um square MIM from {nets[0]} to {nets[1]}")
+    k = len(block.rows)
+    above = block.track_y[k]
+    xd = block.columns["PD"][0]
+
+    # Keep each Metal4 landing to 0.5 um square, because the top cell runs Metal4 tracks over the leaves
+    def stack(xc, yc):
+        block.box("Via4", xc - 0.095, yc - 0.095, xc + 0.095, yc + 0.095)
+        block.via3(xc, yc)
+        block.box("Metal4", xc - 0.25, yc - 0.25, xc + 0.25, yc + 0.25)
+
+    # Stand the capacitors below the top channel
+    # The rows wire on Metal1 to Metal3, so nothing under a MIM shares its layers.
+    top = min(above.values()) - 2.5
+    bottom = top - size
+    x = block.left + 2.0
+    for name, net in (("xckp", "GATEP"), ("xckr", "PREF")):
+        block.pcell("cmim", {"w": f"{size:g}u", "l": f"{size:g}u"}, x, bottom)
+
+        # Take the top plate up through TopVia1 to a Metal5 island on the net's track
+        xc = x + size / 2
+        block.box("TopMetal1", xc - 0.82, top - 1.0, xc + 0.82, above[net] + 0.82)
+        block.box("Metal5", xc - 0.82, above[net] - 0.82, xc + 0.82, above[net] + 0.82)
+        block.box("TopVia1", xc - 0.21, above[net] - 0.21, xc + 0.21, above[net] + 0.21)
+        stack(xc + 0.5, above[net])
+        block.via2(xc + 0.5, above[net])
+        touch(k, net, xc + 0.5)
+        x += size + 3.0
+
+    # Join the bottom plates on a Metal5 strap out to the PD column
+    block.box("Metal5", xd - 0.5, bottom + 1.0, block.left + 2.0 + size, bottom + 2.5)
+    block.box("Metal5", block.left + 2.0, bottom + 1.0, x - 3.0, bottom + 2.5)
+    stack(xd, bottom + 1.75)
 
 
 # ---- end of draw_bias ----
