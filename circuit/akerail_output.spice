@@ -26,9 +26,14 @@ xsrc srca PBIAS VDD VDD sg13_hv_pmos w=42u l=5u ng=6
 xsrccas A PCAS src VDD sg13_hv_pmos w=60u l=1u ng=6
 
 * floating class-AB source between A and B
-* three quarters of the stack replicas at 7.5 uA each, so both see the stack current density
-xfp B VFP A A sg13_hv_pmos w=24u l=1u ng=3
-xfn A VFN B VSS sg13_hv_nmos w=7.5u l=1u
+* one and a half stack replicas at 7.5 uA each, so both see the stack current density
+* Near weak inversion at 0.16 uA/um (PMOS) and 0.5 uA/um (NMOS), their gate voltages move
+* little as the split between them changes. That holds MP and MN near 105 uA when the other
+* one drives hard, and keeps A and B clear of the drive cascodes at the rails. Much wider,
+* xfn's impact ionization current to the substrate gives node A a net negative conductance
+* at ff, where the split is most uneven.
+xfp B VFP A A sg13_hv_pmos w=48u l=1u ng=6
+xfn A VFN B VSS sg13_hv_nmos w=15u l=1u ng=2
 
 * drive branch sink from B
 * The sink copies a replica of the source rather than NBIAS, because any difference
@@ -37,14 +42,16 @@ xrefsrc srcb PBIAS VDD VDD sg13_hv_pmos w=42u l=5u ng=6
 xrefsrccas ref PCAS refsrc VDD sg13_hv_pmos w=60u l=1u ng=6
 * wide-swing mirror with its own cascode bias, which sets the VDS of both sides alike
 * NCAS would leave the sink 0.6 V, more than node B has to give at ff, 125 C.
-xrefcas ref casdrive refsink VSS sg13_hv_nmos w=24u l=1u ng=3
+* The cascodes are narrow enough that their VGS splits the headroom under B about evenly
+* between sink and cascode, 50 mV of saturation each at VOUT = VDD-0.2 V, ff, 125 C.
+xrefcas ref casdrive refsink VSS sg13_hv_nmos w=20u l=1u ng=2
 * PBIAS unit, 5 uA
 xcasdrivesrc casdrive PBIAS VDD VDD sg13_hv_pmos w=14u l=5u ng=2
 * W/L 0.4 sets the sink VDS about 70 mV above its VDsat under the cascode
 xcasdrive casdrive casdrive VSS VSS sg13_hv_nmos w=4u l=10u
 * 480 um2 at gm/ID about 6, VDsat 0.28 V at ff, 125 C
 xrefsink sinkb ref VSS VSS sg13_hv_nmos w=48u l=10u ng=2
-xsinkcas B casdrive sink VSS sg13_hv_nmos w=24u l=1u ng=3
+xsinkcas B casdrive sink VSS sg13_hv_nmos w=20u l=1u ng=2
 xsink sinka ref VSS VSS sg13_hv_nmos w=48u l=10u ng=2
 
 * drive-branch chopper
@@ -62,23 +69,22 @@ xchsink3 sinka CHOP refsink VSS sg13_hv_nmos w=6u l=0.45u
 xchsink4 sinkb CHOP sink VSS sg13_hv_nmos w=6u l=0.45u
 
 * gate stack for the floating PMOS
-* MP replica at 1/10.7 of MP
-* MP and MN run at far higher VDS than their diode replicas, so MP idles near 145 uA at tt
-* rather than 107 uA.
-xrepp stackp stackp VDD VDD sg13_hv_pmos w=6u l=0.5u
+* MP replica at 1/32 of MP on 5 uA, so MP idles near 155 uA
+xrepp stackp stackp VDD VDD sg13_hv_pmos w=2u l=0.5u
 xrepfp VFP VFP stackp stackp sg13_hv_pmos w=32u l=1u ng=4
-* 10 uA from the sink's gate line, two thirds of a sink's W/L
+* 5 uA from the sink's gate line, a third of a sink's W/L
 * Fed from ref rather than NBIAS, which comes up about 0.2 us before the sink at wake-up.
 * The floating PMOS would then charge B with nothing to pull it down, and MN would drag
 * VOUT 0.15 V low.
-xstackp VFP ref VSS VSS sg13_hv_nmos w=16u l=5u ng=2
+xstackp VFP ref VSS VSS sg13_hv_nmos w=8u l=5u
 
 * gate stack for the floating NMOS
-* MN replica at the same ratio of 10.7
-xrepn stackn stackn VSS VSS sg13_hv_nmos w=4.5u l=0.5u
+* MN replica at 1/23 of MN on 5 uA
+* MN runs at far higher VDS than its diode replica, so this smaller ratio meets MP's current.
+xrepn stackn stackn VSS VSS sg13_hv_nmos w=2.1u l=0.5u
 xrepfn VFN VFN stackn VSS sg13_hv_nmos w=10u l=1u ng=2
-* two PBIAS units for 10 uA
-xstackn VFN PBIAS VDD VDD sg13_hv_pmos w=28u l=5u ng=4
+* PBIAS unit, 5 uA
+xstackn VFN PBIAS VDD VDD sg13_hv_pmos w=14u l=5u ng=2
 
 * output devices
 * W/L 128 sources 0.65 mA at VOUT = 2.8 V, ss, 3.0 V, 125 C with VSG near 1.7 V
