@@ -84,7 +84,12 @@ xstackp VFP ref VSS VSS sg13_hv_nmos w=8u l=5u
 xrepn stackn stackn VSS VSS sg13_hv_nmos w=2.1u l=0.5u
 xrepfn VFN VFN stackn VSS sg13_hv_nmos w=10u l=1u ng=2
 * PBIAS unit, 5 uA
-xstackn VFN PBIAS VDD VDD sg13_hv_pmos w=14u l=5u ng=2
+xstackn stackcas PBIAS VDD VDD sg13_hv_pmos w=14u l=5u ng=2
+* PCAS unit density at 5 uA
+* The cascode holds VFN down until PCAS is up, as ref holds VFP. PBIAS comes up first, and
+* without it the floating NMOS pulled A down ahead of B, and VOUT rose 0.3 V at a wake to a
+* level below mid-supply.
+xstackncas VFN PCAS stackcas VDD sg13_hv_pmos w=8u l=1u
 
 * output devices
 * W/L 128 sources 0.65 mA at VOUT = 2.8 V, ss, 3.0 V, 125 C with VSG near 1.7 V
