@@ -12,20 +12,10 @@ xr4 R3 VSS VSS rhigh w=0.5u l=51u
 * 0.3 pF, a compromise between kickback and GREF restart after power-down
 xcref GREF VSS cap_cmim w=14u l=14u
 
-* Delay the tail until GREF is up
-* NTAIL comes up within a few ns of PD's fall, while GREF restarts from VSS with a time constant
-* of some tens of ns. A tail started at once picked the NMOS pair for inputs below mid-supply, and
-* VOUT swung 1.1 V the wrong way before the hand-over. Behind two divider units and a PMOS gate, SEL
-* is decided 0.22 us to 0.27 us after PD's fall (schematic, ss_hot to tt).
-xrtail1 NTAIL NTAILM VSS rhigh w=0.5u l=51u
-xrtail2 NTAILM NTAILD VSS rhigh w=0.5u l=51u
-* PMOS gate against VDD, strongly inverted at the line's level
-xctail VDD NTAILD VDD VDD sg13_hv_pmos w=10u l=9u
-
 * Compare VIN with GREF
 * two NTAIL units for 10 uA, drawn as two devices
-xmtail_a TAIL NTAILD VSS VSS sg13_hv_nmos w=5u l=1u
-xmtail_b TAIL NTAILD VSS VSS sg13_hv_nmos w=5u l=1u
+xmtail_a TAIL NTAIL VSS VSS sg13_hv_nmos w=5u l=1u
+xmtail_b TAIL NTAIL VSS VSS sg13_hv_nmos w=5u l=1u
 * 40 um2 per side keeps the offset sigma near 1 mV
 xmin VINT VIND TAIL VSS sg13_hv_nmos w=20u l=2u ng=2
 xmref REFT GREF TAIL VSS sg13_hv_nmos w=20u l=2u ng=2
@@ -71,7 +61,5 @@ xminoff VINT PDB VDD VDD sg13_hv_pmos w=1u l=0.5u
 xmrefoff REFT PDB VDD VDD sg13_hv_pmos w=1u l=0.5u
 xmmiroff MIR PD VSS VSS sg13_hv_nmos w=1u l=0.5u
 xmoutoff OUT PD VSS VSS sg13_hv_nmos w=1u l=0.5u
-* empties the delay, so that a short power-down delays the tail as a long one does
-xmtailoff NTAILD PD VSS VSS sg13_hv_nmos w=1u l=0.5u
 
 .ends akerail_detector

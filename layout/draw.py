@@ -748,10 +748,10 @@ def draw_divider(block, left, y, below, above, touch, k):
     pitch = 0.9
     start = left + 3.0
     ends = [("VSS", "VSS"), ("TOP", "R1"), ("GREF", "R1"), ("GREF", "R3"), ("VSS", "R3"), ("VSS", "VSS"),
-            ("VIN", "VINM"), ("VIND", "VINM"), ("NTAILM", "NTAIL"), ("NTAILM", "NTAILD")]
+            ("VIN", "VINM"), ("VIND", "VINM")]
     centres = [y + 0.45 + i * pitch for i in range(len(ends))]
 
-    # Place equal units, a dummy at each end of the divider, then the input and tail resistors above
+    # Place equal units, a dummy at each end of the divider, and the detector's input resistor above
     for centre in centres:
         block.pcell("rhigh", {"w": "0.5u", "l": "51u"}, start, centre + 0.25, angle=270.0)
 
@@ -770,13 +770,11 @@ def draw_divider(block, left, y, below, above, touch, k):
             if ends[i][side] == ends[i + 1][side] != "VSS":
                 block.box("Metal1", head - 0.13, centres[i], head + 0.13, centres[i + 1])
 
-    # Bring TOP, GREF and the input resistor's ends down to their tracks on the left, the tail resistor's on the right
-    columns = {"GREF": start - 1.0, "TOP": start - 1.7, "VIN": start - 3.1, "VIND": start - 3.8,
-               "NTAIL": start + 53.0, "NTAILD": start + 53.7}
-    for net, unit in (("TOP", 1), ("GREF", 2), ("VIN", 6), ("VIND", 7), ("NTAIL", 8), ("NTAILD", 9)):
+    # Bring TOP, GREF and the input resistor's ends down to their tracks
+    columns = {"GREF": start - 1.0, "TOP": start - 1.7, "VIN": start - 3.1, "VIND": start - 3.8}
+    for net, unit in (("TOP", 1), ("GREF", 2), ("VIN", 6), ("VIND", 7)):
         x = columns[net]
-        head = left_head if x < start else right_head
-        block.box("Metal1", x, centres[unit] - 0.15, head, centres[unit] + 0.15)
+        block.box("Metal1", x, centres[unit] - 0.15, left_head, centres[unit] + 0.15)
         block.drop(x, centres[unit], below[net])
         touch(k, net, x)
 
@@ -788,7 +786,7 @@ def draw_divider(block, left, y, below, above, touch, k):
         block.box("Metal1", x - 0.15, low, x + 0.15, top)
         block.drop(x, low, below["VSS"])
         touch(k, "VSS", x)
-    block.rows[k]["width"] = start + 54.0 - left
+    block.rows[k]["width"] = start + 52.6 - left
 
 
 def draw_degeneration(block, left, y, below, above, touch, k):
@@ -870,7 +868,7 @@ def draw_detector(layout):
     mirror = ("dummy", 1.0, 2.0, 1)
     units = [tail, ("xmtail_a", 2), ("xmtail_b", 2), ("xmtail_b", 2), ("xmtail_a", 2), tail]
     units += [mirror, ("xmmirn", 2), ("xmoutn", 2), ("xmoutn", 2), ("xmmirn", 2), mirror]
-    units += [(name, 1) for name in ["xmselbn", "xmseln", "xmgrefoff", "xmmiroff", "xmoutoff", "xmtailoff"]]
+    units += [(name, 1) for name in ["xmselbn", "xmseln", "xmgrefoff", "xmmiroff", "xmoutoff"]]
     block.row(units, "n")
 
     # Split the comparator pair ABBA over BAAB
@@ -882,12 +880,12 @@ def draw_detector(layout):
     # Place the loads symmetrically, then the output stage and switches
     units = [("xminoff", 1), ("xmcrossin", 1), ("xmdiodein", 1), ("xmdioderef", 1), ("xmcrossref", 1),
              ("xmrefoff", 1), ("xmoutp", 1), ("xmmirp", 1), ("xmselbp", 1), ("xmselp", 1)]
-    units += [("xmtop", 2)] * 2 + [("xctail", 2)] * 2
+    units += [("xmtop", 2)] * 2
     block.row(units, "p", gap=PMOS_GAP)
 
     # Lay the degeneration pair and the GREF divider flat above the loads, the capacitor beside the pair
     block.special(3.6, draw_degeneration, channel_nets_below=["VDD", "SIN", "SREF"])
-    block.special(9.0, draw_divider, channel_nets_below=["TOP", "GREF", "VSS", "VIN", "VIND", "NTAIL", "NTAILD"])
+    block.special(7.2, draw_divider, channel_nets_below=["TOP", "GREF", "VSS", "VIN", "VIND"])
     block.overlay(draw_reference_cap)
 
     # Keep SEL and SELB beyond the supply columns from NTAIL and VIN
