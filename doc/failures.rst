@@ -808,7 +808,7 @@ With the Miller current returned through the cascodes, each branch carries its c
 slewing current (about 9 uA at 4 V/us) within its 15 uA, and the slew rate is the tail over
 4.97 pF, about 4 V/us. The extraction gives 4.14 V/us rising and 3.81 V/us falling at
 ss_hot (``signoff sim signoff/akerail_top.toml slew --corner tt,ss_cold,ss_hot,ff_cold,ff_hot``
-at ce563f4).
+at ce563f4, and the clean-clone CI of e5d2327 for the landed figures).
 
 The model's phase margin with cascode compensation
 --------------------------------------------------
@@ -865,21 +865,29 @@ doc/design_review.rst, "Margins").
 Wake-up swinging the wrong way
 ------------------------------
 
-With the bias lines faster, NTAIL came up within a few ns of PD's fall, while GREF restarts
-from VSS with a time constant of some tens of ns. The comparator then decided at once
-against a GREF still near VSS, selected the NMOS pair for every input below mid-supply, and
-handed over only some 0.2 us later: at ss_hot on the extraction, a wake to VIN = 1.0 V took
+With the bias lines faster, NTAIL comes up within a few ns of PD's fall, while GREF restarts
+from VSS with a time constant of some tens of ns. The comparator then decides at once
+against a GREF still near VSS, selects the NMOS pair for every input below mid-supply, and
+hands over only some 0.15 us later: at ss_hot on the extraction, a wake to VIN = 1.0 V took
 VOUT from 1.5 V up to 2.64 V before it came down (scratch wake deck at VIN 1.0 V and 2.0 V).
-The wake rows, at 2.8 V and 0.4 V, did not show it. The comparator's tail now sits behind two
-divider units and a PMOS gate, with a power-down clamp, and SEL is decided 0.31 us to 0.33 us
-after PD's fall on the extraction, always on the right side.
+The wake rows, at 2.8 V and 0.4 V, do not show it.
 
-A second, smaller swing remained: VFN, fed from PBIAS, came up before VFP, which waits on the
-drive branch's reference, so the floating NMOS pulled A down ahead of B and VOUT rose 0.3 V
-at a wake to 1.0 V at ss_hot on the schematic. A PMOS cascode on PCAS under the VFN source
-holds it until PCAS is up. On the extraction of ce563f4 VOUT now moves only toward its final
-level at ss_hot, and at ff_cold it dips by at most 0.12 V first with VIN at 2.0 V, as the
-buffer before the margins work did by 0.11 V.
+A second, smaller swing came from the output stage: VFN, fed from PBIAS, came up before VFP,
+which waits on the drive branch's reference, so the floating NMOS pulled A down ahead of B
+and VOUT rose 0.3 V at a wake to 1.0 V at ss_hot on the schematic even with the comparator
+held back. A PMOS cascode on PCAS under the VFN source now holds it until PCAS is up.
+
+The comparator's tail was then put behind two divider units and a PMOS gate, with a
+power-down clamp, and SEL was decided 0.31 us to 0.33 us after PD's fall, always on the
+right side; VOUT moved only toward its final level at ss_hot (extraction of ce563f4). But
+the clean-clone CI of ce563f4 lost the plain-deck operating point of op_plain at tt (VIN
+0.6 V, no DC load) and at ss_cold (VIN 0.2 V, both loads), at either polarity: gmin
+stepping puts its conductance on every internal gate node, and behind 330 kOhm the tail's
+gates sagged. Shorting the delay in a scratch copy of the extraction brought both cases
+back. The delay was taken out again, so the wrong-way swing stands in signoff/pending. A
+delayed release of the comparator's load clamps, whose delayed line rests at VSS while the
+buffer is awake, keeps the decision back without a resistor in series with a line that
+gmin stepping loads.
 
 Compensation capacitors on the drawn output stage
 -------------------------------------------------
@@ -889,5 +897,6 @@ because its Metal5 tab started at the right edge of the capacitors instead of at
 plate, and LVS found the net. The tab then ran 0.3 um from the plates on either side of it,
 which M5.f forbids beside plates wider than 5 um over a run of 10 um. The gap between the
 large and the small capacitors is now 4 um, and the tab keeps 0.6 um from both plates. The
-detector's first tail-resistor drops stood 2.2 um left of the divider, inside its spine,
-and failed M3.b; they now drop on the right of the divider.
+first drops of the comparator's tail resistors stood 2.2 um left of the divider, inside the
+detector's spine, and failed M3.b; they were moved to the right of the divider before the
+delay was taken out.
