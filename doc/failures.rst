@@ -900,3 +900,22 @@ large and the small capacitors is now 4 um, and the tab keeps 0.6 um from both p
 first drops of the comparator's tail resistors stood 2.2 um left of the divider, inside the
 detector's spine, and failed M3.b; they were moved to the right of the divider before the
 delay was taken out.
+
+Plain-deck operating point lost with the margins work
+-----------------------------------------------------
+
+The clean-clone CI of e5d2327 (the margins work with the comparator's tail delay taken out)
+ended with the whole buffer SIGNOFF FAIL. op_plain and op_plain_inverted found no operating
+point at ff_cold with VIN at 2.0 V, 3.0 V and 3.3 V into 2 kOhm and at 3.0 V (POL low) or
+2.0 V (POL high) with no DC load, and at tt with VIN at 1.85 V and no DC load, at either
+polarity ("The operating point could not be simulated successfully", no transient fallback
+allowed). The small-signal bench lost its operating point at ff_cold as well, so
+output_noise had no figure there. The failing levels lie above GREF, where the NMOS stage is
+selected. Every row that was simulated was otherwise met, and every goal but the area. The
+blocks run of that CI was spoilt by a signoff run left over from an interrupted CI in the
+same folder, so it gave no verdict. The cause is not found yet: the helpers' first cuts
+converged on the schematic at every corner, and the changes that can move a plain-deck
+operating point are the follower-fed tail diodes and the PCAS follower of the bias network,
+the gate stacks of the floating source fed from ref and through the PCAS cascode, and the
+drive branch at 15 uA. Because of it the margins work was kept off main, on the branch
+margins.
