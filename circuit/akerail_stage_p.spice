@@ -34,10 +34,9 @@ xcasn1 branch1 NCAS fold1 VSS sg13_hv_nmos w=12u l=1u ng=2
 xcasn2 branch2 NCAS fold2 VSS sg13_hv_nmos w=12u l=1u ng=2
 
 * wide-swing PMOS mirror
-* W/L 72 for a low VDsat at PARK and node A, which reach 0.66 V below VDD at VOUT = 0.2 V,
-* ff, 125 C. A wider cascode has a lower VSG and leaves itself less of that room.
-xcasp1 branch1 PCAS source1 VDD sg13_hv_pmos w=72u l=1u ng=9
-xcasp2 branch2 PCAS source2 VDD sg13_hv_pmos w=72u l=1u ng=9
+* PCAS unit density at the 25 uA of a cut-off pair, wide for a low VDsat at PARK
+xcasp1 branch1 PCAS source1 VDD sg13_hv_pmos w=90u l=1u ng=9
+xcasp2 branch2 PCAS source2 VDD sg13_hv_pmos w=90u l=1u ng=9
 * sized like the NMOS stage's folding sources, 350 um2, for the 25 uA of a cut-off pair
 * at the PBIAS density, so PCAS sets their VSD
 xmir1 source1 mirror VDD VDD sg13_hv_pmos w=70u l=5u ng=10

@@ -34,77 +34,77 @@ the negative set the PMOS pair.
      - PMOS, POL high (mV)
    * - 0
      - tt_temp_125.0_sample_1
-     - 2.3746
-     - -2.2336
-     - -2.7692
-     - 2.7654
+     - 0.3881
+     - -0.3019
+     - 2.1569
+     - -2.1247
    * - 1
      - tt_temp_125.0_sample_2
-     - 1.4308
-     - -1.3056
-     - -1.9460
-     - 2.0642
+     - -0.1194
+     - 0.2221
+     - -0.1009
+     - 0.0977
    * - 2
      - tt_temp_125.0_sample_3
-     - -1.4231
-     - 1.5544
-     - 0.7015
-     - -0.6523
+     - -3.6872
+     - 3.8112
+     - -0.6884
+     - 0.6929
    * - 3
      - tt_temp_125.0_sample_4
-     - -1.2780
-     - 1.2972
-     - 1.8839
-     - -1.9266
+     - 1.7427
+     - -1.6593
+     - -1.4290
+     - 1.4872
    * - 4
      - tt_temp_125.0_sample_5
-     - -1.3842
-     - 1.4738
-     - 0.1603
-     - 0.0054
+     - 0.9128
+     - -0.7811
+     - 0.2434
+     - -0.2200
    * - 5
      - tt_temp_125.0_sample_6
-     - 0.0652
-     - 0.0311
-     - -0.2532
-     - 0.3330
+     - 3.8439
+     - -3.7397
+     - -0.8978
+     - 0.9166
    * - 6
      - tt_temp_125.0_sample_7
-     - 1.3386
-     - -1.2720
-     - 0.7459
-     - -0.6859
+     - 0.6143
+     - -0.4966
+     - 0.4073
+     - -0.3996
    * - 7
      - tt_temp_125.0_sample_8
-     - -2.8607
-     - 2.9736
-     - 1.0598
-     - -1.0456
+     - 1.2231
+     - -1.1179
+     - -1.0914
+     - 1.0998
    * - 8
      - tt_temp_125.0_sample_9
-     - -1.2186
-     - 1.3278
-     - -0.0389
-     - -0.0538
+     - -1.2078
+     - 1.3021
+     - 0.3897
+     - -0.3853
    * - 9
      - tt_temp_125.0_sample_10
-     - -0.2490
-     - 0.2440
-     - -1.1012
-     - 1.1668
+     - 0.3619
+     - -0.3167
+     - 2.2988
+     - -2.2967
    * - none
      - no mismatch
-     - 0.0517
-     - 0.0517
-     - 0.0054
-     - 0.0054
+     - 0.0541
+     - 0.0541
+     - 0.0066
+     - 0.0066
 
 Results
 -------
 
 The error of a tap is its voltage at the end of a line, 10 ns before the next edge, against
 its level. Each frame's figure is the mean over the lines of the set, whose errors lie within
-0.00076 uV of each other in every run. A 10-bit step is VDD/1024. The aim is at most
+0.00075 uV of each other in every run. A 10-bit step is VDD/1024. The aim is at most
 half a step for the mean of the two frames with POL inverted. The ngspice time is that of each
 run of two frames, on one thread, with two runs at a time.
 
@@ -121,24 +121,24 @@ run of two frames, on one thread, with two runs at a time.
    * - tt
      - 3.3 V
      - 3.223 mV
-     - 0.0911 mV, 0.028 steps (tap 0, positive)
-     - -2.8839 mV, 0.895 steps (tap 7, positive)
+     - 0.0495 mV, 0.015 steps (tap 0, positive)
+     - 3.8234 mV, 1.186 steps (tap 5, positive)
      - met
-     - 186 s, 161 s
+     - 80 s, 81 s
    * - ss_hot
      - 3.0 V
      - 2.930 mV
-     - 0.1068 mV, 0.036 steps (tap 0, positive)
-     - -2.8835 mV, 0.984 steps (tap 7, positive)
+     - 0.0561 mV, 0.019 steps (tap 0, positive)
+     - 3.8238 mV, 1.305 steps (tap 5, positive)
      - met
-     - 194 s, 189 s
+     - 87 s, 96 s
    * - ff_hot
      - 3.6 V
      - 3.516 mV
-     - 0.2030 mV, 0.058 steps (tap 0, positive)
-     - -2.8250 mV, 0.804 steps (tap 7, positive)
+     - 0.1466 mV, 0.042 steps (tap 0, positive)
+     - 3.8648 mV, 1.099 steps (tap 5, positive)
      - met
-     - 236 s, 157 s
+     - 122 s, 123 s
 
 .. image:: bank.png
    :alt: Each tap's error in 10-bit steps at every corner, both sets
@@ -150,6 +150,6 @@ inverted (triangles). The dashed lines lie at half a step.
 Command and record
 ------------------
 
-``make bank`` at revision df5173b wrote this page, ``doc/bank.png`` and ``doc/bank.log``,
+``make bank`` at revision 16c271b wrote this page, ``doc/bank.png`` and ``doc/bank.log``,
 which holds the command lines, the figures of the model bench and the offset bench, and every
 tap's error in each frame at each corner, failures included.

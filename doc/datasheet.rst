@@ -12,9 +12,7 @@ biased and always see the input. A comparator with hysteresis around GREF = VDD/
 the NMOS stage above GREF and the PMOS stage below it. The selected stage drives the
 class-AB output stage, and the other stage's output current is steered into a park node
 held at the quiescent gate voltage of the output device, so the parked stage stays at its
-operating point and the output steps by no more than about 10 mV at the hand-over. Most of
-the Miller current returns to the output stage's gate nodes through the cascodes of its
-drive branch, which sets a phase margin near 70 deg with 4.5 pF in all. The compensation
+operating point and the output steps by no more than about 10 mV at the hand-over. Both Miller
 capacitors are cap_cmim, and the GREF divider is rhigh.
 
 The offset of each buffer is chopped by polarity inversion. POL, taken while PD is high,
@@ -406,42 +404,39 @@ The small-signal testbench closes the loop, drives VIN through 10 kOhm and loads
 the NMOS pair and VDD/2 - 0.4 V for the PMOS pair, and each cell gives the worse of POL low
 and POL high. The supply rejection is taken with 1 V of ripple on VDD, and the output
 impedance includes the load. The input noise is referred to the source and includes its
-10 kOhm (12.9 nV/rtHz at 27 C). The figures come from the small_signal bench on the whole
-buffer, extracted, in ``make small-signal`` at revision ce563f4 (its tree dirty with
-doc/failures.rst alone). That revision's comparator still had the tail delay that the
-landed revision takes out, which changes no figure of the awake buffer.
-``doc/small_signal.rst`` lists every point of both views.
+10 kOhm (12.9 nV/rtHz at 27 C). The figures come from the small_signal bench of ``signoff
+run signoff/akerail_top.toml`` (whole buffer, extracted) at revision e1b0487. The blocks
+view gives the same figures within 0.1 dB and 2 %, and ``doc/small_signal.rst`` lists
+every point of both views.
 
 Note that ``.noise`` sees the awake, settled buffer and not its power-down at every line, so
 every noise figure is an estimate for the awake buffer. The output noise is held to at most
 0.29 mV rms from 1 Hz to 10 MHz, a tenth of a 10-bit step at 3.0 V, by the row
-output_noise on both views, and it is at most 0.162 mV (ff_hot, PMOS pair). It rose from
-0.098 mV with the compensation on the drive cascodes, as the closed loop is about twice as
-wide.
+output_noise on both views, and it is at most 0.098 mV (ff_hot, PMOS pair).
 
 =====================================  ====  ======  =======  ======  =======  ======
 Figure                                 Pair  tt      ss_cold  ss_hot  ff_cold  ff_hot
 =====================================  ====  ======  =======  ======  =======  ======
-PSRR at 100 Hz (dB)                    NMOS  86.5    88.5     86.5    72.8     71.2
-PSRR at 100 Hz (dB)                    PMOS  90.9    94.4     91.9    77.6     76.5
-PSRR at 10 kHz (dB)                    NMOS  54.5    54.0     52.0    56.2     54.2
-PSRR at 10 kHz (dB)                    PMOS  54.8    54.7     52.1    56.7     54.1
-PSRR at 130 kHz (dB)                   NMOS  32.3    31.8     29.8    34.1     32.0
-PSRR at 130 kHz (dB)                   PMOS  32.5    32.4     29.8    34.5     31.9
-PSRR at 259 kHz (dB)                   NMOS  26.4    25.9     23.9    28.1     26.1
-PSRR at 259 kHz (dB)                   PMOS  26.6    26.5     23.9    28.5     25.9
-PSRR at 1 MHz (dB)                     NMOS  15.6    15.0     13.4    17.2     15.5
-PSRR at 1 MHz (dB)                     PMOS  15.3    15.2     12.9    17.2     14.8
-Output impedance at 1 kHz (Ohm)        NMOS  0.055   0.048    0.082   0.119    0.197
-Output impedance at 1 kHz (Ohm)        PMOS  0.057   0.041    0.087   0.042    0.083
-Output impedance at 1 MHz (Ohm)        NMOS  36.7    36.2     55.9    28.1     45.2
-Output impedance at 1 MHz (Ohm)        PMOS  15.7    13.2     25.6    11.9     23.1
-Input noise at 1 kHz (nV/rtHz)         NMOS  175     167      218     151      198
-Input noise at 1 kHz (nV/rtHz)         PMOS  175     160      221     150      207
-Input noise at 100 kHz (nV/rtHz)       NMOS  47.4    44.1     61.1    40.7     56.7
-Input noise at 100 kHz (nV/rtHz)       PMOS  49.2    43.5     64.4    41.8     62.0
-Output noise, 1 Hz to 10 MHz (uV rms)  NMOS  124     110      143     116      150
-Output noise, 1 Hz to 10 MHz (uV rms)  PMOS  128     110      152     118      162
+PSRR at 100 Hz (dB)                    NMOS  86.4    86.9     84.9    75.8     76.0
+PSRR at 100 Hz (dB)                    PMOS  88.9    89.8     87.2    79.4     77.8
+PSRR at 10 kHz (dB)                    NMOS  49.9    49.4     47.3    51.8     49.7
+PSRR at 10 kHz (dB)                    PMOS  50.0    49.9     47.2    52.0     49.3
+PSRR at 130 kHz (dB)                   NMOS  27.7    27.1     25.1    29.5     27.4
+PSRR at 130 kHz (dB)                   PMOS  27.7    27.6     25.0    29.7     27.1
+PSRR at 259 kHz (dB)                   NMOS  21.7    21.1     19.2    23.5     21.5
+PSRR at 259 kHz (dB)                   PMOS  21.7    21.6     19.0    23.7     21.1
+PSRR at 1 MHz (dB)                     NMOS  10.4    10.0     8.7     11.9     10.2
+PSRR at 1 MHz (dB)                     PMOS  10.0    10.0     7.9     11.8     9.3
+Output impedance at 1 kHz (Ohm)        NMOS  0.202   0.208    0.337   0.158    0.254
+Output impedance at 1 kHz (Ohm)        PMOS  0.154   0.138    0.268   0.115    0.213
+Output impedance at 1 MHz (Ohm)        NMOS  191     194      290     139      223
+Output impedance at 1 MHz (Ohm)        PMOS  154     138      256     108      209
+Input noise at 1 kHz (nV/rtHz)         NMOS  168     160      209     145      190
+Input noise at 1 kHz (nV/rtHz)         PMOS  168     154      212     144      198
+Input noise at 100 kHz (nV/rtHz)       NMOS  44.6    41.6     57.5    38.4     53.4
+Input noise at 100 kHz (nV/rtHz)       PMOS  46.4    41.0     60.6    39.5     58.4
+Output noise, 1 Hz to 10 MHz (uV rms)  NMOS  72.2    64.9     79.1    70.3     85.5
+Output noise, 1 Hz to 10 MHz (uV rms)  PMOS  82.0    72.5     89.5    79.7     98.1
 =====================================  ====  ======  =======  ======  =======  ======
 
 Above the dominant pole, near 1 kHz, the Miller capacitor ties the gate of the output PMOS
@@ -591,8 +586,6 @@ transconductance into the Miller capacitance and a current limit, which sets the
 Half of each stage's current passes a lag at its mirror pole. The level detector is a state
 driven through positive feedback, ds/dt = (tanh(k (VIN - GREF) + h s) - s)/tau, whose two
 stable states give the hysteresis. It blends the two stages' currents with no event. The
-Miller current reaches the compensation node through a conductance, with the lag Cc/gc of
-the drive cascodes (tau_miller), so the node's voltage does not feed forward to VOUT. The
 output stage has its transconductance, an output conductance, current limits and a clamp
 near each rail. A first-order bias state scales every current, so that power-down and wake
 are continuous as well.
@@ -693,22 +686,18 @@ named under electrical characteristics.
      - 65.5 / 63.4
      - 0.126
 
-The frame record in ``doc/frame.rst`` (``make frame`` at revision df5173b, whose comparator
-still had the tail delay that the landed revision takes out) runs ten models, with
-parameters from the chopped blocks at POL low, on the gamma string through one frame of a
-1080-line panel at 60 Hz. The worst error of any tap at the end of a line is 0.184 mV
-(ff_hot), and the worst wake time is 0.93 us (ss_hot), both on the model.
+The frame record in ``doc/frame.rst`` (``make frame`` at revision dfacb16) runs ten models,
+with parameters from the chopped blocks at POL low, on the gamma string through one frame
+of a 1080-line panel at 60 Hz. The worst error of any tap at the end of a line is
+0.158 mV (ff_hot), and the worst wake time is 2.07 us (ss_hot), both on the model.
 
 Curves
 ------
 
 Every curve is drawn by ``make plots`` (``python3 measure/plots.py -j 2``) from fresh
-``signoff sim`` runs of the extracted whole buffer, at POL low. The five curves below come
-from the circuit and layout of revision ce563f4, whose comparator still had the tail delay
-that the landed revision takes out; the static error, hand-over, slew and loop-gain curves
-see the awake buffer and do not depend on it, while the wake at 2.8 V settles about 0.1 us
-sooner on the landed revision (0.65 us at ss_hot in a scratch copy of the wake deck). The residual plot, under "Offsets and residuals" above, is still that of fed38e7,
-before the margins work. Each caption gives the conditions of its curve.
+``signoff sim`` runs of the extracted whole buffer, with the circuit and layout of revision
+fed38e7, at POL low. Each caption gives the conditions of its curve. The residual plot
+stands under "Offsets and residuals" above.
 
 .. image:: plots/static_error.png
    :alt: Static error against input level
@@ -716,7 +705,7 @@ before the margins work. Each caption gives the conditions of its curve.
 Static error VOUT - VIN against VIN, swept from 0.2 V to VDD - 0.2 V in 10 mV steps up
 (solid) and down (dashed), at tt (tt, 3.3 V, 27 C), ss_hot (ss, wcs, 3.0 V, 125 C) and
 ff_hot (ff, bcs, 3.6 V, 125 C). Source 10 kOhm, load 2 kOhm to mid-supply (DC), extracted
-layout of the whole buffer. The largest error is 0.244 mV at ff_hot, the limit at most 25
+layout of the whole buffer. The largest error is 0.196 mV at ff_hot, the limit at most 25
 mV.
 
 .. image:: plots/handover.png
@@ -725,18 +714,18 @@ mV.
 Hand-over between the input pairs at tt (tt, 3.3 V, 27 C). SRC ramps from 0 V to VDD in 10
 us and back through a 10 kOhm source, load 2 kOhm to mid-supply with 100 pF, extracted
 layout of the whole buffer. The lower plots show the comparator's kick on VIN (VIN - SRC)
-around each SEL edge. It peaks 2.46 mV from the level 0.4 us to 0.2 us before the edge, 21
-ns after SEL crosses VDD/2, as the hand-over bench prints (2.46 mV). The output step at the
-hand-over is 5.92 mV.
+around each SEL edge. It peaks 2.15 mV from the level 0.4 us to 0.2 us before the edge, 2
+ns after SEL crosses VDD/2, as the hand-over bench prints (2.15 mV). The output step at
+the hand-over is 5.58 mV.
 
 .. image:: plots/slew.png
    :alt: Slew step
 
 Output response to a source step from 0.5 V to 2.8 V and back at tt (tt, 3.3 V, 27 C) and
 ss_hot (ss, wcs, 3.0 V, 125 C). Source 10 kOhm, load 2 kOhm to mid-supply with 100 pF,
-extracted layout of the whole buffer. The slew rate from 20 % to 80 % is 4.69 V/us rising
-and 4.26 V/us falling at tt, 4.14 V/us rising and 3.81 V/us falling at ss_hot, the limit at
-least 1 V/us.
+extracted layout of the whole buffer. The slew rate from 20 % to 80 % is 2.37 V/us rising
+and 2.10 V/us falling at tt, 2.05 V/us rising and 1.80 V/us falling at ss_hot, the limit
+at least 1 V/us.
 
 .. image:: plots/stability.png
    :alt: Loop gain and phase
@@ -744,7 +733,7 @@ least 1 V/us.
 Loop gain -v(VOUT)/v(VFB), broken at VFB by a series source, with each input pair selected
 at two input levels (solid nearer mid-supply), at tt (tt, 3.3 V, 27 C) and ff_cold (ff,
 bcs, 3.6 V, -20 C). VIN from an ideal source, load 2 kOhm to mid-supply with 100 pF,
-extracted layout of the whole buffer. The smallest phase margin is 69.7 deg (NMOS pair,
+extracted layout of the whole buffer. The smallest phase margin is 61.0 deg (PMOS pair,
 ff_cold), the limit at least 50 deg.
 
 .. image:: plots/wake.png
@@ -753,7 +742,7 @@ ff_cold), the limit at least 50 deg.
 Wake from power-down at ss_hot (ss, wcs, 3.0 V, 125 C) and tt (tt, 3.3 V, 27 C). PD is
 released through 1 kOhm with VIN at 2.8 V from a 10 kOhm source, load 2 kOhm to mid-supply
 with 100 pF, extracted layout of the whole buffer. VOUT is within 5 mV of its final level
-0.74 us at ss_hot and 0.65 us at tt after the release, the limit at most 4 us.
+1.87 us at ss_hot and 1.24 us at tt after the release, the limit at most 4 us.
 
 Layout
 ------
@@ -761,14 +750,13 @@ Layout
 .. image:: layout.png
    :alt: Layout of the whole buffer
 
-The buffer measures 504.8 um by 151.2 um, 76,316 um2 (akerail.area_um2 in ``signoff run
-signoff/akerail_top.toml`` in the clean-clone CI of revision e5d2327), more than the 50,000
-um2 that is aimed at. It measured 66,445 um2 before the margins work widened the bias block
-and the output stage (design review, "Margins"); the outlines of the six blocks then added up
-to about 50,150 um2 (design review, "Area budget").
+The buffer measures 451.8 um by 147.1 um, 66,445 um2 (akerail.area_um2 in ``signoff run
+signoff/akerail_top.toml`` at revision e1b0487), more than the 50,000 um2 that is aimed at;
+the outlines of the six blocks alone add up to about 50,150 um2 (design review, "Area
+budget", which counts 49,579 um2 before the comparator's mend of 45b1816).
 From the left, it holds the polarity latch, the bias block with the detector above it, the
-NMOS-input stage, the PMOS-input stage and the output stage, whose four compensation
-capacitors stand over its rows. Each input pair and the comparator pair are common-centroid with
+NMOS-input stage, the PMOS-input stage and the output stage, whose two Miller capacitors
+stand over its rows. Each input pair and the comparator pair are common-centroid with
 dummies.
 
 Current density of the output path
@@ -1024,11 +1012,12 @@ Limitations
 
 - No sign-off tool checks electromigration; the drawing script's own check of the output
   path stands in (see the layout).
-- The area misses the 0.05 mm2 aim. The buffer measures 76,316 um2.
-- A wake to a level below mid-supply first swings VOUT the wrong way, by up to 1.1 V (VIN at
-  1.0 V, ss_hot, extracted), because the comparator decides before GREF is back up. The
-  wake rows, at 2.8 V and 0.4 V, do not show it; the wake still ends within 0.6 us.
-- With PD held high from the start, an operating point needs a node shunt at ff_cold.
-- The frame, bank and small-signal records and five of the curves were made at revisions
-  whose comparator still had the tail delay that the landed revision takes out, and the
-  crossings record predates the margins work.
+- The area misses the 0.05 mm2 aim. The buffer measures 65,848 um2.
+- On the extracted layout, several benches find their first operating point only through
+  ngspice's transient fallback, and each then settles for microseconds before it measures.
+- The loop gain at 100 Hz with the NMOS stage selected is 67.7 dB at ss_hot on the whole
+  buffer, below the 70 dB that was aimed at. The static error there is 0.06 mV.
+- The schematic's hand-over bench at ff_cold with POL low stops before its figure; the
+  extracted views give one at every corner.
+- The frame record predates the output sinks in single fingers; the bank record and the
+  crossings were run on the present circuit.

@@ -590,9 +590,8 @@ buffer), both extracted, at revision 45b1816.
      - Wake-up at ss_hot spends 0.2 us before VOUT moves, 0.65 us slewing and 0.65 us
        settling, 1.85 us in all and 2.03 us after a polarity change.
      - margin where the IP differs from its anchors
-     - aims of 1 us, 3 V/us, 65 deg and 400 uA as goals of signoff; faster bias lines, the
-       Miller current returned through the drive cascodes, a 15 uA drive branch
-     - every goal met on the extraction at ce563f4 (section "Margins" below)
+     - aims of 1 us, 3 V/us, 65 deg and 400 uA as goals of signoff
+     - not built yet: the margins stand in signoff/pending
    * - 3
      - The datasheet gives no supply rejection, output impedance or noise.
      - first characteristics of a reference buffer unshown
@@ -612,9 +611,7 @@ buffer), both extracted, at revision 45b1816.
      - aims missed after attempts spent on the wrong knob
      - both caps stated in the plan; a boost must reach the folding devices and the drive
        branch, or Cc must fall
-     - Cc fell from 8.2 pF to 4.5 pF at a higher phase margin, fed back through the cascodes,
-       and the drive branch carries 15 uA: 4.14 V/us and 3.81 V/us at ss_hot (section
-       "Margins" below)
+     - not built yet: the margins stand in signoff/pending
    * - 6
      - op_plain as first drafted ran with the configurations' ``rshunt=1e12``, which an
        integrator's deck does not have.
@@ -639,142 +636,3 @@ buffer), both extracted, at revision 45b1816.
      - a datasheet figure stated as exact
      - every noise figure labelled an estimate for the awake, settled buffer
      - the small-signal bench and the datasheet say so
-
-
-Margins
--------
-
-The aims of the plan's section on robustness, margins and small-signal characteristics are
-goals of signoff/akerail_top.toml (and, for the hand-over step under mismatch, of
-signoff/akerail.toml), and the loop gain at 100 Hz has rows of its own, loop_gain_n and
-loop_gain_p, at least 43 dB at every corner. Three changes carry them:
-
-- The bias network runs PTAIL and NTAIL on the currents of the NBIAS and PBIAS followers,
-  drives PCAS through a follower of its own, and kicks the PBIAS reference down through two
-  MIM capacitors on PD.
-- Most of the Miller current returns through the drive branch's cascodes (36 um squares on
-  their sources), with small direct capacitors (14 um squares) on A and B. Cc falls from
-  8.2 pF to 4.5 pF in all, the output pole moves well above the unity-gain frequency, and
-  the drive branch runs at 15 uA so that each cascode carries its capacitor's slewing
-  current.
-- MP idles near 150 uA rather than 200 uA, with replicas of a smaller ratio and a floating
-  source twice as wide on 5 uA gate stacks. The VFN stack waits on PCAS as the VFP stack
-  waits on the drive branch's reference, so the output stage starts up balanced.
-
-Wake-up, where the time goes
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-The table follows one wake on the whole extracted buffer at ss_hot with VIN at 2.8 V and POL
-low: the wake bench's deck in a scratch copy that also writes the bias lines, SEL, A and B.
-Times count from PD's fall. Before is the extraction of 744e94d, whose circuit and layout
-are those of e1b0487; after is the extraction of e5d2327.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 52 24 24
-
-   * - Event
-     - Before
-     - After
-   * - NTAIL, PTAIL, NBIAS at 97 % of their step
-     - 0.278, 0.143, 0.148 us
-     - 0.003, 0.025, 0.128 us
-   * - PBIAS, PCAS, NCAS at 97 % of their step
-     - 0.386, 0.386, 0.394 us
-     - 0.139, 0.165, 0.256 us
-   * - SEL decided
-     - 0.310 us
-     - 0.012 us
-   * - VOUT moves by 2 % of its step
-     - 0.353 us
-     - 0.063 us
-   * - VOUT at 90 % of its step
-     - 0.985 us
-     - 0.392 us
-   * - VOUT within 30 mV, 10 mV and 5 mV
-     - 1.205, 1.585, 1.865 us
-     - 0.486, 0.586, 0.646 us
-
-VOUT now leaves at once and moves at up to 24 V/us for its first 0.1 us, while PCAS is still
-coming down and the cascoded Miller path is not yet in force, and then slews and settles
-under the loop. The tail from 30 mV to 5 mV fell from 0.66 us (a time constant of about
-0.37 us) to 0.16 us (about 0.09 us). The old tail was node B coming back from the
-1.05 V it was pushed to by the Miller current while VOUT rose. What is left is the loop's own
-settling at VOUT = 2.8 V, where MP runs near triode and the crossover falls to 1.26 MHz at
-ss_hot on the schematic. The cascodes' own pole-zero pair lies near 25 MHz (a lag of 6 ns
-to 7 ns at ff_cold in the model bench), above the 2 MHz aimed at. Two aims of the plan for
-the parts was missed: the slowest bias line (NCAS) is within 1 % of its step 0.32 us after
-PD's fall, not 0.1 us (doc/failures.rst, "Bias lines slow after power-down"). The wake-up
-goal is met at every corner all the same.
-
-The faster bias lines brought a fault that the wake rows do not see. The comparator's tail
-now comes up within a few ns of PD's fall, while GREF restarts from VSS, so the comparator
-first decides against a GREF near VSS and selects the NMOS pair for every input. At a wake
-to a level below mid-supply VOUT then swings the wrong way before the hand-over: with VIN at
-1.0 V at ss_hot on the extraction, from 1.5 V up to 2.63 V, and it is within 5 mV of 1.0 V
-after 0.60 us. An RC delay on the tail mended it, but lost the plain-deck operating point
-(doc/failures.rst, "Wake-up swinging the wrong way"), and it stands in signoff/pending as
-wake_direction.
-
-Aims and figures
-~~~~~~~~~~~~~~~~
-
-Figures on the extracted buffer come from ``signoff sim signoff/akerail_top.toml quiescent
-slew stability wake polarity --corner tt,ss_cold,ss_hot,ff_cold,ff_hot`` at ce563f4, and
-the hand-over step under mismatch from the blocks' handover bench with 20 samples at tt at
-c7da537, whose circuit differs from ce563f4 only in the detector's tail delay and the VFN
-cascode. Before is the sign-off of e1b0487.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 40 20 20 20
-
-   * - Figure
-     - Aim
-     - Before
-     - After
-   * - wake-up, VIN 2.8 V
-     - 1 us
-     - 1.87 us (ss_hot)
-     - 0.80 us (ss_cold)
-   * - wake-up after a polarity change
-     - 1 us
-     - 2.04 us (ss_hot)
-     - 0.78 us (ss_hot)
-   * - slew rate, rising and falling, either polarity
-     - 3 V/us
-     - 2.05 and 1.80 V/us (ss_hot)
-     - 4.14 and 3.80 V/us (ss_hot)
-   * - quiescent current
-     - 400 uA (tt)
-     - 436.9 uA
-     - 389.0 uA
-   * - phase margin, each pair, either polarity
-     - 65 deg, never below 60
-     - 61.0 deg (ff_cold, PMOS pair)
-     - 69.4 deg (ff_hot, NMOS pair)
-   * - loop gain at 100 Hz
-     - 70 dB
-     - 67.7 dB (ss_hot, NMOS pair)
-     - 71.4 dB (ss_hot, NMOS pair)
-   * - hand-over step under mismatch, blocks
-     - 10 mV
-     - 11.71 mV
-     - 5.53 mV
-   * - area of the whole buffer
-     - 50,000 um2
-     - 66,445 um2
-     - 76,326 um2
-
-Every aim but the area is met. The area grew by 9,880 um2: the bias block is wider for its
-followers and the wells of their sources, the output stage for its 15 uA drive branch, and
-the detector for its tail delay. The area stays pending with its figure.
-
-Other figures moved with the compensation (schematic, scratch runs of the output stage's
-first cut a2be5f3): the output noise rose from 0.098 mV to 0.156 mV at ff_hot against the
-0.29 mV bound, as the closed loop is about twice as wide, and the lowest gain margin is
-13.7 dB at ff_cold with VOUT at 0.2 V (16.6 dB before). The offsets under mismatch rose by
-about 0.2 mV (3 sigma of 50 samples at tt) with the 15 uA drive branch, and the residuals by
-up to 0.05 mV. The supply rejection at 130 kHz rose by about 5 dB and the output impedance at
-1 MHz fell from 180 Ohm to 29 Ohm; doc/small_signal.rst gives both views at every corner.
-

@@ -749,173 +749,3 @@ affected, because the flat extraction has no node named xoutput.a or xoutput.b. 
 those nodesets, and with the latch's nodesets and ties kept, the bench gave every figure at
 every corner on both views (``signoff sim`` of the stability bench at every corner on both
 configurations): 64.0 deg and 61.1 deg at ff_cold on the blocks.
-
-Slew rate held by the drive branch
-----------------------------------
-
-The slew rate sat near 2 V/us at ss_hot on both edges (2.05 V/us rising and 1.80 V/us
-falling on the extraction of e1b0487). Worked on paper, the folded-cascode output is held by
-its 20 uA tail into 8.97 pF of Miller capacitance at the slow passives, and on the rising
-edge node B is held by the drive branch's 10 uA sink against the Miller current of its half,
-both near 2.2 V/us. In the wake-up at ss_hot B rose to 1.05 V while VOUT rose, MN drew up to
-1.1 mA against MP, and B took about a microsecond to come back to its idle level, which was
-the settling tail of 0.35 us time constant. The attempts, each on the schematic at every
-corner (scratch copies of a2be5f3's parent):
-
-.. list-table::
-   :header-rows: 1
-   :widths: 34 40 26
-
-   * - Attempt
-     - Result
-     - Kept or dropped
-   * - MP and MN replicas widened to cut the idle current
-     - 408 uA at tt with 5 um and 3.75 um, 387.5 uA with 6 um and 4.5 um at 1.8 deg less
-       phase margin
-     - replica ratio kept, refined below
-   * - the same 2 x 4.1 pF fed back through the drive cascodes
-     - phase margin 92 to 95 deg, slew 2.50 and 2.24 V/us; the loop gain crossed 0 dB again
-       near 40 MHz at VOUT = 0.2 V
-     - dropped
-   * - 2 x 2.43 pF through the cascodes and 2 x 0.49 pF direct
-     - phase margin 77 to 83 deg, slew 3.20 and 2.98 V/us, but B still rose 0.4 V in the
-       rising slew because each capacitor's share used up the 10 uA branch
-     - dropped
-   * - all compensation on A's side
-     - three crossings at VOUT = 0.2 V at ff_cold with an 18 dB peak at 28 MHz, and VOUT fell
-       1.35 V at a wake
-     - dropped
-   * - other splits on the 10 uA branch
-     - 63.0 deg at ff_cold, or 71.6 deg with the falling slew at the branch's limit
-       (3.33 V/us) and 0.70 us of settling
-     - dropped
-   * - drive branch at 15 uA, 36 um squares on the cascode sources and 14 um squares on A
-       and B
-     - every aim met at 389 uA, but the saturation margin of the regions bench fell to
-       -21 mV at ff_hot with VIN at 0.2 V, because A sat too close to VDD with MP's idle
-       current cut; without the direct squares the gain margin fell to 7.8 dB
-     - kept, with the class-AB rework below
-   * - floating source six and three times as wide
-     - 55.8 mV of saturation margin, but at ff the impact-ionisation current from the floating
-       NMOS to the substrate gave node A a negative conductance, and the stability bench read
-       -112 deg and -76 deg at 100 Hz
-     - dropped
-   * - floating source twice as wide, its gate stacks at 5 uA, narrower cascodes under A and B
-     - saturation margin above 52 mV at every corner, loop phase at 100 Hz as before
-     - kept (a2be5f3)
-
-With the Miller current returned through the cascodes, each branch carries its capacitor's
-slewing current (about 9 uA at 4 V/us) within its 15 uA, and the slew rate is the tail over
-4.97 pF, about 4 V/us. The extraction gives 4.14 V/us rising and 3.81 V/us falling at
-ss_hot (``signoff sim signoff/akerail_top.toml slew --corner tt,ss_cold,ss_hot,ff_cold,ff_hot``
-at ce563f4, and the clean-clone CI of e5d2327 for the landed figures).
-
-The model's phase margin with cascode compensation
---------------------------------------------------
-
-With the compensation moved onto the drive cascodes, the model's phase margin with the NMOS
-pair fell to 47.6 deg at ff_cold on the schematic, under the 50 deg of the row
-model_phase_margin_n, while the transistors gave 72 deg there. The model placed the whole
-measured Miller capacitance between VOUT and its compensation node, so it kept a feedforward
-from the node to VOUT and a right-half-plane zero that the circuit no longer has. The model
-now returns the Miller current to the node through a conductance, with the lag Cc/gc taken
-from how far the cascode sources follow VOUT in the output stage's own bench (5.9 ns and
-6.7 ns at ff_cold), and the node keeps the capacitance that A shows with VOUT held. It gives
-70.7 deg at ff_cold and 76.8 deg at ss_hot against 72.1 deg and 77.2 deg of the transistors
-(``signoff sim signoff/akerail.toml model --corner ff_cold,ss_hot --schematic`` at 6272096).
-With the Miller fault's halved capacitors it gives 29.4 deg at tt, so the fault
-miller_quarter_model still fails the row.
-
-Bias lines slow after power-down
---------------------------------
-
-At ss_hot the bias lines reached 97 % of their step 0.11 us (PTAIL) to 0.36 us (PCAS) after
-PD's fall on the schematic, because PCAS and NCAS were made by 5 uA into small diodes that
-load hundreds of um of cascode gate, and NTAIL and PBIAS waited on the PBIAS reference. The
-aim was every line within 1 % of its step by 0.1 us. The attempts, each on the schematic at
-ss_hot, tt and ff_cold:
-
-.. list-table::
-   :header-rows: 1
-   :widths: 34 40 26
-
-   * - Attempt
-     - Result
-     - Kept or dropped
-   * - mirror gates moved off the slow reference nodes, no new devices
-     - slowest line 0.346 us, wake 1.816 us; NCAS and NTAIL still waited on PBIAS
-     - dropped
-   * - the NBIAS follower's current into a doubled PCAS diode, MIM kicks on GATE and GATEP
-     - PCAS overshot 30 % below its level and settled at 0.47 us, as it took the whole NBIAS
-       charge
-     - dropped
-   * - both followers feeding the tail diodes, a PCAS follower, PD kicks on the PBIAS
-     - slowest line 0.23 to 0.25 us, but NCAS moved 5.8 mV and PCAS 4.8 mV at ff_hot, and the
-       block drew 0.15 uA more
-     - dropped
-   * - the same with the sinks back on NREF, the PCAS follower at L = 2 um and 16 um kicks
-     - slowest line 0.273 us (PCAS), DC levels within 2.6 mV, no more current
-     - kept (fdf3bd6)
-
-The aim of 0.1 us was missed: PCAS is pulled about 20 mV low when A and the stage outputs
-start to slew, and only its diode pulls it back, while NCAS amplifies any error of the PMOS
-reference about three times. The wake-up aim was met all the same (see the next failure and
-doc/design_review.rst, "Margins").
-
-Wake-up swinging the wrong way
-------------------------------
-
-With the bias lines faster, NTAIL comes up within a few ns of PD's fall, while GREF restarts
-from VSS with a time constant of some tens of ns. The comparator then decides at once
-against a GREF still near VSS, selects the NMOS pair for every input below mid-supply, and
-hands over only some 0.15 us later: at ss_hot on the extraction, a wake to VIN = 1.0 V took
-VOUT from 1.5 V up to 2.64 V before it came down (scratch wake deck at VIN 1.0 V and 2.0 V).
-The wake rows, at 2.8 V and 0.4 V, do not show it.
-
-A second, smaller swing came from the output stage: VFN, fed from PBIAS, came up before VFP,
-which waits on the drive branch's reference, so the floating NMOS pulled A down ahead of B
-and VOUT rose 0.3 V at a wake to 1.0 V at ss_hot on the schematic even with the comparator
-held back. A PMOS cascode on PCAS under the VFN source now holds it until PCAS is up.
-
-The comparator's tail was then put behind two divider units and a PMOS gate, with a
-power-down clamp, and SEL was decided 0.31 us to 0.33 us after PD's fall, always on the
-right side; VOUT moved only toward its final level at ss_hot (extraction of ce563f4). But
-the clean-clone CI of ce563f4 lost the plain-deck operating point of op_plain at tt (VIN
-0.6 V, no DC load) and at ss_cold (VIN 0.2 V, both loads), at either polarity: gmin
-stepping puts its conductance on every internal gate node, and behind 330 kOhm the tail's
-gates sagged. Shorting the delay in a scratch copy of the extraction brought both cases
-back. The delay was taken out again, so the wrong-way swing stands in signoff/pending. A
-delayed release of the comparator's load clamps, whose delayed line rests at VSS while the
-buffer is awake, keeps the decision back without a resistor in series with a line that
-gmin stepping loads.
-
-Compensation capacitors on the drawn output stage
--------------------------------------------------
-
-The first drawing of the four compensation capacitors left the bottom plate of xcmb open,
-because its Metal5 tab started at the right edge of the capacitors instead of at its own
-plate, and LVS found the net. The tab then ran 0.3 um from the plates on either side of it,
-which M5.f forbids beside plates wider than 5 um over a run of 10 um. The gap between the
-large and the small capacitors is now 4 um, and the tab keeps 0.6 um from both plates. The
-first drops of the comparator's tail resistors stood 2.2 um left of the divider, inside the
-detector's spine, and failed M3.b; they were moved to the right of the divider before the
-delay was taken out.
-
-Plain-deck operating point lost with the margins work
------------------------------------------------------
-
-The clean-clone CI of e5d2327 (the margins work with the comparator's tail delay taken out)
-ended with the whole buffer SIGNOFF FAIL. op_plain and op_plain_inverted found no operating
-point at ff_cold with VIN at 2.0 V, 3.0 V and 3.3 V into 2 kOhm and at 3.0 V (POL low) or
-2.0 V (POL high) with no DC load, and at tt with VIN at 1.85 V and no DC load, at either
-polarity ("The operating point could not be simulated successfully", no transient fallback
-allowed). The small-signal bench lost its operating point at ff_cold as well, so
-output_noise had no figure there. The failing levels lie above GREF, where the NMOS stage is
-selected. Every row that was simulated was otherwise met, and every goal but the area. The
-blocks run of that CI was spoilt by a signoff run left over from an interrupted CI in the
-same folder, so it gave no verdict. The cause is not found yet: the helpers' first cuts
-converged on the schematic at every corner, and the changes that can move a plain-deck
-operating point are the follower-fed tail diodes and the PCAS follower of the bias network,
-the gate stacks of the floating source fed from ref and through the PCAS cascode, and the
-drive branch at 15 uA. Because of it the margins work was kept off main, on the branch
-margins.

@@ -51,30 +51,29 @@ Results
      - ngspice run time
    * - tt, 27 C
      - 3.3 V
-     - 0.072 mV (line 0, tap 0)
-     - 0.865 us (line 0, tap 9)
-     - 114 s
+     - 0.060 mV (line 0, tap 0)
+     - 1.682 us (line 0, tap 8)
+     - 23 s
    * - ss_hot, 125 C
      - 3.0 V
-     - 0.088 mV (line 0, tap 0)
-     - 0.930 us (line 0, tap 9)
-     - 114 s
+     - 0.067 mV (line 0, tap 0)
+     - 2.069 us (line 0, tap 1)
+     - 22 s
    * - ff_hot, 125 C
      - 3.6 V
-     - 0.184 mV (line 0, tap 0)
-     - 0.819 us (line 0, tap 9)
-     - 114 s
+     - 0.158 mV (line 0, tap 0)
+     - 1.617 us (line 0, tap 1)
+     - 21 s
 
 Lines are numbered from 0, and tap 0 is the tap nearest mid-supply. Every figure comes from
 the model. The model's wake follows a bias time constant that the model bench fits to the
-wake bench of the extracted blocks at the same corner (0.729 us at ss_hot on the blocks).
+wake bench of the extracted blocks at the same corner (1.845 us at ss_hot on the blocks).
 The frame deck ties POL low and gives the buffers no offsets of their own, so the record
 shows the buffer at POL low. The bank record runs both polarities with the offsets of ten
 mismatch samples.
 
 The run time is the wall time of each ngspice run, which ran on one thread while the other
-two corners ran beside it, and while the machine also ran a clean-clone CI and the other
-records, so it is no measure of the model's speed.
+two corners ran beside it.
 
 The first line starts from an unpowered string, so every tap moves up from 0 V. During the
 2 us of power-down at the start of each later line, the string is left floating by the ten
@@ -89,8 +88,7 @@ The plot shows the first four lines at tt (3.3 V) on the model.
 Command and record
 ------------------
 
-``make frame`` at revision df5173b, with the margins work in the extracted blocks (the
-compensation returned through the drive cascodes, the faster bias network and the
-comparator's tail delay), wrote ``doc/frame.log``, which holds the command lines, the
+``make frame`` at revision dfacb16, with the polarity choppers in the extracted blocks,
+wrote ``doc/frame.log``, which holds the command lines, the
 model bench's figures at each corner and the frame's figures, failures included. No corner
 failed.

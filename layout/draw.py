@@ -288,13 +288,13 @@ class Block:
 
     # Channels, tracks and spine
 
-    def finish(self, order=None, spine=None, local_columns=None, forced=()):
+    def finish(self, order=None, spine=None, local_columns=None):
         """Lay out rows and channels bottom up, draw devices, tracks and the Metal3 spine.
 
         spine orders the port columns from the left, where the port order would put a switching
         line beside a quiet one. local_columns maps internal nets to an x from the left of the rows,
         where their Metal3 column stands instead of in the spine; keep that x clear of the rows'
-        Metal3 drops. forced names local columns wanted even for a net of one channel."""
+        Metal3 drops."""
         channels = [[] for _ in range(len(self.rows) + 1)]
 
         def need(index, net):
@@ -347,7 +347,7 @@ class Block:
         for net, offset in local_columns.items():
             if net in self.ports:
                 fail(f"{self.name}: port {net} must stay in the spine")
-            if count.get(net, 0) > 1 or net in forced:
+            if count.get(net, 0) > 1:
                 columns[net] = (left + offset, 0.3)
 
         # Place rows and channels bottom up
@@ -577,82 +577,35 @@ def draw_bias(layout):
 
     # Interleave the NBIAS units
     block.row([sink, ("xmref_a", 1), ("xmnbias_a", 1), ("xmsinkp", 1), ("xmsinkpc", 1),
-               ("xmnbias_b", 1), ("xmref_b", 1), sink], "n")
+               ("xmsinkpt", 1), ("xmnbias_b", 1), ("xmref_b", 1), sink], "n")
 
     # Interleave the NBIAS follower with its replica
     replica = ("xmrepn", 4)
     follower = ("xmfoln", 4)
     units = [replica, follower, follower, replica] * 2
-    units += [("xmntail_a", 1), ("xmntail_b", 1), ("xmncas", 1), ("xmninv", 1)]
+    units += [("xmntail", 1), ("xmncas", 1), ("xmninv", 1)]
     units += [(name, 1) for name in ["xmoffg", "xmoffnr", "xmoffnb", "xmoffnc", "xmoffnt"]]
     block.row(units, "n")
 
-    # Place the PMOS followers and replicas apart, each in the well of its source
+    # Place the PBIAS follower and replica apart
     # The 3.7 um gaps keep their own wells 1.8 um from the next well (NW.b1).
-    wells = [("xmrepp", "PREF"), ("xmfolp", "PBIAS"), ("xmrepc", "PCR"), ("xmfolc", "PCAS")]
-    units = []
-    for name, _ in wells:
-        units += [(name, 1), 3.7]
-    units += [("xmptail_a", 1), ("xmptail_b", 1), ("xmpcas", 1), ("xmpcasr", 1), ("xmpinv", 1), ("xmpass", 1),
-              ("xmpinup", 1)]
-    units += [(name, 1) for name in ["xmoffgp", "xmoffpr", "xmoffpb", "xmoffpc", "xmoffpt", "xmoffgc", "xmoffcr"]]
+    units = [("xmrepp", 1), 3.7, ("xmfolp", 1), 3.7]
+    units += [("xmptail", 1), ("xmpcas", 1), ("xmpinv", 1), ("xmpass", 1), ("xmpinup", 1)]
+    units += [(name, 1) for name in ["xmoffgp", "xmoffpr", "xmoffpb", "xmoffpc", "xmoffpt"]]
 
     # Interleave the PBIAS units in halves
-    halves = ["xmpref", "xmsrcnc", "xmpbias_a", "xmpbias_b"]
+    halves = ["xmpref", "xmsrcnc", "xmpbias", "xmsrcnt"]
     units += [source] + [(name, 2) for name in halves + halves[::-1]] + [source]
 
     # Tie each well to its own net
     # PMOS units sit 0.7 um apart, because their pSD edges must keep 0.31 um (pSD.b).
     row = block.row(units, "p", gap=PMOS_GAP)
-    row["wells"] = [(net, *block.span(row, [name])) for name, net in wells]
-    row["wells"].append(("VDD", block.span(row, ["xmptail_a"])[0], row["width"]))
+    row["wells"] = [("PREF", *block.span(row, ["xmrepp"])), ("PBIAS", *block.span(row, ["xmfolp"])),
+                    ("VDD", block.span(row, ["xmptail"])[0], row["width"])]
     row["ties"] = row["wells"]
 
-    # Lay the kick capacitors over the PMOS row
-    block.overlay(draw_kick_caps)
     block.finish(order=["PD", "PDB", "GATE", "NREF", "NBIAS", "GATEP", "PREF", "PBIAS"])
     return block
-
-
-def draw_kick_caps(block, touch):
-    """xckp and xckr side by side over the PMOS row, bottom plates on PD, top plates on GATEP and PREF."""
-    size = block.devices["xckp"].size("w")
-    for name, nets in (("xckp", ["GATEP", "PD"]), ("xckr", ["PREF", "PD"])):
-        device = block.devices[name]
-        if device.nets != nets or device.size("w") != size or device.size("l") != size:
-            fail(f"{block.name}: {name} is not a {size:g} um square MIM from {nets[0]} to {nets[1]}")
-    k = len(block.rows)
-    above = block.track_y[k]
-    xd = block.columns["PD"][0]
-
-    # Keep each Metal4 landing to 0.5 um square, because the top cell runs Metal4 tracks over the leaves
-    def stack(xc, yc):
-        block.box("Via4", xc - 0.095, yc - 0.095, xc + 0.095, yc + 0.095)
-        block.via3(xc, yc)
-        block.box("Metal4", xc - 0.25, yc - 0.25, xc + 0.25, yc + 0.25)
-
-    # Stand the capacitors below the top channel
-    # The rows wire on Metal1 to Metal3, so nothing under a MIM shares its layers.
-    top = min(above.values()) - 2.5
-    bottom = top - size
-    x = block.left + 2.0
-    for name, net in (("xckp", "GATEP"), ("xckr", "PREF")):
-        block.pcell("cmim", {"w": f"{size:g}u", "l": f"{size:g}u"}, x, bottom)
-
-        # Take the top plate up through TopVia1 to a Metal5 island on the net's track
-        xc = x + size / 2
-        block.box("TopMetal1", xc - 0.82, top - 1.0, xc + 0.82, above[net] + 0.82)
-        block.box("Metal5", xc - 0.82, above[net] - 0.82, xc + 0.82, above[net] + 0.82)
-        block.box("TopVia1", xc - 0.21, above[net] - 0.21, xc + 0.21, above[net] + 0.21)
-        stack(xc + 0.5, above[net])
-        block.via2(xc + 0.5, above[net])
-        touch(k, net, xc + 0.5)
-        x += size + 3.0
-
-    # Join the bottom plates on a Metal5 strap out to the PD column
-    block.box("Metal5", xd - 0.5, bottom + 1.0, block.left + 2.0 + size, bottom + 2.5)
-    block.box("Metal5", block.left + 2.0, bottom + 1.0, x - 3.0, bottom + 2.5)
-    stack(xd, bottom + 1.75)
 
 
 # ---- end of draw_bias ----
@@ -926,7 +879,7 @@ def draw_output(layout):
         return units
 
     sink = ("dummy", 16.0, 10.0, 1)
-    sink_cascode = ("dummy", 10.0, 1.0, 1)
+    sink_cascode = ("dummy", 8.0, 1.0, 1)
     source = ("dummy", 7.0, 5.0, 1)
     source_cascode = ("dummy", 10.0, 1.0, 1)
     switches_n = [("xtna_n", 1), ("xtpa_n", 1), ("xtnk_n", 1), ("xtpk_n", 1)]
@@ -934,9 +887,8 @@ def draw_output(layout):
 
     # Line up the PMOS switches over the NMOS ones
     # The source chopper follows its cascodes in the space that the alignment leaves free.
-    head_n = [("xparksink", 1), ("xstackp", 1), ("xpdfn", 1), ("xpdref", 1), ("xpdsink", 1)]
-    head_p = [("xpark", 1), ("xpdfp", 1), ("xpda", 1), ("xpdsrc", 1), ("xstackncas", 1), source_cascode,
-              ("xrefsrccas", 1), ("xsrccas", 1), source_cascode]
+    head_n = [("xparksink", 1), ("xstackp", 1), ("xpdfn", 1), ("xpdref", 1)]
+    head_p = [("xpark", 1), ("xpdfp", 1), ("xpda", 1), source_cascode, ("xrefsrccas", 1), ("xsrccas", 1), source_cascode]
     head_p += chopper("xchsrc")
     shift = extent(head_n, 0.6) + 0.6 - extent(head_p, spacing) - spacing
 
@@ -956,10 +908,9 @@ def draw_output(layout):
     # Find the right edge of the rows beside the capacitors
     right = max(extent(steering, 0.6), extent(floating, spacing), *(extent(units, spacing) for units in sources))
 
-    # Interdigitate the sinks in the bottom row, each in three 16 um units
-    # 16 um fingers keep the block within the height of the bias and detector column.
-    block.row([("xcasdrive", 1), sink] + [(name, 3) for name in ("xsink", "xrefsink", "xrefsink", "xsink", "xsink",
-                                                                  "xrefsink")] + [sink], "n")
+    # Interdigitate the sinks in the bottom row, one 16 um finger a unit
+    # Single fingers keep the row close to the width of the rows above, which the capacitors cover.
+    block.row([("xcasdrive", 1), sink, ("xsink", 2), ("xrefsink", 2), ("xrefsink", 2), ("xsink", 2), sink], "n")
 
     # Stack the NMOS and PMOS on A and B under MP
     block.row(steering, "n", ties=[("VSS", steering[0], extent(steering, 0.6))])
@@ -986,103 +937,86 @@ def draw_output(layout):
     block.wide = {"VOUT": width, "VDD": width, "VSS": width}
     block.carriers = {"xmp": "MP", "xmn": "MN"}
 
-    # Keep A, B and the cascode sources in short columns right of the rows
+    # Keep A and B in short columns right of the rows
     # Keep SEL, SELB and the chopper lines beyond the supply columns from the stage outputs and bias lines
     spine = ["NBIAS", "NCAS", "PBIAS", "PCAS", "PD", "PDB", "VDD", "OUTN", "OUTP", "VOUT", "VSS", "SEL", "SELB",
              "CHOP", "CHOPB"]
-    plates = {"A": right + 1.0, "B": right + 1.9, "src": right + 2.8, "sink": right + 3.7}
-    block.finish(spine=spine, local_columns=plates, forced=["src", "sink"])
+    block.finish(spine=spine, local_columns={"A": right + 1.0, "B": right + 1.9})
     floor = block.rows[0]["y"] + block.rows[0]["height"]
     draw_miller(block, drive["index"] + 1, block.left + right - 2.0, floor)
     return block
 
 
 def draw_miller(block, output, drain, floor):
-    """The compensation capacitors stacked over the rows, bottom plates on their columns, top plates on VOUT.
+    """xcca and xccb stacked over the rows, bottom plates on A and B, top plates on VOUT.
 
-    xcca (src) lies lowest, xccb (sink) above it, and xcma (A) and xcmb (B) side by side on top.
     The MP drains reach VOUT in channel output at drain, and the capacitors stay above floor."""
-    plates = {"xcca": "src", "xccb": "sink", "xcma": "A", "xcmb": "B"}
-    large, small = block.devices["xcca"].size("w"), block.devices["xcma"].size("w")
-    for name, plate in plates.items():
+    size = block.devices["xcca"].size("w")
+    for name, nets in (("xcca", ["VOUT", "A"]), ("xccb", ["VOUT", "B"])):
         device = block.devices[name]
-        size = large if name in ("xcca", "xccb") else small
-        if device.nets != ["VOUT", plate] or device.size("w") != size or device.size("l") != size:
-            fail(f"{block.name}: {name} is not a {size:g} um square MIM from VOUT to {plate}")
+        if device.nets != nets or device.size("w") != size or device.size("l") != size:
+            fail(f"{block.name}: {name} is not a {size:g} um square MIM from {nets[0]} to {nets[1]}")
+    ya = [tracks["A"] for tracks in block.track_y if "A" in tracks]
+    yb = [tracks["B"] for tracks in block.track_y if "B" in tracks]
     yv = block.track_y[output]["VOUT"]
-    column = {net: block.columns[net][0] for net in plates.values()}
-    xv = column["sink"] + 1.1
+    xa, xb = block.columns["A"][0], block.columns["B"][0]
+    xv = xb + 1.1
 
     # Stand the capacitors over the rows, right edge 1.2 um short of the A column
     # The rows below wire on Metal1 to Metal3 and the plates start at Metal5, so nothing under a
     # MIM shares its layers. Each Via4 stays 0.6 um clear of the MIM.
-    right = column["A"] - 1.2
-    if right - 2 * small - 3.0 < block.left + 1.0 or right - large < block.left + 1.0:
-        fail(f"{block.name}: the compensation capacitors are wider than the rows")
+    right = xa - 1.2
+    left = right - size
+    if left < block.left + 1.0:
+        fail(f"{block.name}: the Miller capacitors are wider than the rows")
     block.width = max(block.width, xv + 0.82 + 1.0)
 
     # Raise the block and its port columns where the rows are lower than the capacitors
-    # The top gap is wider, as the tab of xcmb runs through it.
-    bottom = floor + 0.6
-    levels = [bottom, bottom + large + 2.0, bottom + 2 * large + 6.0]
-    height = levels[2] + small + 0.9
+    height = floor + 0.6 + 2 * size + 2.0 + 0.9
     if block.height < height:
         for net in block.ports:
             x, width = block.columns[net]
             block.box("Metal3", x - width / 2, block.height - 0.5, x + width / 2, height)
         block.height = height
 
-    # Extend each column to a tab on its plate
-    # A tab keeps 1.5 um from VOUT's stack beside the columns, whose Metal5 would touch it.
-    def tab(low, high):
-        y = (low + high) / 2
+    # Centre the gap between the capacitors on VOUT, inside the block
+    middle = min(max(yv, floor + 0.6 + size + 1.0), block.height - 0.9 - size - 1.0)
+    lower, upper = middle - 1.0 - size, middle + 1.0
+
+    # Extend the A and B columns to tabs halfway up their plates
+    # A tab keeps 1.5 um from VOUT's stack beside the B column, whose Metal5 would touch it.
+    def tab(bottom):
+        y = bottom + size / 2
         if abs(y - yv) < 1.5:
             y = yv + math.copysign(1.5, y - yv)
-        if not low <= y <= high:
-            fail(f"{block.name}: a plate cannot reach its column")
+        if not bottom + 1.0 <= y <= bottom + size - 1.0:
+            fail(f"{block.name}: A or B cannot reach its capacitor")
         return y
 
-    def reach(net, y, start=right, half=0.6):
-        tracks = [row[net] for row in block.track_y if net in row]
-        x = column[net]
-        block.box("Metal3", x - 0.15, min(y, min(tracks)) - 0.15, x + 0.15, max(y, max(tracks)) + 0.15)
-        block.box("Metal5", start, y - half, x + 0.6, y + half)
-        via_stack(block, x, y, "Metal5")
+    low, high = tab(lower), tab(upper)
+    block.box("Metal3", xa - 0.15, min(low, min(ya)) - 0.15, xa + 0.15, max(low, max(ya)) + 0.15)
+    block.box("Metal3", xb - 0.15, min(high, min(yb)) - 0.15, xb + 0.15, max(high, max(yb)) + 0.15)
 
-    # Draw the large capacitors, each bottom plate with a Metal5 tab out to its column
-    for name, y in (("xcca", levels[0]), ("xccb", levels[1])):
-        block.pcell("cmim", {"w": f"{large:g}u", "l": f"{large:g}u"}, right - large, y)
-        reach(plates[name], tab(y + 1.0, y + large - 1.0))
+    # Draw the capacitors, each bottom plate with a Metal5 tab out to its column
+    for y, tab, column in ((lower, low, xa), (upper, high, xb)):
+        block.pcell("cmim", {"w": f"{size:g}u", "l": f"{size:g}u"}, left, y)
+        block.box("Metal5", right, tab - 0.6, column + 0.6, tab + 0.6)
+        via_stack(block, column, tab, "Metal5")
 
-    # Draw the small capacitors, xcmb's tab under xcma through the top gap
-    top = levels[2]
-    block.pcell("cmim", {"w": f"{small:g}u", "l": f"{small:g}u"}, right - small, top)
-    reach("A", tab(top + 1.0, top + small - 1.0))
-    left = right - 2 * small - 3.0
-    block.pcell("cmim", {"w": f"{small:g}u", "l": f"{small:g}u"}, left, top)
-    # The tab keeps 0.6 um from both wide plates (M5.f).
-    gap = top - 2.0
-    if abs(gap - yv) < 1.5:
-        fail(f"{block.name}: the tab of xcmb runs into VOUT's stack")
-    block.box("Metal5", left + small - 1.0, gap - 0.5, left + small + 0.6, top)
-    reach("B", gap, left + small - 1.0, 0.5)
-
-    # Bring VOUT from the MP drains up to every top plate
+    # Bring VOUT from the MP drains up to both top plates
     block.box("Metal2", drain, yv - 0.145, xv + 0.25, yv + 0.145)
     block.via2(xv, yv)
     via_stack(block, xv, yv, "TopMetal1")
-    block.box("TopMetal1", right - 8.0, min(yv - 0.82, levels[0] + 1.0), xv + 0.82, max(yv + 0.82, top + small - 1.0))
-    block.box("TopMetal1", left + 1.0, top + 1.0, right - 1.0, top + small - 1.0)
+    block.box("TopMetal1", right - 12.0, min(yv - 0.82, lower + size - 1.7), xv + 0.82, max(yv + 0.82, upper + 1.7))
 
     # Check that no Via4 or Metal5 of the block's own lies under a capacitor
     footprint = db.Region()
-    for x, y, size in ((right - large, levels[0], large), (right - large, levels[1], large),
-                       (right - small, top, small), (left, top, small)):
-        footprint.insert(db.DBox(x, y, x + size, y + size).to_itype(block.layout.dbu))
+    for y in (lower, upper):
+        footprint.insert(db.DBox(left, y, right, y + size).to_itype(block.layout.dbu))
     for layer in ("Via4", "Metal5"):
         own = db.Region(block.cell.shapes(block.layout.layer(*LAYERS[layer])))
         if not (own & footprint).is_empty():
-            fail(f"{block.name}: {layer} of the block lies under a compensation capacitor")
+            fail(f"{block.name}: {layer} of the block lies under a Miller capacitor")
 
 
 def via_stack(block, x, y, top):

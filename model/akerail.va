@@ -6,7 +6,7 @@
 module akerail(VDD, VSS, IBIAS, PD, VIN, VFB, VOUT, POL);
     inout VDD, VSS, IBIAS, PD, VIN, VFB, VOUT, POL;
     electrical VDD, VSS, IBIAS, PD, VIN, VFB, VOUT, POL;
-    electrical c, cascode, sel, latch, chop, bias, lag_n, lag_p;
+    electrical c, sel, latch, chop, bias, lag_n, lag_p;
 
     // bias and power-down
     parameter real ibias_nom = 10e-6 from (0:inf);
@@ -51,7 +51,6 @@ module akerail(VDD, VSS, IBIAS, PD, VIN, VFB, VOUT, POL);
 
     // compensation node and class-AB output
     parameter real cmiller = 8e-12 from (0:inf);
-    parameter real tau_miller = 1e-9 from (0:inf);
     parameter real cnode = 1e-12 from [0:inf);
     parameter real vquiet = 1.5 from (0:inf);
     parameter real gm_out = 3e-3 from (0:inf);
@@ -138,15 +137,8 @@ module akerail(VDD, VSS, IBIAS, PD, VIN, VFB, VOUT, POL);
         gnode = w * gm_n / gain_n + (1 - w) * gm_p / gain_p;
         I(c, VSS) <+ awake * (w * (drive_n + V(lag_n)) + (1 - w) * (drive_p + V(lag_p))) / 2;
         I(c, VSS) <+ gnode * (V(c, VSS) - vquiet);
+        I(c, VOUT) <+ cmiller * ddt(V(c, VOUT));
         I(c, VSS) <+ cnode * ddt(V(c, VSS));
-
-        // Miller current returned through the drive cascodes
-        // The capacitor ends on the low impedance of a cascode source, so its current reaches the
-        // compensation node with the lag tau_miller and the node's voltage does not feed forward
-        // to VOUT.
-        I(cascode, VOUT) <+ cmiller * ddt(V(cascode, VOUT));
-        I(cascode, VSS) <+ cmiller / tau_miller * V(cascode, VSS);
-        I(VSS, c) <+ awake * cmiller / tau_miller * V(cascode, VSS);
 
         // class-AB output with its current limits and rail headroom
         u = vquiet - V(c, VSS);
@@ -171,8 +163,9 @@ module akerail(VDD, VSS, IBIAS, PD, VIN, VFB, VOUT, POL);
         I(POL, VSS) <+ 1e-12 * V(POL, VSS);
 
         // keep an unloaded output referred to VSS
-        // An unloaded output with no capacitance of its own stopped ngspice with "timestep too
-        // small" at a release of PD. 1 fF is far below any load the buffer drives.
+        // In power-down only Cc joins VOUT to node A, which has no capacitance of its own when
+        // cnode is 0, so an unloaded output stopped ngspice with "timestep too small" at a
+        // release of PD. 1 fF is far below any load the buffer drives.
         I(VOUT, VSS) <+ 1e-15 * ddt(V(VOUT, VSS));
     end
 endmodule

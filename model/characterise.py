@@ -152,8 +152,7 @@ def output_stage(folder, vdd):
     simulate(folder, "output_small", block_deck("output_small", {"vquiet": vquiet}),
              ["output_conductance.txt", "output_capacitance.txt"])
     held = read_wrdata(folder / "output_conductance.txt", ["vforce", "iout"])
-    ac = read_wrdata(folder / "output_capacitance.txt",
-                     ["frequency", "cmiller_current", "cnode_current", "source_lead", "sink_lead"])
+    ac = read_wrdata(folder / "output_capacitance.txt", ["frequency", "cmiller_current", "cnode_current"])
     gout = extract.slope_at(held["vforce"], held["iout"], mid, 0.1, "output conductance")
     cmiller = extract.capacitance(ac["frequency"], ac["cmiller_current"], "Miller current")
     total = extract.capacitance(ac["frequency"], ac["cnode_current"], "node A current")
@@ -161,25 +160,15 @@ def output_stage(folder, vdd):
         raise MeasureError(f"output: conductance {gout:.3g} S and capacitances {cmiller:.3g} F and "
                            f"{total:.3g} F are not physical")
 
-    # Most of the Miller current returns through the drive cascodes, which leave node A out of
-    # the path, so with VOUT held A shows its own capacitance and the small direct capacitors.
-    cnode = total
+    # B follows A only in part when A is driven, so A can show less than both Miller
+    # capacitors; the node keeps no capacitance of its own then.
+    cnode = max(total - cmiller, 0.0)
     log(f"output: {1e12 * cmiller:.3f} pF from VOUT into A, {1e12 * total:.3f} pF at A with VOUT held")
-
-    # Take the cascode lag from how far the cascode sources follow VOUT
-    # At low frequency a source node moves by j w Cc / gc for 1 V at VOUT, and Cc / gc is the lag.
-    lags = [extract.capacitance(ac["frequency"], ac[name], f"{name} of the Miller current")
-            for name in ("source_lead", "sink_lead")]
-    if min(lags) <= 0:
-        raise MeasureError(f"output: cascode lags {lags[0]:.3g} s and {lags[1]:.3g} s are not physical")
-    tau_miller = sum(lags) / 2
-    log(f"output: cascode lags {1e9 * lags[0]:.3f} ns (source) and {1e9 * lags[1]:.3f} ns (sink)")
 
     # Core current, which feeds the load and the output conductance
     core = (vout - mid) * (1 / LOAD + gout)
     gm_out = -extract.slope_at(va, core, vquiet, 0.004, "output transconductance")
-    result = {"vquiet": vquiet, "gm_out": gm_out, "gout": gout, "cmiller": cmiller, "cnode": cnode,
-              "tau_miller": tau_miller}
+    result = {"vquiet": vquiet, "gm_out": gm_out, "gout": gout, "cmiller": cmiller, "cnode": cnode}
 
     # Rail limits with A at the far rail, where the headroom left sets the scale of the clamp
     for side, extreme, rail in (("p", 0, vdd), ("n", -1, 0.0)):
@@ -320,7 +309,7 @@ MODEL_PARAMETERS = SUPPLY_PARAMETERS + [
     "gm_n", "gain_n", "isource_n", "isink_n", "fstage_n", "vos_n0", "vos_n1", "vos_n2", "vcm_n",
     "gm_p", "gain_p", "isource_p", "isink_p", "fstage_p", "vos_p0", "vos_p1", "vos_p2", "vcm_p",
     "gref_ratio", "vhalf", "loop_h", "tau_sel",
-    "cmiller", "tau_miller", "cnode", "vquiet", "gm_out", "gout", "isource_out", "isink_out",
+    "cmiller", "cnode", "vquiet", "gm_out", "gout", "isource_out", "isink_out",
     "vroom_p", "vroom_n"]
 
 

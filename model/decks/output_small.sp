@@ -41,8 +41,6 @@ wrdata output_conductance.txt vforce iout
 ac dec 10 10k 100k
 let cmiller_current = imag(i(vdrive1))
 let cnode_current = -imag(i(vdrive2))
-let source_lead = imag(v(xoutput1.src))
-let sink_lead = imag(v(xoutput1.sink))
-wrdata output_capacitance.txt cmiller_current cnode_current source_lead sink_lead
+wrdata output_capacitance.txt cmiller_current cnode_current
 .endc
 .end

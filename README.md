@@ -24,7 +24,7 @@ frames carries only the residual offset.
         |   +-------------------+        |  MUX --> node A (MP gate)     |
         |   +-------------------+  OUTP  |   |   floating source A-B     |--+--> VOUT
         +-->| akerail_stage_p   |------->|   +-> PARK (replica diode)    |  |
-        |   +-------------------+        |  class-AB MP/MN, cascoded Cc  |  |
+        |   +-------------------+        |  class-AB MP/MN, Miller Cc    |  |
         |          ^ VFB (both stages)   +-------------------------------+  |
         |          +--------------------------------------------------------+
         |   +-------------------+  SEL, SELB
@@ -88,20 +88,16 @@ alone. The latch stands at the left so that POL runs from its pin straight into 
 POL track across the bias block moves VOUT at each POL edge
 ([doc/failures.rst](doc/failures.rst), "POL across the bias block"). SEL and SELB stand
 beyond the supply columns from the bias lines and the stage outputs, and so do CHOP and
-CHOPB in the output stage. The four compensation capacitors stand over the rows of the
-output stage, MP and MN among them: the two on the drive cascodes' sources one above the
-other, and the two small ones on A and B side by side on top. Their bottom plates are Metal5
-and their top plates meet TopMetal1, while the rows below are wired on Metal1 to Metal3, and
-the drawing script stops if any Via4 or Metal5 of the block lies under a capacitor. The
-bias block's two kick capacitors stand over its PMOS row in the same way.
+CHOPB in the output stage. The two Miller capacitors stand over the rows of the output
+stage, MP and MN among them. Their bottom plates are Metal5 and their top plates meet
+TopMetal1, while the rows below are wired on Metal1 to Metal3, and the drawing script stops
+if any Via4 or Metal5 of the block lies under a capacitor.
 
-The buffer measures 504.8 um by 151.2 um (akerail.area_um2 = 76,326 um2 in
-`signoff run signoff/akerail_top.toml --only drc,lvs` at revision ce563f4), above the
-0.05 mm2 that is aimed at. It was 66,445 um2 before the margins work widened the bias
-block, the output stage and the detector
-([doc/design_review.rst](doc/design_review.rst), "Margins"). The outlines of the six blocks
-then added up to about 50,150 um2, and the space above the two stages and above the bias
-block is empty ([doc/design_review.rst](doc/design_review.rst), "Area budget").
+The buffer measures 451.8 um by 147.1 um (akerail.area_um2 = 66,445 um2 in
+`signoff run signoff/akerail_top.toml` at revision e1b0487), above the 0.05 mm2 that is
+aimed at. The outlines of the six blocks add up to about 50,150 um2, and the space above
+the two stages and above the bias block is empty
+([doc/design_review.rst](doc/design_review.rst), "Area budget").
 
 Both input pairs and the comparator pair are common-centroid over two rows (ABBA over
 BAAB) with a dummy at each row end. Folding sources, tails, mirrors and the bias units are
@@ -255,16 +251,16 @@ a part's own offsets of each pair, one share that changes sign with POL and one 
 not. The agreement bench gives the model the offsets of one mismatch sample of the blocks
 and compares its static error with that sample's transistors at both polarities, over the
 sweep points at which both select the same pair. The frame record in
-[doc/frame.rst](doc/frame.rst) (`make frame` at revision df5173b, whose comparator still
-had the tail delay that the landed revision takes out) runs ten models, with parameters from
-the chopped blocks at POL low, on the gamma string through one 1080-line frame at tt, ss_hot
-and ff_hot: every tap ends its line within 0.184 mV of its level (ff_hot) and wakes within
-0.93 us (ss_hot). The bank record in [doc/bank.rst](doc/bank.rst) (`make bank` at the same
-revision) gives ten models the offsets of the first ten mismatch samples of the offset bench
-at tt and 125 C and runs them on the same string through two frames, with POL inverted
-before the second. On the model, the worst tap's mean error over the two frames is 0.028,
-0.036 and 0.058 of a 10-bit step at tt, ss_hot and ff_hot (0.203 mV at ff_hot), where POL
-held low leaves 0.80 to 0.98 steps.
+[doc/frame.rst](doc/frame.rst) (`make frame` at revision dfacb16, before the output sinks
+were drawn in single fingers) runs ten models, with parameters from the chopped blocks at
+POL low, on the gamma string through one 1080-line frame at tt, ss_hot and ff_hot: every
+tap ends its line within 0.158 mV of its level (ff_hot) and wakes within 2.07 us (ss_hot).
+The bank record in [doc/bank.rst](doc/bank.rst) (`make bank` at revision 16c271b) gives ten
+models the offsets of the first ten mismatch samples of the offset bench at tt and 125 C and
+runs them on the same string through two frames, with POL inverted before the second. On the
+model, the worst tap's mean error over the two frames is 0.015, 0.019 and 0.042 of a 10-bit
+step at tt, ss_hot and ff_hot (0.147 mV at ff_hot), where POL held low leaves 1.10 to 1.31
+steps.
 
 Every transient bench but the start-up bench starts in power-down with full supply and
 bias, the offset bench from zero node voltages, and the static-error bench sweeps down from
