@@ -103,10 +103,12 @@ ff_cold and needed its transient fallback at ss_cold and tt (the handover, slew 
 quiescent benches on the extracted buffer at revision 45b1816, run without the shunt). The sign-off runs use ``method=gear reltol=1e-4 rshunt=1e12``, and the two op
 benches take the shunt out again.
 
-The output is stable into the full load with either stage selected, with at least 61 deg
-of phase margin at every corner on the extracted layout, at either level of POL. It slews at 1.8 V/us or more into
-the full load, and after gray-level steps across GREF and out to 0.2 V and VDD - 0.2 V it
-settles to within 0.2 mV in 5 us.
+With VIN from an ideal source, the output is stable into the full load with either stage
+selected, with at least 61 deg of phase margin at every corner on the extracted layout, at
+either level of POL. From a 10 kOhm source the PMOS pair's margin at ff_cold falls below
+60 deg, so the stretch row fails there, while the 50 deg row holds. It slews at 1.8 V/us
+or more into the full load, and after gray-level steps across GREF and out to 0.2 V and
+VDD - 0.2 V it settles to within 0.2 mV in 5 us.
 
 As the input crosses GREF, the comparator hands the output over to the other stage. The
 output then steps by up to 10 mV on the extracted layout, and the comparator kicks VIN by
@@ -303,7 +305,8 @@ With POL low
      - 22.5 nA (ff_hot)
      - 21.5 nA (ff_hot)
      - 21.5 nA (ff_hot)
-   * - phase_margin_n_stretch, phase_margin_p_stretch (stretch)
+   * - phase_margin_n_stretch, phase_margin_p_stretch (stretch), met with VIN from an ideal
+       source and failing at ff_cold (PMOS pair) with VIN from a 10 kOhm source
      - at least 60 deg
      - 61.1 deg (ff_cold)
      - 61.0 deg (ff_cold)

@@ -636,3 +636,8 @@ buffer), both extracted, at revision 45b1816.
      - a datasheet figure stated as exact
      - every noise figure labelled an estimate for the awake, settled buffer
      - the small-signal bench and the datasheet say so
+   * - 9
+     - The stability bench feeds VIN from an ideal source, not the 10 kOhm allowed.
+     - stretch row overstated
+     - the datasheet and README name the source
+     - failing at ff_cold (PMOS pair) from 10 kOhm, the 50 deg row holding

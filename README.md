@@ -206,7 +206,7 @@ branch and the other switches of every chopper.
 | loop gain at 100 Hz, NMOS pair (aim, no row) | at least 70 dB aimed at | 67.8 dB (ss_hot) | 67.7 dB (ss_hot), POL high the same | missed |
 | loop gain at 100 Hz, PMOS pair (aim, no row) | at least 70 dB aimed at | 74.9 dB (ff_hot) | 74.9 dB (ff_hot), POL high the same | met |
 | power_down_current (stretch) | at most 200 nA | 22.5 nA (ff_hot) | 22.5 nA (ff_hot) | met |
-| phase_margin_n_stretch, phase_margin_p_stretch (stretch) | at least 60 deg | 61.1 deg (ff_cold) | 61.0 deg (ff_cold) | met |
+| phase_margin_n_stretch, phase_margin_p_stretch (stretch) | at least 60 deg | 61.1 deg (ff_cold) | 61.0 deg (ff_cold) | met with VIN from an ideal source, failing at ff_cold (PMOS pair) with VIN from a 10 kOhm source |
 | akerail.area_um2 (goal) | at most 50,000 um2 aimed at | | 66,445 um2 | missed |
 
 The whole buffer has zero DRC errors in the kit's deck and matches its schematic in LVS.
@@ -217,10 +217,11 @@ latch that only a nodeset sets ([doc/failures.rst](doc/failures.rst), "Polarity 
 in DC and AC operating points"). An integrator's deck needs no such help with the buffer
 awake: op_plain and op_ladder solve fresh operating points with PD low, no nodeset, no tie,
 the configuration's node shunts taken out and ngspice's transient fallback turned off.
-With PD high from the start the stages' inner nodes have no DC path, so both configurations
-keep `rshunt=1e12`, and that case stands in signoff/pending. signoff/pending lists the aims still missed and the parts of the specification
-not built yet; only the area goal among them is judged by signoff. Only SIGNOFF PASS is
-signed off.
+With PD high from the start the stages' inner nodes have no DC path, so both
+configurations keep `rshunt=1e12`, and that case stands in signoff/pending.
+signoff/pending lists the aims and the stretch row still missed and the parts of the
+specification not built yet; only the area goal among them is judged by signoff. Only
+SIGNOFF PASS is signed off.
 
 The planted faults are caught in the same runs: the exchanged select lines (358 mV) and
 CHOP and CHOPB exchanged at the NMOS stage's output chopper (3073 mV) fail function_tt, both
